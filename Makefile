@@ -1,0 +1,59 @@
+# Loire
+
+PYTHON_VERSION ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CELLS := lna_bias lna_gain
+
+.PHONY: setup netlist layout run test pytest signoff check views lock clean
+
+# Set up the virtual environment
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# Render and netlist the schematics
+netlist: setup
+	$(PYTHON) -m loire netlist
+
+# Draw the layouts
+layout:
+	mkdir -p build/gds
+	for cell in $(CELLS); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r loire/layout/$$cell.py -rd out=build/gds/$$cell.gds || exit 1; \
+	done
+
+# Main job: views from the sizing file, then the dc bench at typical
+run: netlist layout
+	$(PYTHON) -m loire dc
+
+# Tests: pytest, then the whole sign-off run
+test: netlist layout
+	$(MAKE) pytest
+	$(MAKE) signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/lna.toml
+
+check: test
+
+# Copy the generated schematics and netlists to their committed places
+views: netlist
+	mkdir -p designs/lna/xschem designs/lna/netlist
+	cp build/xschem/*.sch designs/lna/xschem/
+	cp build/netlist/*.spice designs/lna/netlist/
+
+# Copy the locked specification; never run by CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The LNA plan was reviewed before design work started, and nine findings
+(R1 to R9) changed it. This table keeps each finding with its failing case,
+the fix that was taken, and the test or sign-off run that covers it. A finding
+whose test comes with a part that is not built yet names that part, and stays
+open in ``signoff/pending`` until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 27 33
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 50 ohm source with instance temp=16.85 is noisy at 317 K at every
+       corner temperature in ngspice 45, so a true NF of 2.67 dB prints as
+       2.50 dB and passes.
+     - high
+     - The source resistor gets dtemp = 16.85 minus the corner temperature,
+       so it is noisy at 290 K.
+     - The noise bench's matched 3.01 dB pad, which must read 3.01 dB at
+       16.85 C and 3.49 dB at 85 C. Comes with the noise bench, not built yet.
+   * - R2
+     - A VDD-minus-Vbe reference gave 4.11 to 4.36 mA at the fast corner, and
+       2.38 to 5.26 mA over -20 to 85 C and 1.14 to 1.26 V.
+     - medium
+     - A delta-Vbe PTAT reference (npn13G2 pair of area ratio 8, rppd Rptat)
+       with a PMOS mirror and a start-up path sets 3.2 mA at typical.
+     - The supply_current row of ``signoff run signoff/lna.toml`` at all five
+       corners on the extracted netlists, the supply_current_temperature
+       stretch row over -20 and 85 C and 1.14 and 1.26 V, and
+       ``tests/test_dc.py``, which compares the simulated reference current
+       with VT ln(N) / Rptat.
+   * - R3
+     - With Qref as one Nx=1 instance and Q1 as one Nx=8 instance, 8 of 40
+       mismatch samples lie above the supply_current window.
+     - high
+     - Q1 is eight unit instances and Qref eight unit instances at equal
+       current density, the delta-Vbe pair four units a side, so the kit's
+       per-instance area mismatch averages out.
+     - The mc_supply_current row over 40 fixed seeds in
+       ``signoff run signoff/lna.toml``, on the extracted netlists.
+   * - R4
+     - At Lb 10 nH, Le 0.5 nH and Cbe 380 fF the matched stage gave IIP3 of
+       -3.3 dBm at Rb1 of 3 kohm, and a 1.0 nH spiral gave NF 2.55 dB at the
+       slow corner.
+     - high
+     - The input network is budgeted near Lb 5 nH, Le 0.8 nH and Cbe 0.9 pF
+       with Rb1 of 2 to 3 kohm, and the hand IIP3 includes the base impedance
+       at the difference frequency.
+     - A test of the hand IIP3 against the two-tone bench within 1 dB at three
+       input networks, and the nf and iip3 rows at the slow corners. Comes
+       with the hand equations, the noise bench and the two-tone bench, not
+       built yet.
+   * - R5
+     - At 15 dB of gain, ICP1dB of -14 dBm needs a collector swing that takes
+       Vce to 1.83 V, above the vce_peak row.
+     - medium
+     - The gain is budgeted near 13 dB, and the hand equations carry the bound
+       P = Vpk Ipk / 2.
+     - The p1db bench at typical and the fast corners, compared once with that
+       bound. Comes with the p1db bench, not built yet.
+   * - R6
+     - A bypass path near +26 dBm IIP3 read +13.6 dBm from an FFT of
+       interpolated points, and +1.6 dBm with 20 ns of settling.
+     - medium
+     - Fourier coefficients over the simulator's own points, a step on the
+       output grid, settling of ten slowest time constants, and a linear floor
+       run.
+     - The floor run 20 dB below, the 30 dB slope within 3 dB, and agreement
+       within 1 dB between two input powers. Comes with the two-tone benches,
+       not built yet.
+   * - R7
+     - Magic sees the spiral as one wire, so Q1's emitter merges with GND and
+       Le disappears from the extracted netlist.
+     - medium
+     - An own extracted netlist takes inductor2 from the kit's KLayout LVS deck
+       and wiring capacitance from KLayout-PEX or from Magic on a copy with the
+       spiral cut.
+     - A test that the netlist holds inductor2 between Q1's emitter and GND and
+       that a shortened spiral changes its parameters. Comes with the spiral,
+       not built yet.
+   * - R8
+     - A noiseless through connection reads 3.0 dB, because the total output
+       noise includes the 50 ohm load.
+     - low
+     - The output termination is noiseless (noisy=0).
+     - A through connection reads 0.00 dB within 0.02 dB. Comes with the noise
+       bench, not built yet.
+   * - R9
+     - A design at 3.45 mA passes the corners, yet 3 of its 40 mismatch
+       samples lie above the supply_current window, and the hand IIP3 misses
+       the slow-corner drop.
+     - medium
+     - Every trial runs the dc bench over 40 seeds, trials that pass the cheap
+       rows run the two-tone bench at the slow corners, and a failed final
+       check returns to the search with the row's shortfall added.
+     - ``signoff run`` on the chosen sizing before layout, with the iip3 and
+       mc_supply_current rows met on the schematic. Comes with the optimiser,
+       not built yet.

@@ -1,0 +1,36 @@
+"""Command line of Loire."""
+
+import argparse
+import sys
+
+from . import schematic, simulate
+from .sizing import SizingError
+from .spec import SpecError
+
+
+def netlist(arguments):
+    schematic.build()
+
+
+def dc(arguments):
+    figures = simulate.typical_dc()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="loire", description="Size RF blocks on IHP SG13G2.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("netlist", help="render the xschem schematics from the sizing file and netlist them").set_defaults(run=netlist)
+    commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (SizingError, SpecError, simulate.SimulationError, RuntimeError) as error:
+        print(f"loire {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

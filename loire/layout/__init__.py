@@ -1,0 +1,1 @@
+"""KLayout generators of the LNA cells."""

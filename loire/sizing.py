@@ -1,0 +1,90 @@
+"""Sizing file of the LNA cells."""
+
+import math
+import tomllib
+from pathlib import Path
+
+COUNT, SIZE, NX = "count", "size", "nx"
+
+SCHEMA = {
+    "ptat": {"units": COUNT, "nx_a": NX, "nx_b": NX},
+    "rptat": {"w_um": SIZE, "l_um": SIZE},
+    "mirror": {"w_um": SIZE, "l_um": SIZE, "fingers": COUNT, "ratio": COUNT},
+    "startup": {"sense_nx": NX, "pullup_w_um": SIZE, "pullup_l_um": SIZE, "switch_w_um": SIZE, "switch_l_um": SIZE},
+    "powerdown": {"inverter_p_w_um": SIZE, "inverter_n_w_um": SIZE, "gate_off_w_um": SIZE,
+                  "node_off_w_um": SIZE, "clamp_w_um": SIZE, "l_um": SIZE},
+    "qref": {"units": COUNT, "nx": NX},
+    "rbal": {"w_um": SIZE, "l_um": SIZE, "segments": COUNT},
+    "cdec": {"w_um": SIZE, "l_um": SIZE},
+    "q1": {"units": COUNT, "nx": NX},
+    "rb1": {"w_um": SIZE, "l_um": SIZE},
+}
+
+# npn13G2 takes Nx from 1 to 10
+NX_RANGE = (1, 10)
+
+
+class SizingError(ValueError):
+    pass
+
+
+def load(path):
+    """Read and check a sizing file; every fault names the file and the key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: can't read the sizing file ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: garbled TOML ({error})") from None
+
+    sizing = {}
+    for section, keys in SCHEMA.items():
+        values = table.get(section)
+        if not isinstance(values, dict):
+            raise SizingError(f"{path}: [{section}] is missing")
+        for key, kind in keys.items():
+            sizing[section, key] = _value(path, f"{section}.{key}", values.get(key), kind)
+        for key in values.keys() - keys.keys():
+            raise SizingError(f"{path}: {section}.{key} is not a sizing key")
+    for section in table.keys() - SCHEMA.keys():
+        raise SizingError(f"{path}: [{section}] is not a sizing section")
+    return Sizing(sizing)
+
+
+def _value(path, name, value, kind):
+    if value is None:
+        raise SizingError(f"{path}: {name} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}: {name} = {value!r} is not a number")
+    if value <= 0:
+        raise SizingError(f"{path}: {name} = {value} must be above zero")
+    if kind in (COUNT, NX) and not isinstance(value, int):
+        raise SizingError(f"{path}: {name} = {value} must be a whole number")
+    if kind == NX and not NX_RANGE[0] <= value <= NX_RANGE[1]:
+        raise SizingError(f"{path}: {name} = {value} is outside the npn13G2 range {NX_RANGE[0]} to {NX_RANGE[1]}")
+    return value
+
+
+class Sizing:
+    """Values by section and key, as sizing["q1", "units"] or sizing.q1.units."""
+
+    def __init__(self, values):
+        self._values = values
+
+    def __getitem__(self, key):
+        return self._values[key]
+
+    def __getattr__(self, section):
+        if section.startswith("_") or section not in SCHEMA:
+            raise AttributeError(section)
+        return _Section({key: self._values[section, key] for key in SCHEMA[section]})
+
+    def as_dict(self):
+        return {section: {key: self._values[section, key] for key in keys} for section, keys in SCHEMA.items()}
+
+
+class _Section(dict):
+    __getattr__ = dict.__getitem__

@@ -1,0 +1,87 @@
+"""Generated layouts follow the sizing file."""
+
+import json
+import os
+import subprocess
+from collections import Counter
+
+import pytest
+
+from conftest import ROOT
+from loire import schematic
+from loire.sizing import load
+
+SIZING = ROOT / "designs/lna/sizing.toml"
+KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout")
+
+
+def klayout(*arguments):
+    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
+    return subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, env=environment, cwd=ROOT)
+
+
+def draw(cell, sizing, out):
+    done = klayout("-r", f"loire/layout/{cell}.py", "-rd", f"out={out}", "-rd", f"sizing={sizing}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = klayout("-r", "tests/layout_inventory.py", "-rd", f"gds={out}")
+    assert done.returncode == 0, done.stdout + done.stderr
+    line = next(line for line in done.stdout.splitlines() if line.startswith("inventory = "))
+    inventory = json.loads(line.removeprefix("inventory = "))
+    inventory["devices"] = Counter({tuple(json.loads(key)[:1]) + tuple(sorted(json.loads(key)[1].items())): count
+                                    for key, count in inventory["devices"].items()})
+    return inventory
+
+
+def count(inventory, kind, **size):
+    wanted = {key: str(value) for key, value in size.items()}
+    return sum(number for (name, *pairs), number in inventory["devices"].items()
+               if name == kind and wanted.items() <= dict(pairs).items())
+
+
+@pytest.fixture(scope="module")
+def changed(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    text = SIZING.read_text()
+    for old, new in [("[q1]\nunits = 8\nnx = 8", "[q1]\nunits = 6\nnx = 5"),
+                     ("[rb1]\nw_um = 1.0\nl_um = 9.4", "[rb1]\nw_um = 1.0\nl_um = 12.5"),
+                     ("[ptat]\nunits = 4", "[ptat]\nunits = 2"),
+                     ("l_um = 19.25\nsegments = 4", "l_um = 25.0\nsegments = 3")]:
+        assert old in text, old
+        text = text.replace(old, new)
+    path = folder / "sizing.toml"
+    path.write_text(text)
+    return path, folder
+
+
+@pytest.mark.parametrize("source", ["committed", "changed"])
+def test_gain_layout_follows_sizing(source, changed, tmp_path):
+    path = SIZING if source == "committed" else changed[0]
+    sizing = load(path)
+    inventory = draw("lna_gain", path, tmp_path / "lna_gain.gds")
+    print(f"lna_gain from {source} sizing: {dict(inventory['devices'])}")
+    assert inventory["top"] == "lna_gain"
+    assert set(schematic.CELLS["lna_gain"]) <= set(inventory["pins"])
+    assert count(inventory, "npn13G2") == count(inventory, "npn13G2", Nx=sizing.q1.nx) == sizing.q1.units
+    assert count(inventory, "rppd", l=f"{sizing.rb1.l_um:g}u", w=f"{sizing.rb1.w_um:g}u") == 1
+
+
+@pytest.mark.parametrize("source", ["committed", "changed"])
+def test_bias_layout_follows_sizing(source, changed, tmp_path):
+    path = SIZING if source == "committed" else changed[0]
+    sizing = load(path)
+    inventory = draw("lna_bias", path, tmp_path / "lna_bias.gds")
+    print(f"lna_bias from {source} sizing: {dict(inventory['devices'])}")
+    assert inventory["top"] == "lna_bias"
+    assert set(schematic.CELLS["lna_bias"]) <= set(inventory["pins"])
+    assert count(inventory, "npn13G2", Nx=sizing.ptat.nx_b) == sizing.ptat.units
+    assert count(inventory, "npn13G2") == 2 * sizing.ptat.units + sizing.qref.units + 1
+    assert count(inventory, "rppd", l=f"{sizing.rbal.l_um:g}u") == sizing.rbal.segments
+    assert count(inventory, "rppd", l=f"{sizing.rptat.l_um:g}u") == 1
+    assert count(inventory, "cmim") == 1
+
+
+def test_layout_refuses_garbled_sizing(tmp_path):
+    done = klayout("-r", "loire/layout/lna_gain.py", "-rd", f"out={tmp_path / 'x.gds'}",
+                   "-rd", f"sizing={ROOT / 'tests/cases/sizing_garbled.toml'}")
+    assert done.returncode != 0 and "garbled TOML" in done.stdout + done.stderr
+    assert not (tmp_path / "x.gds").exists()

@@ -1,0 +1,90 @@
+# Loire
+
+Loire sizes RF blocks on IHP SG13G2 from a receiver budget and a specification,
+and returns the smallest-area design that meets them, with its schematic,
+layout and datasheet. The first block is a bypassable 2.1 GHz low-noise
+amplifier for a WCDMA direct-conversion receiver. Its specification is the
+locked limits file `signoff/lna.limits.toml`.
+
+Today Loire builds the two central cells of the LNA from the sizing file
+`designs/lna/sizing.toml`: `lna_bias`, the supply-independent bias with its
+bypass power-down, and `lna_gain`, the gain transistor Q1 with its base
+resistor. The spiral, the RF devices, the RF benches, the optimiser and the
+top cell `lna` come later; `signoff/pending` lists what is not built or not
+met yet.
+
+## Quick start
+
+On a fresh machine, from the repository's root:
+
+| Command | What it does |
+| --- | --- |
+| `make run` | Sets up the Python environment, renders the xschem schematics and the KLayout layouts of both cells from the sizing file, and runs the dc bench at the typical corner, printing its figures. |
+| `make test` | Sets up the Python environment, builds every netlist and layout from source, runs pytest and then `signoff run signoff/lna.toml` whole. |
+
+`make test` is what CI runs (`.ci/run`).
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| Python 3.11 | the `loire` package, in a virtual environment in `.venv` |
+| xschem 3.4 | netlisting the generated schematics in batch |
+| KLayout 0.30 | placing the kit's SG13_dev PCells and routing them (`klayout -zz`) |
+| ngspice 45 | the benches |
+| `signoff` | sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, and the planted faults |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+
+`signoff` is the project's sign-off command, and Magic and Netgen run under it.
+Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, and any
+other verdict is a failure.
+
+The Python packages are numpy, scipy, optuna, jinja2, spicelib and pytest,
+all installed from PyPI as named.
+
+## Cells
+
+`lna_bias` sets a PTAT current of VT ln(8) / Rptat in a delta-Vbe pair of
+npn13G2 units, closes the loop with an sg13_lv_pmos mirror and copies the
+current into the diode-connected Qref. A start-up path leaves the zero-current
+state. With BYP high, the mirror gate is pulled to VDD and the mirror node VB
+to ground, so the bias and Q1 draw only leakage.
+
+| Port | Function |
+| --- | --- |
+| VDD | 1.2 V supply |
+| GND | ground and substrate |
+| BYP | mode: low for high gain, high (VDD) for bypass |
+| VB | mirror node, decoupled by Cdec, to Rb1 of `lna_gain` |
+
+`lna_gain` holds Q1, built from eight npn13G2 units at the current density
+of Qref, and its base resistor Rb1. A base-balance resistor in series with
+Qref's base cancels the base-current drop across Rb1.
+
+| Port | Function |
+| --- | --- |
+| VB | bias from `lna_bias`, through Rb1 to the base |
+| B | base of Q1, where the input network attaches |
+| COL | collector of Q1, to the off-chip Lc |
+| E | emitter of Q1, to the degeneration spiral |
+| GND | ground and substrate |
+
+## Flow
+
+| Command | Output |
+| --- | --- |
+| `make netlist` | `build/xschem/CELL.sch` and `build/netlist/CELL.spice`, from the templates in `designs/lna/templates` |
+| `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
+| `make views` | copies the generated schematics and netlists to `designs/lna/xschem` and `designs/lna/netlist`, where they are committed |
+| `make signoff` | `signoff run signoff/lna.toml`, with its report in `build/signoff/lna` |
+| `make lock` | copies the locked limits file from the shared lock; never run by CI |
+
+The sizing file holds the first hand values of the cells. They are a starting
+point for the optimiser, not an optimum.
+
+The dc bench, `benches/dc.sp`, places the specification's package between
+ideal sources and the cells. An ideal inductor ties E to the die ground in
+place of the spiral, and Lc feeds COL from the supply, so the supply current
+includes Q1's collector current. The bench prints `supply_current_ma` with BYP
+low and `bypass_current_ua` with BYP high.
