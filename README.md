@@ -88,3 +88,24 @@ ideal sources and the cells. An ideal inductor ties E to the die ground in
 place of the spiral, and Lc feeds COL from the supply, so the supply current
 includes Q1's collector current. The bench prints `supply_current_ma` with BYP
 low and `bypass_current_ua` with BYP high.
+
+## Figures
+
+The figures below come from the `signoff run signoff/lna.toml` step of
+`.ci/run`, on the extracted netlists of both cells, and are read from
+`build/signoff/lna/spec/values.csv` of that run.
+
+| Figure | Typical | Corners | 40 mismatch samples at typical |
+| --- | --- | --- | --- |
+| Supply current, BYP low | 3.19 mA | 2.86 to 3.58 mA | 2.87 to 3.53 mA, sigma 5.6 % |
+| Bypass current, BYP high | 0.9 nA | 0.2 to 4.1 nA | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.63 to 3.90 mA | 2.36 to 4.40 mA | |
+
+The supply current follows temperature, because the reference is PTAT, so the
+stretch row supply_current_temperature is missed at the fast corners at 85 C.
+`tests/misses.md` lists this and the other known weaknesses.
+
+| Cell | Area | Wiring capacitance |
+| --- | --- | --- |
+| `lna_bias` | 2076 um2 | 250 fF |
+| `lna_gain` | 1038 um2 | 179 fF |
