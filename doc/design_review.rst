@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The LNA plan was reviewed before design work started, and nine findings
-(R1 to R9) changed it. This table keeps each finding with its failing case,
+Nine findings (R1 to R9) on the LNA plan changed it before design work
+started. This table keeps each finding with its failing case,
 the fix that was taken, and the test or sign-off run that covers it. A finding
 whose test comes with a part that is not built yet names that part, and stays
 open in ``signoff/pending`` until the part lands.
