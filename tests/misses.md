@@ -6,9 +6,8 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | --- | --- | --- |
 | supply_current_temperature (stretch row) | 4.40 mA at fast_cap_high and fast_cap_low at 85 C and 1.26 V, and 4.25 mA at 1.14 V; 4 of 20 values outside the window in the sign-off run of `.ci/run` | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 12 %. The binding rows at 27 C hold. |
 | Mismatch sigma against the plan's budget | 5.6 % over the 40 samples of the sign-off run on the extracted netlists, against a budget of 4 %; runs on the schematic with one model group drawn at a time gave 5.4 % from the npn13G2 area factors, 0.85 % from the MOS and 0.6 % from the resistors | The mc_supply_current row holds (2.87 to 3.53 mA). Reaching 4 % needs more unit instances in the delta-Vbe pair, Qref and Q1, which the optimiser sizes. |
-| Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass: trapezoidal at 20 ns at typical 85 C 1.26 V, Gear at 20 ns at fast_cap_high, trapezoidal at 5 ns at slow_cap_low and typical 85 C 1.26 V | `tests/cases/startup.sp` runs with Gear integration and 5 ns steps, where all seven cases restart to the dc current within 1 %. The Gear waveform at 85 C settles in about 20 ns with 0.3 % overshoot. |
+| Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass: trapezoidal at 20 ns at typical 85 C 1.26 V, Gear at 20 ns at fast_cap_high, trapezoidal at 5 ns at slow_cap_low and typical 85 C 1.26 V | `tests/cases/startup.sp` runs with Gear integration and 5 ns steps, where all seven cases restart to the dc current within 1 % on the schematic and on the extracted netlists. The Gear waveform at 85 C settles in about 20 ns with 0.3 % overshoot. |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
-| Start-up on the extracted netlists | `tests/test_startup.py` runs on the schematic netlists only | Not run on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet, and no pending row lists it. |
 | Wire resistance | Extraction is capacitance only (parasitics "c"), so the resistance of the emitter and ground wiring of Q1 is not in the extracted netlist | Not tried with "rc". |
 | Emitter coupling in `lna_gain` | The extracted netlist has 83 fF from B to E and 43 fF from COL to E, because the wide emitter plates lie over the base and collector wiring | To be counted in Cbe and the feedback when the RF devices are sized. |
