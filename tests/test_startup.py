@@ -1,5 +1,6 @@
 """Bias start-up at every corner, on the schematic and the extracted netlists."""
 
+import dataclasses
 import subprocess
 
 import pytest
@@ -31,7 +32,7 @@ def netlists(tmp_path_factory):
 def test_bias_starts_and_restarts(name, grid, view, netlists, tmp_path):
     corner = spec.corner(name)
     if grid:
-        corner = spec.Corner(**{**corner.__dict__, "temp": grid[0], "vdd": grid[1]})
+        corner = dataclasses.replace(corner, temp=grid[0], vdd=grid[1])
     figures = simulate.run(simulate.deck("start-up", corner, netlists[view], DECK), tmp_path / "run")
     print(f"{view} {name} {grid or ''}: {figures}")
 
