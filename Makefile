@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := lna_bias lna_gain
 
-.PHONY: setup netlist layout run test pytest signoff check views lock clean
+.PHONY: budget setup netlist layout run test pytest signoff check views lock clean
 
 # Set up the virtual environment
 setup: $(VENV)/installed
@@ -16,6 +16,10 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
+
+# Print the receiver budget
+budget: setup
+	$(PYTHON) -m loire budget
 
 # Render and netlist the schematics
 netlist: setup

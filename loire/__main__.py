@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import schematic, simulate
+from . import budget, schematic, simulate
+from .budget import BudgetError
 from .sizing import SizingError
 from .spec import SpecError
 
@@ -18,15 +19,27 @@ def dc(arguments):
         print(f"{name} = {value:.6g}")
 
 
+def receiver_budget(arguments):
+    lines, margins = budget.budget(budget.load(arguments.receiver), budget.specification(arguments.limits))
+    print(budget.report(lines), end="")
+    missed = [margin.label for margin in margins if not margin.met]
+    if missed:
+        raise BudgetError(f"Loire's rows miss the receiver target: {', '.join(missed)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loire", description="Size RF blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help="render the xschem schematics from the sizing file and netlist them").set_defaults(run=netlist)
+    command = commands.add_parser("budget", help="print the receiver budget and the LNA's place in the chain")
+    command.add_argument("--receiver", default=budget.RECEIVER, help="receiver file (default: %(default)s)")
+    command.add_argument("--limits", default=budget.spec.LIMITS, help="LNA limits file (default: %(default)s)")
+    command.set_defaults(run=receiver_budget)
     commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (SizingError, SpecError, simulate.SimulationError, RuntimeError) as error:
+    except (BudgetError, SizingError, SpecError, simulate.SimulationError, RuntimeError) as error:
         print(f"loire {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,6 +1,7 @@
 """Corners and rows of the locked limits file."""
 
 import dataclasses
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -80,3 +81,16 @@ def row(name, path=LIMITS):
         if entry.get("name") == name:
             return entry
     raise SpecError(f"{path}: no [[spec]] row named {name}")
+
+
+def bound(name, key, unit, path=LIMITS):
+    """One limit of a row, as a number in the unit the caller expects."""
+    entry = row(name, path)
+    value = entry.get(key)
+    if value is None:
+        raise SpecError(f"{path}: row {name} has no {key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{path}: row {name}: {key} = {value!r} is not a number")
+    if entry.get("unit") != unit:
+        raise SpecError(f"{path}: row {name} is in {entry.get('unit')!r}, not {unit!r}")
+    return float(value)

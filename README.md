@@ -6,10 +6,10 @@ layout and datasheet. The first block is a bypassable 2.1 GHz low-noise
 amplifier for a WCDMA direct-conversion receiver. Its specification is the
 locked limits file `signoff/lna.limits.toml`.
 
-Today Loire builds the two central cells of the LNA from the sizing file
-`designs/lna/sizing.toml`: `lna_bias`, the supply-independent bias with its
-bypass power-down, and `lna_gain`, the gain transistor Q1 with its base
-resistor. The spiral, the RF devices, the RF benches, the optimiser and the
+Today Loire prints the receiver budget and builds the two central cells of
+the LNA from the sizing file `designs/lna/sizing.toml`: `lna_bias`, the
+supply-independent bias with its bypass power-down, and `lna_gain`, the gain
+transistor Q1 with its base resistor. The spiral, the RF devices, the RF benches, the optimiser and the
 top cell `lna` come later; `signoff/pending` lists what is not built or not
 met yet.
 
@@ -22,7 +22,7 @@ On a fresh machine, from the repository's root:
 | `make run` | Sets up the Python environment, renders the xschem schematics and the KLayout layouts of both cells from the sizing file, and runs the dc bench at the typical corner, printing its figures. |
 | `make test` | Sets up the Python environment, builds every netlist and layout from source, runs pytest and then `signoff run signoff/lna.toml` whole. |
 
-`make test` is what CI runs (`.ci/run`).
+`make test` is what CI runs (`.ci/run`), after `make budget`.
 
 ## Tools
 
@@ -74,6 +74,7 @@ Qref's base cancels the base-current drop across Rb1.
 
 | Command | Output |
 | --- | --- |
+| `make budget` | the receiver budget (`loire budget`), printed |
 | `make netlist` | `build/xschem/CELL.sch` and `build/netlist/CELL.spice`, from the templates in `designs/lna/templates` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
 | `make views` | copies the generated schematics and netlists to `designs/lna/xschem` and `designs/lna/netlist`, where they are committed |
@@ -88,6 +89,46 @@ ideal sources and the cells. An ideal inductor ties E to the die ground in
 place of the spiral, and Lc feeds COL from the supply, so the supply current
 includes Q1's collector current. The bench prints `supply_current_ma` with BYP
 low and `bypass_current_ua` with BYP high.
+
+## Receiver budget
+
+`make budget` (or `.venv/bin/loire budget`) reproduces the sensitivity
+arithmetic of "A direct-conversion receiver integrated circuit for WCDMA mobile
+systems" and places the LNA's rows in the receiver. The receiver's inputs are
+in `designs/wcdma_receiver.toml`, each with the section or table it comes from.
+The LNA's gain, noise figure, IIP3, current and ICP1dB are the s21, nf, iip3,
+supply_current and icp1db rows of `signoff/lna.limits.toml`, and the supply is
+that of its typical corner. The command prints every value with its unit and,
+where the paper prints one, the paper's value beside it. It exits with 1 when
+the LNA's rows miss a receiver target of Table 4.
+
+The cascade is Friis' noise figure and the input IP3 of the LNA's rows followed
+by the downconverter of Table 3, in both columns (nominal simulation and
+measured), with S21 taken as the available gain of matched stages. Each target
+keeps the lower of its two margins. The figures below are from `make budget`
+in `.ci/run`.
+
+| Figure | Value | Target (Table 4) |
+| --- | --- | --- |
+| Noise figure, before the simulated downconverter | 3.96 dB | below 5 dB, margin 1.04 dB |
+| In-band IIP3, before the measured downconverter | -18.14 dBm | above -19.5 dBm, margin 1.37 dB |
+| Linearity efficiency at the least IIP3 and the highest current | 0.104 | the paper's LNA target gives 0.209 |
+
+The cascade has no interstage filter, because the paper gives no loss for its
+SAW filter. The paper's own LNA (Table 2) before the measured downconverter
+gives 3.02 dB where Table 4 measured 4 dB, so 2.90 dB of loss between the
+stages (SAW filter, board and the worst channel's gain ripple) is implied.
+Behind that loss the LNA's rows give 4.91 dB, a margin of only 0.09 dB. These
+lines gate nothing.
+
+Two printed values differ from the paper by more than its rounding: kTB in
+3.84 MHz is -108.13 dBm against the paper's -108.2 dBm, and with the 4 dB noise
+figure -104.13 dBm against -104.2 dBm. The paper takes kT at 290 K as
+-174 dBm/Hz, where the exact figure is -173.98 dBm/Hz. The values that follow
+agree within the paper's rounding. The empirical noise-figure expansion, 2.5 dB
+times the blocker over ICP1dB in mW, gives 0.31 dB for a -21 dBm blocker and
+the paper's -12 dBm ICP1dB, where the paper states less than 0.3 dB, and
+0.50 dB at the -14 dBm of the icp1db row. It is printed as a comparison.
 
 ## Figures
 

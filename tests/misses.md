@@ -11,3 +11,4 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet, and no pending row lists it. |
 | Wire resistance | Extraction is capacitance only (parasitics "c"), so the resistance of the emitter and ground wiring of Q1 is not in the extracted netlist | Not tried with "rc". |
 | Emitter coupling in `lna_gain` | The extracted netlist has 83 fF from B to E and 43 fF from COL to E, because the wide emitter plates lie over the base and collector wiring | To be counted in Cbe and the feedback when the RF devices are sized. |
+| kTB against the paper (`tests/test_budget.py`, two cases) | kTB in 3.84 MHz at 290 K is -108.13 dBm against the paper's -108.2 dBm, and -104.13 dBm against -104.2 dBm with the 4 dB noise figure, 0.018 dB past the paper's rounding | The paper takes kT as -174 dBm/Hz, where 1.380649e-23 J/K at 290 K gives -173.98 dBm/Hz. Both cases are marked xfail (strict), and every later value of the budget agrees within the paper's rounding. |
