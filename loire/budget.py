@@ -2,10 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
-from . import ROOT, spec
+from . import ROOT, spec, tomlfile
 from .equations import BOLTZMANN
 
 RECEIVER = ROOT / "designs/wcdma_receiver.toml"
@@ -39,12 +38,7 @@ class BudgetError(ValueError):
 def load(path=RECEIVER):
     """Read and check the receiver file; every fault names the file and the key."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise BudgetError(f"{path}: can't read the receiver file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BudgetError(f"{path}: garbled TOML ({error})") from None
+    table = tomlfile.read(path, BudgetError, "receiver file")
 
     receiver = {}
     for section, keys in SCHEMA.items():
@@ -61,10 +55,7 @@ def load(path=RECEIVER):
 
 
 def _value(path, name, value, kind):
-    if value is None:
-        raise BudgetError(f"{path}: {name} is missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BudgetError(f"{path}: {name} = {value!r} is not a number")
+    value = tomlfile.number(path, name, value, BudgetError)
     if kind == POSITIVE and value <= 0:
         raise BudgetError(f"{path}: {name} = {value} must be above zero")
     return float(value)

@@ -1,8 +1,8 @@
 """Sizing file of the LNA cells."""
 
-import math
-import tomllib
 from pathlib import Path
+
+from . import tomlfile
 
 COUNT, SIZE, NX = "count", "size", "nx"
 
@@ -31,14 +31,7 @@ class SizingError(ValueError):
 def load(path):
     """Read and check a sizing file; every fault names the file and the key."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: can't read the sizing file ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"{path}: garbled TOML ({error})") from None
+    table = tomlfile.read(path, SizingError, "sizing file")
 
     sizing = {}
     for section, keys in SCHEMA.items():
@@ -55,10 +48,7 @@ def load(path):
 
 
 def _value(path, name, value, kind):
-    if value is None:
-        raise SizingError(f"{path}: {name} is missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{path}: {name} = {value!r} is not a number")
+    value = tomlfile.number(path, name, value, SizingError)
     if value <= 0:
         raise SizingError(f"{path}: {name} = {value} must be above zero")
     if kind in (COUNT, NX) and not isinstance(value, int):

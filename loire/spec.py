@@ -1,12 +1,10 @@
 """Corners and rows of the locked limits file."""
 
 import dataclasses
-import math
 import os
-import tomllib
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, tomlfile
 
 LIMITS = ROOT / "signoff/lna.limits.toml"
 MODEL_FILES = {"MOSlv": "mos", "MOShv": "mos", "RES": "res", "CAP": "cap", "HBT": "hbt"}
@@ -45,14 +43,7 @@ class Corner:
 
 
 def load(path=LIMITS):
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SpecError(f"{path}: can't read the limits file ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: garbled TOML ({error})") from None
-    return table
+    return tomlfile.read(path, SpecError, "limits file")
 
 
 def corners(path=LIMITS):
@@ -86,11 +77,7 @@ def row(name, path=LIMITS):
 def bound(name, key, unit, path=LIMITS):
     """One limit of a row, as a number in the unit the caller expects."""
     entry = row(name, path)
-    value = entry.get(key)
-    if value is None:
-        raise SpecError(f"{path}: row {name} has no {key}")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SpecError(f"{path}: row {name}: {key} = {value!r} is not a number")
+    value = tomlfile.number(path, f"row {name}: {key}", entry.get(key), SpecError)
     if entry.get("unit") != unit:
         raise SpecError(f"{path}: row {name} is in {entry.get('unit')!r}, not {unit!r}")
     return float(value)

@@ -268,7 +268,7 @@ def test_negative_levels_load():
 
 @pytest.mark.parametrize("pattern, replacement, message", [
     (r'^name = "iip3"$', 'name = "iip3_inband"', r"no \[\[spec\]\] row named iip3"),
-    (r'(name = "nf"\nfigure = "[^"]*"\n)max = \S+\n', r"\g<1>", r"row nf has no max"),
+    (r'(name = "nf"\nfigure = "[^"]*"\n)max = \S+\n', r"\g<1>", r"row nf: max is missing"),
     (r'(name = "s21"\nfigure = "[^"]*"\nmin = )\S+', r'\g<1>"12"', r"row s21: min = '12' is not a number"),
     (r'(name = "supply_current"\n(?:.*\n){3})unit = "mA"', r'\g<1>unit = "A"', r"row supply_current is in 'A', not 'mA'"),
     (r'^name = "typical"$', 'name = "nominal"', r"no corner named typical"),
