@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import budget, schematic, simulate
+from . import budget, schematic, simulate, spec
 from .budget import BudgetError
 from .sizing import SizingError
 from .spec import SpecError
@@ -33,7 +33,7 @@ def main(argv=None):
     commands.add_parser("netlist", help="render the xschem schematics from the sizing file and netlist them").set_defaults(run=netlist)
     command = commands.add_parser("budget", help="print the receiver budget and the LNA's place in the chain")
     command.add_argument("--receiver", default=budget.RECEIVER, help="receiver file (default: %(default)s)")
-    command.add_argument("--limits", default=budget.spec.LIMITS, help="LNA limits file (default: %(default)s)")
+    command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
     command.set_defaults(run=receiver_budget)
     commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)
     arguments = parser.parse_args(argv)
