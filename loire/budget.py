@@ -39,19 +39,7 @@ def load(path=RECEIVER):
     """Read and check the receiver file; every fault names the file and the key."""
     path = Path(path)
     table = tomlfile.read(path, BudgetError, "receiver file")
-
-    receiver = {}
-    for section, keys in SCHEMA.items():
-        values = table.get(section)
-        if not isinstance(values, dict):
-            raise BudgetError(f"{path}: [{section}] is missing")
-        receiver[section] = {key: _value(path, f"{section}.{key}", values.get(key), kind)
-                             for key, kind in keys.items()}
-        for key in values.keys() - keys.keys():
-            raise BudgetError(f"{path}: {section}.{key} is not a receiver key")
-    for section in table.keys() - SCHEMA.keys():
-        raise BudgetError(f"{path}: [{section}] is not a receiver section")
-    return receiver
+    return tomlfile.sections(path, table, SCHEMA, _value, BudgetError, "receiver")
 
 
 def _value(path, name, value, kind):

@@ -32,18 +32,8 @@ def load(path):
     """Read and check a sizing file; every fault names the file and the key."""
     path = Path(path)
     table = tomlfile.read(path, SizingError, "sizing file")
-
-    sizing = {}
-    for section, keys in SCHEMA.items():
-        values = table.get(section)
-        if not isinstance(values, dict):
-            raise SizingError(f"{path}: [{section}] is missing")
-        for key, kind in keys.items():
-            sizing[section, key] = _value(path, f"{section}.{key}", values.get(key), kind)
-        for key in values.keys() - keys.keys():
-            raise SizingError(f"{path}: {section}.{key} is not a sizing key")
-    for section in table.keys() - SCHEMA.keys():
-        raise SizingError(f"{path}: [{section}] is not a sizing section")
+    found = tomlfile.sections(path, table, SCHEMA, _value, SizingError, "sizing")
+    sizing = {(section, key): value for section, values in found.items() for key, value in values.items()}
     return Sizing(sizing)
 
 

@@ -22,3 +22,18 @@ def number(path, name, value, error):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise error(f"{path}: {name} = {value!r} is not a number")
     return value
+
+
+def sections(path, table, schema, value, error, word):
+    """Values by section and key; a missing section and an unknown section or key raise error."""
+    found = {}
+    for section, keys in schema.items():
+        values = table.get(section)
+        if not isinstance(values, dict):
+            raise error(f"{path}: [{section}] is missing")
+        found[section] = {key: value(path, f"{section}.{key}", values.get(key), kind) for key, kind in keys.items()}
+        for key in values.keys() - keys.keys():
+            raise error(f"{path}: {section}.{key} is not a {word} key")
+    for section in table.keys() - schema.keys():
+        raise error(f"{path}: [{section}] is not a {word} section")
+    return found
