@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := lna_bias lna_gain
 
-.PHONY: budget setup netlist layout run test pytest signoff check views lock clean
+.PHONY: budget equations setup netlist layout run test pytest signoff check views lock clean
 
 # Set up the virtual environment
 setup: $(VENV)/installed
@@ -20,6 +20,10 @@ $(VENV)/installed: pyproject.toml
 # Print the receiver budget
 budget: setup
 	$(PYTHON) -m loire budget
+
+# Print the hand design of Q1 and its networks
+equations: setup
+	$(PYTHON) -m loire equations
 
 # Render and netlist the schematics
 netlist: setup

@@ -54,9 +54,10 @@ open in ``signoff/pending`` until the part lands.
        with Rb1 of 2 to 3 kohm, and the hand IIP3 includes the base impedance
        at the difference frequency.
      - A test of the hand IIP3 against the two-tone bench within 1 dB at three
-       input networks, and the nf and iip3 rows at the slow corners. Comes
-       with the hand equations, the noise bench and the two-tone bench, not
-       built yet.
+       input networks, and the nf and iip3 rows at the slow corners. The hand
+       noise match, input impedance and gain are built and compared with
+       ``.sp`` runs in ``tests/test_equations.py``; the hand IIP3, the noise
+       bench and the two-tone bench are not built yet.
    * - R5
      - At 15 dB of gain, ICP1dB of -14 dBm needs a collector swing that takes
        Vce to 1.83 V, above the vce_peak row.

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import budget, schematic, simulate, spec
+from . import ROOT, budget, equations, schematic, simulate, sizing, spec
 from .budget import BudgetError
 from .sizing import SizingError
 from .spec import SpecError
@@ -27,6 +27,12 @@ def receiver_budget(arguments):
         raise BudgetError(f"Loire's rows miss the receiver target: {', '.join(missed)}")
 
 
+def hand_equations(arguments):
+    corner = spec.corner(arguments.corner, arguments.limits)
+    hand = equations.hand_design(sizing.load(arguments.sizing), corner, ROOT / f"build/sim/equations/{corner.name}")
+    print(equations.report(hand), end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loire", description="Size RF blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -35,11 +41,16 @@ def main(argv=None):
     command.add_argument("--receiver", default=budget.RECEIVER, help="receiver file (default: %(default)s)")
     command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
     command.set_defaults(run=receiver_budget)
+    command = commands.add_parser("equations", help="print the hand design of Q1 and its networks at the band centre")
+    command.add_argument("--corner", default="typical", help="corner of the limits file (default: %(default)s)")
+    command.add_argument("--sizing", default=sizing.SIZING, help="sizing file (default: %(default)s)")
+    command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
+    command.set_defaults(run=hand_equations)
     commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (BudgetError, SizingError, SpecError, simulate.SimulationError, RuntimeError) as error:
+    except (BudgetError, SizingError, SpecError, equations.EquationsError, simulate.SimulationError, RuntimeError) as error:
         print(f"loire {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

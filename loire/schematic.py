@@ -9,14 +9,13 @@ from pathlib import Path
 import jinja2
 
 from . import ROOT
-from .sizing import load
+from .sizing import SIZING, load
 
 CELLS = {
     "lna_bias": ["VDD", "GND", "BYP", "VB"],
     "lna_gain": ["VB", "B", "COL", "E", "GND"],
 }
 TEMPLATES = ROOT / "designs/lna/templates"
-SIZING = ROOT / "designs/lna/sizing.toml"
 
 
 def micrometres(value):

@@ -29,9 +29,10 @@ def spiceinit():
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in models)]) + "\n"
 
 
-def deck(title, corner, netlists, bench, seed=None, extra=""):
-    """A whole deck: title, corner header, cell netlists, the bench's body and extra control lines."""
+def deck(title, corner, netlists, bench, seed=None, extra="", params=None):
+    """A whole deck: title, corner header, bench parameters, cell netlists, the bench's body and extra control lines."""
     lines = [title, corner.header(seed)]
+    lines += [f".param {name}={value:.12g}" for name, value in (params or {}).items()]
     lines += [Path(path).read_text() for path in netlists]
     body = Path(bench).read_text().split("\n", 1)[1]
     if extra:

@@ -2,9 +2,11 @@
 
 from pathlib import Path
 
-from . import tomlfile
+from . import ROOT, tomlfile
 
-COUNT, SIZE, NX = "count", "size", "nx"
+SIZING = ROOT / "designs/lna/sizing.toml"
+
+COUNT, SIZE, NX, VALUE = "count", "size", "nx", "value"
 
 SCHEMA = {
     "ptat": {"units": COUNT, "nx_a": NX, "nx_b": NX},
@@ -18,6 +20,7 @@ SCHEMA = {
     "cdec": {"w_um": SIZE, "l_um": SIZE},
     "q1": {"units": COUNT, "nx": NX},
     "rb1": {"w_um": SIZE, "l_um": SIZE},
+    "match": {"le_nh": VALUE, "lc_nh": VALUE, "cin_pf": VALUE, "rfb_ohm": VALUE, "cfb_pf": VALUE, "r_collector_ohm": VALUE},
 }
 
 # npn13G2 takes Nx from 1 to 10

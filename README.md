@@ -6,10 +6,11 @@ layout and datasheet. The first block is a bypassable 2.1 GHz low-noise
 amplifier for a WCDMA direct-conversion receiver. Its specification is the
 locked limits file `signoff/lna.limits.toml`.
 
-Today Loire prints the receiver budget and builds the two central cells of
-the LNA from the sizing file `designs/lna/sizing.toml`: `lna_bias`, the
-supply-independent bias with its bypass power-down, and `lna_gain`, the gain
-transistor Q1 with its base resistor. The spiral, the RF devices, the RF benches, the optimiser and the
+Today Loire prints the receiver budget and the hand design of the gain stage,
+and builds the two central cells of the LNA from the sizing file
+`designs/lna/sizing.toml`: `lna_bias`, the supply-independent bias with its
+bypass power-down, and `lna_gain`, the gain transistor Q1 with its base
+resistor. The spiral, the RF devices, the RF benches, the optimiser and the
 top cell `lna` come later; `signoff/pending` lists what is not built or not
 met yet.
 
@@ -75,6 +76,7 @@ Qref's base cancels the base-current drop across Rb1.
 | Command | Output |
 | --- | --- |
 | `make budget` | the receiver budget (`loire budget`), printed |
+| `make equations` | the hand design of Q1 and its networks at the typical corner (`loire equations`), printed |
 | `make netlist` | `build/xschem/CELL.sch` and `build/netlist/CELL.spice`, from the templates in `designs/lna/templates` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
 | `make views` | copies the generated schematics and netlists to `designs/lna/xschem` and `designs/lna/netlist`, where they are committed |
@@ -129,6 +131,76 @@ agree within the paper's rounding. The empirical noise-figure expansion, 2.5 dB
 times the blocker over ICP1dB in mW, gives 0.31 dB for a -21 dBm blocker and
 the paper's -12 dBm ICP1dB, where the paper states less than 0.3 dB, and
 0.50 dB at the -14 dBm of the icp1db row. It is printed as a comparison.
+
+## Hand equations
+
+`make equations` (or `.venv/bin/loire equations --corner NAME`) prints the hand
+design of Q1 and its networks at the band centre. It is the starting point of
+the optimiser, so its equations are compared with second simulations on the
+kit's models.
+
+The small-signal parameters of one npn13G2 unit come from the kit's model, not
+from typed-in constants. `benches/npn_unit.sp` finds the base voltage that gives
+the unit its share of Q1's current at Vce equal to the corner's supply, then
+reads gm, the base current, rbx + rbi and re from the operating point, Cpi,
+Cmu and Ccs from the short-circuit admittances at 100 MHz, and fT as f |h21|
+at the band centre. The current is the hand value VT ln(N) / Rptat through the
+mirror ratio and Q1's emitter count over Qref's.
+
+The equations are these.
+
+| Figure | Equation |
+| --- | --- |
+| Noise match of Q1 | Rn = rb + re + 2qIc / (4kT gm^2); the collector's shot noise gives an input current Ic y11 / gm correlated with the input voltage, and Yopt cancels that correlation's susceptance, so Zopt is inductive |
+| Input impedance | rb + 1/Ypi + (re + jw(Le + Lground))(1 + gm/Ypi) with Ypi = gm/beta + jw(Cpi + Cbe), in parallel with (Yfb + jwCmu)(1 - Av) |
+| Match | Cbe sets the real part at the RF port to 50 ohm, and Lb cancels the reactance with the bond wire and pad |
+| Output | C1 and C2 present the chosen collector resistance and resonate the collector with Lc through its bond wire |
+| Gain | 4 x 50 ohm x Re(Yout) \|vc/vs\|^2 with vc = Av vb, because the output network is lossless apart from the load |
+
+The `[match]` section of the sizing file chooses Le, Lc, Cin, Rfb, Cfb and
+the collector resistance, and Cbe, Lb, C1 and C2 follow from them. The values
+below are from `make equations` in `.ci/run`, at the typical corner.
+
+| Element | Value | Set by |
+| --- | --- | --- |
+| Q1 | 8 x npn13G2 Nx 8 at 2.751 mA | sizing file and the bias equations |
+| Le | 1.000 nH | sizing file |
+| Cbe | 0.341 pF | 50 ohm at the RF port |
+| Lb | 2.234 nH | input resonance with the bond wire and pad |
+| Cin, Rfb, Cfb | 5 pF, 2900 ohm, 4.5 pF | sizing file |
+| C1, C2 | 1.844 pF, 1.066 pF | 140 ohm at the collector, resonant with Lc |
+| Lc | 3.9 nH | sizing file, Q of 30 |
+
+Le with the ground return alone would give 208 ohm of series real part
+(gm (Le + Lground) / (Cpi + Cbe)). The base-collector capacitance, multiplied by
+1 - Av across the resistive collector load, shunts the base and brings it to
+51 ohm, and Rfb/Cfb moves it to 55 ohm. Cmu therefore sets most of the input
+match at this collector resistance, so a larger collector resistance leaves no
+Cbe that reaches 50 ohm with Le of 0.8 nH.
+
+`tests/test_equations.py` compares each equation with a second simulation at
+the typical corner. The noise match is compared with ngspice's two-port noise
+analysis (`sp ... 1`) of the same eight units at the same bias in
+`tests/cases/npn_noise.sp`, and the input impedance and gain with `.sp` on the
+stage in `tests/cases/stage_sp.sp`, which holds an ideal Le, ideal capacitors
+and the specification's package. The figures below are from that test run.
+
+| Figure | Hand | Second simulation | Asked agreement |
+| --- | --- | --- | --- |
+| gm of a unit | 12.75 mS | Ic/VT = 13.30 mS | 10 % |
+| fT | 49.92 GHz (f \|h21\|) | 49.70 GHz (gm / 2pi(Cpi + Cmu)) | 5 % |
+| Zopt of Q1 at 2140 MHz | 165.4 + j138.3 ohm | 155.2 + j153.9 ohm | 15 % in each part |
+| NFmin of Q1, source at the device temperature | 0.223 dB | 0.221 dB | 10 % of F - 1 |
+| Rn of Q1 | 7.22 ohm | 7.80 ohm | 15 % |
+| Impedance into the base | 55.0 - j27.5 ohm | 53.1 - j28.2 ohm | 10 % in each part |
+| Port impedance of the hand design | 50.0 ohm | 48.2 - j0.4 ohm, S11 of -34.7 dB | S11 below -20 dB |
+| Transducer gain | 13.99 dB | S21 14.04 dB | 0.15 dB |
+
+ngspice refers its two-port noise figure to a source at the circuit
+temperature, so the comparison does the same. The printed NFmin is referred to
+290 K. The hand model places Cmu between the internal nodes and leaves out the
+substrate network and the collector resistances, which accounts for most of the
+difference.
 
 ## Figures
 
