@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 Nine findings (R1 to R9) on the LNA plan changed it before design work
-started. This table keeps each finding with its failing case,
+started, and a second review of the plan raised five more cases (R10 to R14),
+each of which held. This table keeps each finding with its failing case,
 the fix that was taken, and the test or sign-off run that covers it. A finding
 whose test comes with a part that is not built yet names that part, and stays
 open in ``signoff/pending`` until the part lands.
@@ -104,3 +105,56 @@ open in ``signoff/pending`` until the part lands.
      - ``signoff run`` on the chosen sizing before layout, with the iip3 and
        mc_supply_current rows met on the schematic. Comes with the optimiser,
        not built yet.
+   * - R10
+     - Every high-gain bench starts from an ``.op``, which can return the
+       conducting state of a bias loop that never leaves zero current after a
+       supply ramp or bypass.
+     - medium
+     - A transient ramps VDD from 0 V with BYP low, then switches BYP high and
+       low, and the current after each must settle inside the supply_current
+       window.
+     - ``tests/test_startup.py`` at every corner, at 27 C and at -20 and 85 C
+       with 1.14 and 1.26 V, on the schematic and the extracted netlists. The
+       deck takes 2 ns steps, because 5 ns stopped with a time step too small
+       at slow_cap_low and 85 C.
+   * - R11
+     - Ten logarithmic points from 50 MHz to 20 GHz lie a factor of 1.95
+       apart, so a narrow dip of mu, such as the 15.9 GHz resonance of a
+       lossless 1 nH bond wire with a 100 fF pad, falls between two of them.
+     - high
+     - mu is swept at 200 points a decade from 50 MHz to 20 GHz in every
+       sign-off run and refined around its lowest point.
+     - The sp bench, with a test that a planted narrow dip between two coarse
+       points is found. Comes with the sp bench, not built yet.
+   * - R12
+     - No trial of the search measures bypass, so area alone shrinks Mbyp and
+       Cfb and the bypass loss grows unseen.
+     - medium
+     - Every trial runs the bypass sp bench, and trials that pass the cheap
+       rows run the bypass two-tone bench, with bypass_loss and bypass_iip3 as
+       constraints.
+     - A test that the optimiser's trial record holds bypass figures. Comes
+       with the optimiser, not built yet.
+   * - R13
+     - An extracted netlist with wiring capacitance only hides the drop of a
+       thin emitter route (1 ohm lowers Q1's current by about 10 %) and the
+       noise of a base route.
+     - high
+     - The cells are extracted with wire resistance (parasitics "rc"); the
+       own netlist of the top cell carries the resistance of the emitter,
+       base, ground and bias routes.
+     - The start-up test and the supply_current rows on the rc-extracted
+       cells. Magic extracts no resistance in the wires to an npn13G2, so the
+       test that a narrowed emitter route changes the simulated current comes
+       with the top cell's own extraction, not built yet.
+   * - R14
+     - The PTAT reference rises about 19 % from 27 C to 85 C, so the fast
+       corners reach 4.43 mA on the schematic and 4.13 mA on the rc-extracted
+       cells at 85 C and 1.26 V, against the 4.0 mA of the
+       supply_current_temperature row.
+     - medium
+     - The reference's temperature coefficient, the typical current and the
+       mirror ratio become sizing variables, and every trial runs the dc bench
+       at the temperature and supply extremes.
+     - The supply_current_temperature stretch row in sign-off, listed as
+       missed with its best figure until the optimiser is built.

@@ -10,34 +10,74 @@ from loire import schematic, simulate, spec
 
 DECK = ROOT / "tests/cases/startup.sp"
 CELLS = ["lna_bias", "lna_gain"]
-CASES = [(corner.name, None) for corner in spec.corners()] + [("typical", (-20, 1.14)), ("typical", (85, 1.26))]
+EXTREMES = [(-20, 1.14), (-20, 1.26), (85, 1.14), (85, 1.26)]
+CASES = [(corner.name, grid) for corner in spec.corners() for grid in (None, *EXTREMES)]
+WINDOW = (spec.bound("supply_current", "min", "mA"), spec.bound("supply_current", "max", "mA"))
+
+# Listed misses: the PTAT current leaves the window at the fast corners when hot
+# (the supply_current_temperature stretch row); the wiring resistance of the
+# extracted cells keeps it at 4.00 mA at 1.14 V
+HOT_FAST = {(view, name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
+            for view, vdd in (("schematic", 1.14), ("schematic", 1.26), ("extracted", 1.26))}
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
+def schematic_netlists(tmp_path_factory):
     folder = tmp_path_factory.mktemp("startup")
     schematic.build(out=folder)
+    return [folder / f"netlist/{cell}.spice" for cell in CELLS]
 
+
+@pytest.fixture(scope="module")
+def extracted_netlists():
     # Extract the drawn cells with Magic through signoff
     missing = [cell for cell in CELLS if not (ROOT / f"build/gds/{cell}.gds").is_file()]
     assert not missing, f"no layout of {', '.join(missing)}: run make layout first"
     done = subprocess.run(["signoff", "extract", "signoff/lna.toml", *CELLS], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return {"schematic": [folder / f"netlist/{cell}.spice" for cell in CELLS],
-            "extracted": [ROOT / f"build/extracted/{cell}.spice" for cell in CELLS]}
+    return [ROOT / f"build/extracted/{cell}.spice" for cell in CELLS]
 
 
-@pytest.mark.parametrize("view", ["schematic", "extracted"])
-@pytest.mark.parametrize("name, grid", CASES, ids=[f"{name}-{grid}" if grid else name for name, grid in CASES])
-def test_bias_starts_and_restarts(name, grid, view, netlists, tmp_path):
+@pytest.mark.parametrize("view, name, grid", [
+    pytest.param(view, name, grid, id=f"{name}-{grid}-{view}" if grid else f"{name}-{view}",
+                 marks=[pytest.mark.xfail(strict=True, reason="supply_current_temperature: above 4.0 mA when hot")]
+                 if (view, name, grid) in HOT_FAST else [])
+    for view in ("schematic", "extracted") for name, grid in CASES])
+def test_bias_starts_and_restarts(name, grid, view, request, tmp_path):
+    netlists = request.getfixturevalue(f"{view}_netlists")
     corner = spec.corner(name)
     if grid:
         corner = dataclasses.replace(corner, temp=grid[0], vdd=grid[1])
-    figures = simulate.run(simulate.deck("start-up", corner, netlists[view], DECK), tmp_path / "run")
+    figures = simulate.run(simulate.deck("start-up", corner, netlists, DECK), tmp_path / "run")
     print(f"{view} {name} {grid or ''}: {figures}")
 
-    # The ramp and the return from bypass must both reach the operating point
+    problems = failures(figures)
+    assert not problems, problems
+
+
+def failures(figures):
+    """What the start-up run got wrong: a current outside the window, a ramp or
+    restart that did not reach the operating point, or a bypass that draws current."""
+    problems = []
     settled = figures["settled_ma"]
-    assert figures["powerup_ma"] == pytest.approx(settled, rel=0.01)
-    assert figures["restart_ma"] == pytest.approx(settled, rel=0.01)
-    assert figures["bypass_ma"] < 1e-3 * settled
+    for name in ("powerup_ma", "restart_ma"):
+        if not WINDOW[0] <= figures[name] <= WINDOW[1]:
+            problems.append(f"{name} = {figures[name]:.4g} mA is outside {WINDOW[0]:g} to {WINDOW[1]:g} mA")
+        if abs(figures[name] / settled - 1) > 0.01:
+            problems.append(f"{name} = {figures[name]:.4g} mA is not the .op current {settled:.4g} mA")
+    if figures["bypass_ma"] > 1e-3 * settled:
+        problems.append(f"bypass_ma = {figures['bypass_ma']:.4g} mA")
+    return problems
+
+
+def test_bias_without_startup_switch_is_caught(schematic_netlists, tmp_path):
+    # Planted case: the start-up switch into the mirror gate is removed, so the
+    # loop can stay at zero current after the ramp and after bypass
+    bias = schematic_netlists[0].read_text()
+    assert bias.count("\nXMSW ") == 1
+    stuck = tmp_path / "lna_bias.spice"
+    stuck.write_text("\n".join(line for line in bias.splitlines() if not line.startswith("XMSW ")) + "\n")
+    figures = simulate.run(simulate.deck("start-up", spec.corner("slow_cap_high"), [stuck, schematic_netlists[1]], DECK),
+                           tmp_path / "run")
+    print(f"without the start-up switch: {figures}")
+    assert failures(figures)

@@ -92,6 +92,15 @@ place of the spiral, and Lc feeds COL from the supply, so the supply current
 includes Q1's collector current. The bench prints `supply_current_ma` with BYP
 low and `bypass_current_ua` with BYP high.
 
+Every bench starts from an operating point, which can be the conducting state
+of a bias loop that would never leave zero current. `tests/test_startup.py`
+therefore ramps VDD from 0 V with BYP low, holds BYP high for 10 us and
+releases it, at every corner at 27 C and at -20 and 85 C with 1.14 and 1.26 V,
+on the schematic and the extracted netlists. After the ramp and after bypass
+the current must equal the operating point's within 1 % and lie inside the
+supply_current window. A planted copy of `lna_bias` without the start-up
+switch stays at zero current after bypass, and the test catches it.
+
 ## Receiver budget
 
 `make budget` (or `.venv/bin/loire budget`) reproduces the sensitivity
@@ -210,15 +219,20 @@ The figures below come from the `signoff run signoff/lna.toml` step of
 
 | Figure | Typical | Corners | 40 mismatch samples at typical |
 | --- | --- | --- | --- |
-| Supply current, BYP low | 3.19 mA | 2.86 to 3.58 mA | 2.87 to 3.53 mA, sigma 5.6 % |
+| Supply current, BYP low | 3.03 mA | 2.74 to 3.35 mA | 2.72 to 3.34 mA, sigma 5.5 % |
 | Bypass current, BYP high | 0.9 nA | 0.2 to 4.1 nA | |
-| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.63 to 3.90 mA | 2.36 to 4.40 mA | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.48 to 3.71 mA | 2.26 to 4.13 mA | |
 
 The supply current follows temperature, because the reference is PTAT, so the
 stretch row supply_current_temperature is missed at the fast corners at 85 C.
 `tests/misses.md` lists this and the other known weaknesses.
 
-| Cell | Area | Wiring capacitance |
+| Cell | Area | Wiring |
 | --- | --- | --- |
-| `lna_bias` | 2076 um2 | 250 fF |
-| `lna_gain` | 1038 um2 | 179 fF |
+| `lna_bias` | 2076 um2 | 250 fF, 262 resistors |
+| `lna_gain` | 1038 um2 | 179 fF, 13 resistors |
+
+The cells are extracted with wiring resistance (parasitics "rc"), which lowers
+the typical current from 3.19 mA (capacitance only) to 3.03 mA. Magic extracts
+no resistance in the wires to an npn13G2, so Q1's emitter and base routes
+carry none.
