@@ -144,7 +144,8 @@ open in ``signoff/pending`` until the part lands.
        own netlist of the top cell carries the resistance of the emitter,
        base, ground and bias routes.
      - The start-up test and the supply_current rows on the rc-extracted
-       cells. Magic extracts no resistance in the wires to an npn13G2, so the
+       cells, where 5.6 ohm of VB wiring in ``lna_bias`` moves the current by
+       4.5 %. Magic extracts no resistance in the wires to an npn13G2, so the
        test that a narrowed emitter route changes the simulated current comes
        with the top cell's own extraction, not built yet.
    * - R14

@@ -233,6 +233,9 @@ stretch row supply_current_temperature is missed at the fast corners at 85 C.
 | `lna_gain` | 1038 um2 | 179 fF, 13 resistors |
 
 The cells are extracted with wiring resistance (parasitics "rc"), which lowers
-the typical current from 3.19 mA (capacitance only) to 3.03 mA. Magic extracts
-no resistance in the wires to an npn13G2, so Q1's emitter and base routes
-carry none.
+the typical current from 3.19 mA (capacitance only) to 3.03 mA. Most of the
+drop comes from 5.6 ohm of VB wiring in `lna_bias` that carries the mirror's
+output current between the tap of the base-balance resistor and the VB port,
+where Rb1 takes Q1's base bias (`tests/misses.md`). Magic extracts no
+resistance in the wires to an npn13G2, so Q1's emitter and base routes carry
+none.

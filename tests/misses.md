@@ -11,5 +11,6 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
+| Mirror current through the VB wiring of `lna_bias` | On the rc-extracted cells the typical supply current is 3.03 mA, and 3.21 mA with every wiring resistor shorted. Shorting one group at a time in the dc bench moved it by +4.5 % for the VB net of `lna_bias` (53 resistors), +0.9 % for ptat_emitter and less than 0.3 % for every other net. One resistor of 5.6 ohm between the VB port and the PMOS drains gives the whole 4.5 %, because the mirror's output current crosses it on its way to Qref's collector, while the base-balance resistor taps on the mirror side and Rb1 on the port side, so Qref's base-emitter voltage sits 1.25 mV above Q1's, against -0.20 mV with the wiring shorted. | The supply_current rows hold. Tapping Rbal and Rb1 at the same point of VB, away from the path of the mirror's current, removes the offset; this comes with the layout of the top cell. |
 | Emitter coupling in `lna_gain` | The extracted netlist has 83 fF from B to E and 43 fF from COL to E, because the wide emitter plates lie over the base and collector wiring | To be counted in Cbe and the feedback when the RF devices are sized. |
 | kTB against the paper (`tests/test_budget.py`, two cases) | kTB in 3.84 MHz at 290 K is -108.13 dBm against the paper's -108.2 dBm, and -104.13 dBm against -104.2 dBm with the 4 dB noise figure, 0.018 dB past the paper's rounding | The paper takes kT as -174 dBm/Hz, where 1.380649e-23 J/K at 290 K gives -173.98 dBm/Hz. Both cases are marked xfail (strict), and every later value of the budget agrees within the paper's rounding. |
