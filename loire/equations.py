@@ -324,17 +324,18 @@ def divider(q1, network, package, r_collector):
         return optimize.brentq(excess, SMALLEST_C, high, xtol=1e-19)
 
     def susceptance(c1):
-        changed = dataclasses.replace(network, c1=c1, c2=c2_for(c1))
+        c2 = c2_for(c1)
+        if c2 is None:
+            return None
+        changed = dataclasses.replace(network, c1=c1, c2=c2)
         return (1 / collector_impedance(q1, changed, package, frequency)).imag
 
     # Step C1 up until the collector turns capacitive, then close in
-    found = [c1 for c1 in numpy.geomspace(SMALLEST_C, LARGEST_C, 400) if c2_for(c1) is not None]
-    for low, high in zip(found, found[1:]):
-        if susceptance(low) < 0 <= susceptance(high):
-            c1 = optimize.brentq(susceptance, low, high, xtol=1e-19)
-            return c1, c2_for(c1)
-    raise EquationsError(f"no C1 and C2 present {r_collector:g} ohm and resonate Lc of {network.lc * 1e9:g} nH "
-                         f"at {frequency / 1e6:g} MHz")
+    c1 = _first_crossing(susceptance, numpy.geomspace(SMALLEST_C, LARGEST_C, 400), rising=True)
+    if c1 is None:
+        raise EquationsError(f"no C1 and C2 present {r_collector:g} ohm and resonate Lc of {network.lc * 1e9:g} nH "
+                             f"at {frequency / 1e6:g} MHz")
+    return c1, c2_for(c1)
 
 
 def input_match(q1, network, package):
@@ -351,15 +352,31 @@ def input_match(q1, network, package):
         return port_impedance(q1, changed, package, frequency).real - package.load
 
     # Cbe lowers the real part from gm Le / Cpi; take the first crossing
-    steps = [0.0, *numpy.geomspace(SMALLEST_C, LARGEST_C, 400)]
-    for low, high in zip(steps, steps[1:]):
-        if excess(low) > 0 >= excess(high):
-            cbe = optimize.brentq(excess, low, high, xtol=1e-19)
-            lb = lb_for(cbe)
-            if lb <= 0:
-                raise EquationsError(f"the input is inductive at {frequency / 1e6:g} MHz without Lb (Lb {lb * 1e9:.3g} nH)")
-            return cbe, lb
-    raise EquationsError(f"no Cbe gives the input {package.load:g} ohm with Le of {network.le * 1e9:g} nH")
+    cbe = _first_crossing(excess, [0.0, *numpy.geomspace(SMALLEST_C, LARGEST_C, 400)], rising=False)
+    if cbe is None:
+        raise EquationsError(f"no Cbe gives the input {package.load:g} ohm with Le of {network.le * 1e9:g} nH")
+    lb = lb_for(cbe)
+    if lb <= 0:
+        raise EquationsError(f"the input is inductive at {frequency / 1e6:g} MHz without Lb (Lb {lb * 1e9:.3g} nH)")
+    return cbe, lb
+
+
+def _first_crossing(function, steps, rising):
+    """Root of function between the first neighbouring steps where it crosses zero upwards (rising) or downwards.
+
+    Steps where function gives None are passed over.
+    """
+    previous = None
+    for step in steps:
+        value = function(step)
+        if value is None:
+            continue
+        if previous is not None:
+            low, below = previous
+            if (below < 0 <= value) if rising else (below > 0 >= value):
+                return optimize.brentq(function, low, step, xtol=1e-19)
+        previous = (step, value)
+    return None
 
 
 def design(q1, match, package):

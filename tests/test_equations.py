@@ -146,6 +146,17 @@ def test_lowest_gain_in_both_orders(values, least):
     assert equations.lowest(values) == least
 
 
+def test_first_crossing_in_each_direction_and_past_gaps():
+    # Falls through zero at 2, rises at 5; the step with no value is passed over
+    def wave(x):
+        return None if x < 0.5 else (x - 2) * (x - 5)
+    steps = [0.0, 1.0, 3.0, 4.0, 6.0, 7.0]
+    assert equations._first_crossing(wave, steps, rising=False) == pytest.approx(2.0)
+    assert equations._first_crossing(wave, steps, rising=True) == pytest.approx(5.0)
+    assert equations._first_crossing(wave, steps[::-1], rising=True) == pytest.approx(2.0)
+    assert equations._first_crossing(lambda x: x + 1, steps, rising=True) is None
+
+
 def test_lowest_of_nothing_fails():
     with pytest.raises(EquationsError, match="no values"):
         equations.lowest([])
