@@ -40,7 +40,7 @@ def extracted_netlists():
 
 @pytest.mark.parametrize("view, name, grid", [
     pytest.param(view, name, grid, id=f"{name}-{grid}-{view}" if grid else f"{name}-{view}",
-                 marks=[pytest.mark.xfail(strict=True, reason="supply_current_temperature: above 4.0 mA when hot")]
+                 marks=[pytest.mark.xfail(strict=True, reason="supply_current_temperature stretch row: the PTAT current leaves the window when hot")]
                  if (view, name, grid) in HOT_FAST else [])
     for view in ("schematic", "extracted") for name, grid in CASES])
 def test_bias_starts_and_restarts(name, grid, view, request, tmp_path):
