@@ -19,6 +19,7 @@ WINDOW = (spec.bound("supply_current", "min", "mA"), spec.bound("supply_current"
 # extracted cells keeps it at 4.00 mA at 1.14 V
 HOT_FAST = {(view, name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
             for view, vdd in (("schematic", 1.14), ("schematic", 1.26), ("extracted", 1.26))}
+HOT_REASON = "supply_current_temperature stretch row: the PTAT current leaves the window when hot"
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +41,7 @@ def extracted_netlists():
 
 @pytest.mark.parametrize("view, name, grid", [
     pytest.param(view, name, grid, id=f"{name}-{grid}-{view}" if grid else f"{name}-{view}",
-                 marks=[pytest.mark.xfail(strict=True, reason="supply_current_temperature stretch row: the PTAT current leaves the window when hot")]
+                 marks=[pytest.mark.xfail(strict=True, reason=HOT_REASON)]
                  if (view, name, grid) in HOT_FAST else [])
     for view in ("schematic", "extracted") for name, grid in CASES])
 def test_bias_starts_and_restarts(name, grid, view, request, tmp_path):
