@@ -13,9 +13,10 @@ from loire.sizing import load
 SIZING = ROOT / "designs/lna/sizing.toml"
 
 # Agreement asked of each hand figure with its second simulation. The hand
-# model leaves out the split of rb around the base-collector capacitance, the
-# substrate network and the collector resistances, which account for the 7 to
-# 10 % seen in the noise match and 2 to 4 % in the input resistance.
+# model lumps the base-collector capacitance at the base terminal and leaves
+# out the substrate network and the collector resistances; the noise match
+# differed by 7 to 10 % and the input resistance by 2 to 4 % at the typical
+# corner. A factor of 2 or a swapped sign lies far outside.
 ZOPT_TOLERANCE = 0.15
 EXCESS_NOISE_TOLERANCE = 0.10
 RN_TOLERANCE = 0.15

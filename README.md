@@ -184,20 +184,21 @@ Le with the ground return alone would give 208 ohm of series real part
 (gm (Le + Lground) / (Cpi + Cbe)). The base-collector capacitance, multiplied by
 1 - Av across the resistive collector load, shunts the base and brings it to
 51 ohm, and Rfb/Cfb moves it to 55 ohm. Cmu therefore sets most of the input
-match at this collector resistance, so a larger collector resistance leaves no
-Cbe that reaches 50 ohm with Le of 0.8 nH.
+match at this collector resistance. With Le of 0.8 nH, a collector resistance
+of 140 ohm leaves no Cbe that reaches 50 ohm, so Le is 1.0 nH here.
 
 `tests/test_equations.py` compares each equation with a second simulation at
 the typical corner. The noise match is compared with ngspice's two-port noise
 analysis (`sp ... 1`) of the same eight units at the same bias in
 `tests/cases/npn_noise.sp`, and the input impedance and gain with `.sp` on the
 stage in `tests/cases/stage_sp.sp`, which holds an ideal Le, ideal capacitors
-and the specification's package. The figures below are from that test run.
+and the specification's package. The figures below were printed by
+`pytest -s tests/test_equations.py`.
 
 | Figure | Hand | Second simulation | Asked agreement |
 | --- | --- | --- | --- |
 | gm of a unit | 12.75 mS | Ic/VT = 13.30 mS | 10 % |
-| fT | 49.92 GHz (f \|h21\|) | 49.70 GHz (gm / 2pi(Cpi + Cmu)) | 5 % |
+| fT | 49.92 GHz (f \|h21\|) | 49.70 GHz (gm / (1 + gm re) / 2pi(Cpi + Cmu)) | 5 % |
 | Zopt of Q1 at 2140 MHz | 165.4 + j138.3 ohm | 155.2 + j153.9 ohm | 15 % in each part |
 | NFmin of Q1, source at the device temperature | 0.223 dB | 0.221 dB | 10 % of F - 1 |
 | Rn of Q1 | 7.22 ohm | 7.80 ohm | 15 % |
@@ -207,9 +208,8 @@ and the specification's package. The figures below are from that test run.
 
 ngspice refers its two-port noise figure to a source at the circuit
 temperature, so the comparison does the same. The printed NFmin is referred to
-290 K. The hand model places Cmu between the internal nodes and leaves out the
-substrate network and the collector resistances, which accounts for most of the
-difference.
+290 K. The hand model lumps the base-collector capacitance at the base terminal
+and leaves out the substrate network and the collector resistances.
 
 ## Figures
 
