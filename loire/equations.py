@@ -197,6 +197,11 @@ def _omega(frequency):
     return 2 * math.pi * frequency
 
 
+def _offchip_loss(inductance, package):
+    """Series resistance of an off-chip inductor at the specification's Q, taken at the band centre."""
+    return _omega(package.f_centre) * inductance / package.q_offchip
+
+
 def output_admittance(network, package, frequency):
     """Admittance that C1, C2 and the RFOUT pad, bond wire and load present at the collector."""
     w = _omega(frequency)
@@ -211,8 +216,7 @@ def feedback_admittance(network, frequency):
 def collector_impedance(device, network, package, frequency):
     """Impedance at the collector: output match, Lc with its loss through the bond wire, pad, Ccs and feedback."""
     w = _omega(frequency)
-    lc_loss = _omega(package.f_centre) * network.lc / package.q_offchip
-    supply = 1 / (1j * w * (network.lc + package.l_bond) + lc_loss)
+    supply = 1 / (1j * w * (network.lc + package.l_bond) + _offchip_loss(network.lc, package))
     shunt = 1j * w * (package.c_pad + device.ccs + device.cmu) + feedback_admittance(network, frequency)
     return 1 / (output_admittance(network, package, frequency) + supply + shunt)
 
@@ -261,7 +265,7 @@ def _pad_impedance(device, network, package, frequency):
 
 def port_impedance(device, network, package, frequency):
     """Impedance at the RF input port: Lb with its loss, the bond wire, the pad, Cin and the base."""
-    series = 1j * _omega(frequency) * (network.lb + package.l_bond) + _omega(package.f_centre) * network.lb / package.q_offchip
+    series = 1j * _omega(frequency) * (network.lb + package.l_bond) + _offchip_loss(network.lb, package)
     return series + _pad_impedance(device, network, package, frequency)
 
 

@@ -35,6 +35,10 @@ def ideal_device(**changes):
     return Device(**values)
 
 
+# Choices of the hand design in the cases that solve it without the kit's model
+MATCH = {"le_nh": 1.0, "lc_nh": 3.9, "cin_pf": 5.0, "rfb_ohm": 2900, "cfb_pf": 4.5, "r_collector_ohm": 140}
+
+
 def relative(hand, simulated):
     return abs(hand / simulated - 1)
 
@@ -105,8 +109,7 @@ def package():
 
 @pytest.fixture(scope="module")
 def ideal_design(package):
-    match = {"le_nh": 1.0, "lc_nh": 3.9, "cin_pf": 5.0, "rfb_ohm": 2900, "cfb_pf": 4.5, "r_collector_ohm": 140}
-    return equations.design(ideal_device(), match, package)
+    return equations.design(ideal_device(), MATCH, package)
 
 
 def test_design_matches_the_port_and_resonates_the_collector(ideal_design, package):
@@ -128,15 +131,13 @@ def test_matched_gain_is_the_available_power_into_the_collector(ideal_design, pa
 
 
 def test_design_fails_when_le_is_too_small(package):
-    match = {"le_nh": 0.01, "lc_nh": 3.9, "cin_pf": 5.0, "rfb_ohm": 2900, "cfb_pf": 4.5, "r_collector_ohm": 140}
     with pytest.raises(EquationsError, match="no Cbe gives the input 50 ohm with Le of 0.01 nH"):
-        equations.design(ideal_device(), match, package)
+        equations.design(ideal_device(), {**MATCH, "le_nh": 0.01}, package)
 
 
 def test_design_fails_when_lc_cannot_resonate(package):
-    match = {"le_nh": 1.0, "lc_nh": 300.0, "cin_pf": 5.0, "rfb_ohm": 2900, "cfb_pf": 4.5, "r_collector_ohm": 140}
     with pytest.raises(EquationsError, match="resonate Lc of 300 nH"):
-        equations.design(ideal_device(), match, package)
+        equations.design(ideal_device(), {**MATCH, "lc_nh": 300.0}, package)
 
 
 @pytest.mark.parametrize("values, least", [
