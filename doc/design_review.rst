@@ -9,7 +9,9 @@ kit's decks and signoff, added R15 to R17. A later review of the changed plan
 added R18 to R23. Its reviewer reported R18 to R22, of which R18 was checked
 against the landed extraction, while R19 to R22 rest on the reviewer's
 arithmetic and runs, which were read and not rerun. R23 came from a study of
-the two-tone bench on the stabilised design. This table keeps each finding with
+the two-tone bench on the stabilised design. R24 to R30 came from the
+review of the block with the kit's devices and from a reviewer of the plan
+as it changed then. This table keeps each finding with
 its failing case, the fix that was taken, and the test or sign-off run that
 covers it. A finding whose test comes with a part that is not built yet names
 that part, which stays open in ``signoff/pending`` until it lands.
@@ -31,8 +33,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The source resistor gets dtemp = 16.85 minus the corner temperature,
        so it is noisy at 290 K.
      - ``tests/test_noise.py`` reads a matched 3.01 dB pad through the noise
-       deck as 3.0103 dB at 16.85 C and 3.4928 dB at 85 C. The nf row on the
-       block comes with the noise bench on the top cell.
+       deck as 3.0103 dB at 16.85 C and 3.4928 dB at 85 C, and
+       ``tests/test_lna_rf.py`` compares the noise bench on the block with
+       ngspice's two-port noise analysis referred to 290 K. The nf row runs on
+       the block's schematic at every corner in ``signoff run``; the row on
+       the extracted block comes with the top cell's layout.
    * - R2
      - A VDD-minus-Vbe reference gave 4.11 to 4.36 mA at the fast corner, and
        2.38 to 5.26 mA over -20 to 85 C and 1.14 to 1.26 V.
@@ -104,7 +109,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - low
      - The output termination is noiseless (noisy=0).
      - ``tests/test_noise.py`` reads a through connection as 0.00 dB within
-       0.02 dB at 16.85 C and 85 C.
+       0.02 dB at 16.85 C and 85 C. The noise bench of the block
+       (``benches/noise.sp``) is rendered from the same deck.
    * - R9
      - A design at 3.45 mA passes the corners, yet 3 of its 40 mismatch
        samples lie above the supply_current window, and the hand IIP3 misses
@@ -135,8 +141,12 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - high
      - mu is swept at 200 points a decade from 50 MHz to 20 GHz in every
        sign-off run and refined around its lowest point.
-     - The sp bench, with a test that a planted narrow dip between two coarse
-       points is found. Comes with the sp bench, not built yet.
+     - ``benches/sp.sp`` sweeps mu this way in every run of
+       ``signoff run``, at every corner and mismatch sample.
+       ``tests/test_sp.py`` finds a dip planted at 14.8 GHz between two points
+       of a ten-point sweep (1.355 on those points, 1.004 on the bench's
+       sweep), and checks the lowest mu below 10 GHz against the sweep it is
+       taken from, with the lowest point first and last.
    * - R12
      - No trial of the search measures bypass, so area alone shrinks Mbyp and
        Cfb and the bypass loss grows unseen.
@@ -178,9 +188,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - high
      - A stabilising network (Rstab) is part of the block and is sized with
        the rest. The bench's package stays ideal.
-     - The stability row at every corner, judged on the mu sweep of R11, on
-       the schematic and after extraction. Comes with the sp bench and the top
-       cell's own extraction, not built yet.
+     - The stability row at every corner on the block's schematic, judged on
+       the mu sweep of R11 in ``signoff run``. Rstab and Cstab stay in the
+       chosen sizing (doc/stability.md). The row after extraction comes with
+       the top cell's own extraction, not built yet.
    * - R16
      - A peak Vce of 1.6 V leaves a swing of 0.4 V, so with 2.5 mA in Q1 the
        output power is at most -3 dBm, and an ICP1dB of -14 dBm then allows at
@@ -232,8 +243,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
        resistors found an RFOUT shunt of 1 kohm and 1.97 pF that, with the
        match re-tuned, held the lower of mu and mu' at 1.0014 at typical and
        slow for 0.23 dB of S21.
-     - The stability study and the stability row at every corner, which come
-       with the sp bench, not built yet.
+     - doc/stability.md, whose attempts book every point's S21 at its worst
+       corner beside its mu, and the s21 and stability rows at every corner on
+       the block's schematic in ``signoff run``.
    * - R20
      - Lc at a Q of 30 is a parallel loss near 1 kohm, which takes 0.66 dB of
        the collector power at 140 ohm, so at 2.85 mA the gain at an ICP1dB of
@@ -295,3 +307,75 @@ that part, which stays open in ``signoff/pending`` until it lands.
        and ``tests/test_iip3.py`` runs the measurement on the stage. The iip3
        row at every corner comes with the two-tone bench on the top cell, not
        built yet.
+   * - R24
+     - The first sizing with the kit's devices (Q1 of 8 units of Nx 8, a
+       1.13 nH spiral with 3.3 ohm at 2.14 GHz, Rfb 2.9 kohm, a 100 um Mbyp)
+       gave a lowest mu of 0.48 at 1.57 GHz at typical and 0.06 at
+       slow_cap_low. Q1's Cmu sees the Lc tank below its resonance as an
+       inductive load and gives the base a negative conductance.
+     - high
+     - Q1's emitter area is a stability variable, sized with the match. Q1 is
+       24 units of Nx 1 and Qref 3, with the networks re-sized by a seeded
+       search (doc/stability.md).
+     - The stability row on the block's schematic at every corner in
+       ``signoff run``, and ``tests/test_lna_rf.py``, which runs the sp bench
+       over 40 mismatch samples and finds the least base conductance under any
+       passive collector load negative at 1.57 GHz for the first sizing and
+       positive for the chosen one. ``python -m loire.stability mechanism``
+       reruns the mechanism (0.480 at 1.56 GHz, 1.003 with Cmu cancelled). The
+       row on the extracted block comes with the top cell's layout.
+   * - R25
+     - One two-tone transient of ``lna_bias`` and ``lna_gain`` took about
+       120 s against 8 s for the stage with an ideal bias current, so the
+       large-signal benches at five corners would take hours in every CI
+       run.
+     - medium
+     - The large-signal benches are timed before they are relied on, with
+       settling and step chosen against a reference run.
+     - Comes with the large-signal benches, not built yet.
+   * - R26
+     - Halving Q1 to 4 units of Nx 8 with every other value kept leaves mu
+       below 1 at the slow corners, where the spiral's loss is highest.
+     - high
+     - The spiral is sized with Q1's area and the match is re-centred over
+       the corners; every claimed point gives all five corners.
+     - doc/stability.md, from ``python -m loire.stability attempts``: the
+       halved Q1 reads 0.905 at 1.97 GHz at slow_cap_low, and the chosen
+       point is given at all five corners. The stability row at every corner
+       in ``signoff run``.
+   * - R27
+     - The extraction of the first ``lna_gain`` held 43 fF from COL to E and
+       83 fF from B to E, because the emitter plate lay over the collector
+       and base wiring, and 43 fF from COL to E takes mu of a halved Q1 below
+       1 above 17.5 GHz.
+     - high
+     - The rows of Q1's array join their emitters at one end, so no emitter
+       metal lies over the base or collector, and base and collector meet
+       Metal2 only 1.3 and 1.5 um from the emitter.
+     - ``python -m loire.couplings`` prints the extracted couplings (15.6 fF
+       B-E, 15.0 fF COL-E, 0.4 fF B-COL), and ``tests/test_couplings.py``
+       holds them to at most twice those values, with which doc/stability.md
+       keeps mu at 1.0053 or more at every corner. The optimiser's use of them
+       comes with the optimiser.
+   * - R28
+     - A two-tone transient of the block stopped with "Timestep too small" at
+       the start-up sense transistor with abstol 1e-15.
+     - high
+     - The block's tolerances are chosen on the block by an accuracy test
+       against a reference run, and a run that stops fails its row.
+     - Comes with the large-signal benches, not built yet.
+   * - R29
+     - Sixty two-tone runs at 120 s take 60 minutes on two cores, so the
+       large-signal benches do not fit CI as planned.
+     - high
+     - The cost of a run comes down about three and a half times before the
+       benches are relied on, and the budget is set from a timed sign-off
+       pinned to two cores.
+     - Comes with the large-signal benches, not built yet.
+   * - R30
+     - A screening margin that adds the measured shortfall learns the wrong
+       quantity, so a candidate with the same hand error fails again.
+     - medium
+     - A screening margin for each corner, the largest hand-minus-measured
+       error seen plus 0.3 dB.
+     - Comes with the optimiser, not built yet.

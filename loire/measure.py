@@ -227,6 +227,18 @@ def edwards_sinsky(s11, s12, s21, s22):
     return mu, mu_prime
 
 
+def base_conductance(y11, y12, y21, y22):
+    """The lowest input conductance at port 1 over every passive load on port 2.
+
+    With Yin = y11 - y12 y21 / (y22 + YL), the least of Re Yin over Re YL >= 0 is
+    Re y11 - (|y12 y21| + Re(y12 y21)) / (2 Re y22). A port 2 with no loss of its own
+    (Re y22 <= 0) has no such bound."""
+    if not y22.real > 0:
+        raise ValueError(f"Re y22 = {y22.real:.4g} S: port 2 has no loss of its own")
+    loop = y12 * y21
+    return y11.real - (abs(loop) + loop.real) / (2 * y22.real)
+
+
 # Plan file written by the two-tone deck
 
 

@@ -10,7 +10,12 @@ import jinja2
 
 from . import ROOT, spiral
 from .equations import cmim_side_um, rppd_length_um
-from .sizing import SIZING, load
+from .sizing import SIZING, SizingError, load
+
+# Limits of the kit's cap_cmim and rppd PCells (sg13g2_tech.json)
+CMIM_MAX_PF = 8.0
+CMIM_MIN_SIDE_UM = 1.14
+RPPD_MIN_UM = 0.5
 
 # Cells in netlisting order, each after the cells it instantiates
 CELLS = {
@@ -33,13 +38,27 @@ def banner(cell, comment):
 def geometry(sizing):
     """Drawn sizes in um of the block's capacitors and resistors, from their values in the sizing file.
 
-    The spiral is checked against the kit's smallest inner diameter on the way.
-    """
+    The spiral is checked against the kit's smallest inner diameter on the way, and every
+    capacitor and resistor against the limits of the kit's PCells."""
     turns = sizing.spiral
     spiral.Spiral(turns.w_um * 1e-6, turns.s_um * 1e-6, turns.d_um * 1e-6, turns.turns)
     capacitors, resistors = sizing.capacitors, sizing.resistors
-    sides = {name[:-3]: cmim_side_um(value * 1e-12) for name, value in capacitors.items()}
-    lengths = {name[:-4]: rppd_length_um(resistors[name], resistors.w_um) for name in ("rfb_ohm", "rstab_ohm", "rg_ohm")}
+    sides = {}
+    for name, value in capacitors.items():
+        if value > CMIM_MAX_PF:
+            raise SizingError(f"capacitors.{name} = {value:g} pF is more than one cap_cmim holds ({CMIM_MAX_PF:g} pF)")
+        sides[name[:-3]] = cmim_side_um(value * 1e-12)
+        if sides[name[:-3]] < CMIM_MIN_SIDE_UM:
+            raise SizingError(f"capacitors.{name} = {value:g} pF needs a cap_cmim side under the kit's "
+                              f"{CMIM_MIN_SIDE_UM:g} um")
+    if resistors.w_um < RPPD_MIN_UM:
+        raise SizingError(f"resistors.w_um = {resistors.w_um:g} is under the kit's rppd width of {RPPD_MIN_UM:g} um")
+    lengths = {}
+    for name in ("rfb_ohm", "rstab_ohm", "rg_ohm"):
+        lengths[name[:-4]] = rppd_length_um(resistors[name], resistors.w_um)
+        if lengths[name[:-4]] < RPPD_MIN_UM:
+            raise SizingError(f"resistors.{name} = {resistors[name]:g} ohm needs an rppd shorter than the kit's "
+                              f"{RPPD_MIN_UM:g} um at w {resistors.w_um:g} um")
     return {**sides, **lengths}
 
 

@@ -77,14 +77,23 @@ def parse(log, where="the log"):
     return figures
 
 
-def typical_dc(folder=ROOT / "build/sim/dc_typical", extra="", netlist_folder=ROOT / "build/netlist",
-               bench=ROOT / "benches/dc.sp", cells=("lna_bias", "lna_gain", "lna")):
-    """A dc bench at the typical corner on the schematic netlists, with the spiral's subcircuit beside them."""
-    from .spec import corner
+CELLS = ("lna_bias", "lna_gain", "lna")
 
+
+def block(bench, corner, folder, netlist_folder=ROOT / "build/netlist", seed=None, extra="", cells=CELLS):
+    """A bench of the block at a corner on the schematic netlists, with the spiral's subcircuit beside them."""
     netlists = [Path(netlist_folder, f"{cell}.spice") for cell in cells]
     netlists.append(Path(netlist_folder).parent / "spice/inductor.spice")
     for path in netlists:
         if not path.is_file():
             raise SimulationError(f"{path} is missing: run make netlist first")
-    return run(deck("LNA dc bench at typical", corner("typical"), netlists, bench, extra=extra), folder)
+    title = f"LNA {Path(bench).stem} bench at {corner.name}"
+    return run(deck(title, corner, netlists, bench, seed=seed, extra=extra), folder)
+
+
+def typical_dc(folder=ROOT / "build/sim/dc_typical", extra="", netlist_folder=ROOT / "build/netlist",
+               bench=ROOT / "benches/dc.sp", cells=CELLS):
+    """The dc bench at the typical corner on the schematic netlists."""
+    from .spec import corner
+
+    return block(bench, corner("typical"), folder, netlist_folder, extra=extra, cells=cells)

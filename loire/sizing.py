@@ -73,6 +73,27 @@ class Sizing:
     def as_dict(self):
         return {section: {key: self._values[section, key] for key in keys} for section, keys in SCHEMA.items()}
 
+    def changed(self, values):
+        """A copy with values by (section, key) replaced; an unknown key raises SizingError."""
+        for section, key in values:
+            if key not in SCHEMA.get(section, {}):
+                raise SizingError(f"{section}.{key} is not a sizing key")
+        return Sizing({**self._values, **values})
+
+
+def _toml_number(value):
+    if isinstance(value, int):
+        return str(value)
+    return repr(float(f"{value:.4g}"))
+
+
+def dump(sizing, header):
+    """TOML text of a sizing under a header of comment lines, floats to four digits."""
+    lines = [f"# {line}".rstrip() for line in header.splitlines()]
+    for section, values in sizing.as_dict().items():
+        lines += ["", f"[{section}]"] + [f"{key} = {_toml_number(value)}" for key, value in values.items()]
+    return "\n".join(lines) + "\n"
+
 
 class _Section(dict):
     __getattr__ = dict.__getitem__

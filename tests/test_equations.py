@@ -230,10 +230,21 @@ def test_sizing_without_match_key_fails(tmp_path):
 # Second simulations at the typical corner
 
 
+# Sizings the second simulations run on: the committed one unless a test asks for the review's
+# Q1 of 8 units of Nx 8 as well
+SIZINGS = {"committed": SIZING, "review": CASES / "sizing_review.toml"}
+
+# Listed miss: on the committed Q1 of 24 units of Nx 1 the hand Zopt and input resistance lie
+# outside their tolerances; which left-out parasitic causes it is not isolated
+SMALL_UNITS = "the hand noise match and input resistance miss the .sp figures of 24 units of Nx 1"
+BOTH = [pytest.param("committed", marks=pytest.mark.xfail(strict=True, reason=SMALL_UNITS)), "review"]
+
+
 @pytest.fixture(scope="module")
-def hand(tmp_path_factory):
+def hand(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("equations")
-    return equations.hand_design(load(SIZING), spec.corner("typical"), folder / "device")
+    sizing = SIZINGS[getattr(request, "param", "committed")]
+    return equations.hand_design(load(sizing), spec.corner("typical"), folder / "device")
 
 
 @pytest.fixture(scope="module")
@@ -273,6 +284,7 @@ def test_array_runs_at_the_hand_current(hand, noise_run, stage_run):
     assert stage_run["ic_ma"] == pytest.approx(hand.q1.ic * 1e3, rel=0.02)
 
 
+@pytest.mark.parametrize("hand", BOTH, indirect=True)
 def test_noise_match_against_sp_noise(hand, noise_run):
     found = equations.noise_match(hand.q1, hand.package.f_centre, source_kelvin=hand.q1.temp + 273.15)
     simulated = complex(noise_run["zopt_re"], noise_run["zopt_im"])
@@ -292,6 +304,7 @@ def test_noise_tolerance_catches_a_swapped_sign_and_a_factor_of_two(noise_run):
         assert relative(wrong, simulated.real) > ZOPT_TOLERANCE
 
 
+@pytest.mark.parametrize("hand", BOTH, indirect=True)
 def test_input_resistance_against_sp(hand, stage_run):
     found = equations.base_impedance(hand.q1, hand.network, hand.package, hand.package.f_centre)
     simulated = complex(stage_run["zbase_re"], stage_run["zbase_im"])

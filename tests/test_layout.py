@@ -42,7 +42,8 @@ def count(inventory, kind, **size):
 def changed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
     text = SIZING.read_text()
-    for old, new in [("[q1]\nunits = 8\nnx = 8", "[q1]\nunits = 6\nnx = 5"),
+    for old, new in [("[q1]\nunits = 24\nnx = 1", "[q1]\nunits = 16\nnx = 2"),
+                     ("[qref]\nunits = 3\nnx = 1", "[qref]\nunits = 5\nnx = 1"),
                      ("[rb1]\nw_um = 1.0\nl_um = 15.2", "[rb1]\nw_um = 1.0\nl_um = 12.5"),
                      ("[ptat]\nunits = 4", "[ptat]\nunits = 2"),
                      ("l_um = 30.7\nsegments = 4", "l_um = 25.0\nsegments = 3")]:

@@ -347,12 +347,12 @@ def npn_rows(drawing, rows, x=0.0, y=0.0, align="centre"):
     """Place rows of npn13G2 units, each given as (name, Nx), so that neighbours share their ring.
 
     Even rows are flipped, so rows 0 and 1 turn their bases to each other. Shorter rows are
-    centred on the longest or aligned to its right end. Returns the units row by row."""
+    centred on the longest or aligned to its left or right end. Returns the units row by row."""
     placed = [[Npn(drawing, name, nx, index % 2 == 0) for name, nx in row] for index, row in enumerate(rows)]
     widths = [sum(unit.ring.width - unit.thickness for unit in row) + row[0].thickness for row in placed]
     bottom = y
     for row, width in zip(placed, widths):
-        left = x + snap((max(widths) - width) / (1 if align == "right" else 2))
+        left = x + snap((max(widths) - width) * {"left": 0.0, "centre": 0.5, "right": 1.0}[align])
         for unit in row:
             unit.shift(left - unit.ring.left, bottom - unit.ring.bottom)
             left += unit.ring.width - unit.thickness

@@ -108,10 +108,12 @@ for row in ptat:
 ptat_emitter = drawing.rect("Metal4", hull(unit.emitter for unit in pair_b))
 
 # Make the remaining devices
+# Line Qref's rows up on the left, where the logic's ground strip and Rptat meet its ring. A shorter
+# row centred over the other left them on bare substrate, joined to GND only through the ptap.
 columns = -(-s.qref.units // 2)
 names = [f"QR{index + 1}" for index in range(s.qref.units)]
 qref = npn_rows(drawing, [[(name, s.qref.nx) for name in names[:columns]],
-                          [(name, s.qref.nx) for name in names[columns:]]])
+                          [(name, s.qref.nx) for name in names[columns:]]], align="left")
 qref_units = [unit for row in qref for unit in row]
 segments = [drawing.device("rppd", rotation=90, w=um(s.rbal.w_um), l=um(s.rbal.l_um), b="0")
             for _ in range(s.rbal.segments)]

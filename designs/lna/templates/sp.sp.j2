@@ -5,7 +5,7 @@
 * S-parameters between 50 ohm ports: the band figures at {{ band_points }} points from
 * f_low to f_high, and the lower of the Edwards-Sinsky factors mu and mu' at
 * {{ per_decade }} points a decade from {{ sweep_low }} to {{ sweep_high }} Hz, refined around the
-* lowest point.
+* lowest point, over the whole sweep and below {{ below }} Hz.
 .csparam band_low = {f_low}
 .csparam band_high = {f_high}
 
@@ -26,6 +26,11 @@ echo "s22_max_db = $&s22_max_db"
 
 * stability over the wide sweep
 sp dec {{ per_decade }} {{ sweep_low }} {{ sweep_high }}
+set sweep_plot = $curplot
+{%- for name, stability, fine in ((lowest, stability, true), (lowest_below, stability_below, false)) %}
+
+* {{ name }}: lowest point of the sweep{{ " below %s Hz" % below if not fine }}
+setplot $sweep_plot
 {{ stability }}
 let points = length(factor)
 let below = frequency[0]
@@ -37,8 +42,8 @@ if best < points - 1
   let above = frequency[best + 1]
 end
 let coarse_f = frequency[best]
-echo "mu_coarse_min = $&lowest"
-echo "mu_coarse_hz = $&coarse_f"
+echo "{{ name }}_coarse = $&lowest"
+echo "{{ name }}_coarse_hz = $&coarse_f"
 
 * Refine between the neighbours of the lowest point; the coarse figures go
 * through shell variables, because a new analysis hides the old plot's vectors
@@ -48,12 +53,13 @@ set refine_high = $&above
 sp lin {{ refine_points }} $refine_low $refine_high
 {{ stability }}
 let fine_f = frequency[best]
-let mu_min = $coarse_min
-if lowest < mu_min
-  let mu_min = lowest
+let figure = $coarse_min
+if lowest < figure
+  let figure = lowest
 end
-echo "mu_min = $&mu_min"
-echo "mu_min_hz = $&fine_f"
+echo "{{ name }} = $&figure"
+echo "{{ name }}_hz = $&fine_f"
+{%- if fine %}
 
 * S-parameters at the refined lowest point, for a check outside ngspice
 {%- for row, column in ((1, 1), (1, 2), (2, 1), (2, 2)) %}
@@ -64,7 +70,9 @@ echo "fine_s{{ row }}{{ column }}_re = $&part_re"
 echo "fine_s{{ row }}{{ column }}_im = $&part_im"
 {%- endfor %}
 let fine_lowest = lowest
-echo "mu_fine_min = $&fine_lowest"
+echo "{{ name }}_fine = $&fine_lowest"
+{%- endif %}
+{%- endfor %}
 .endc
 
 .end

@@ -11,9 +11,17 @@ while index < length(mu)
   if mu_prime[index] < mu[index]
     let factor[index] = mu_prime[index]
   end
+{%- if below %}
+  if real(frequency[index]) < {{ below }}
+    if factor[index] < factor[best]
+      let best = index
+    end
+  end
+{%- else %}
   if factor[index] < factor[best]
     let best = index
   end
+{%- endif %}
   let index = index + 1
 end
 let lowest = factor[best]

@@ -12,11 +12,14 @@ file `designs/lna/sizing.toml`. The two central cells, `lna_bias` (the
 supply-independent bias with its bypass power-down) and `lna_gain` (the gain
 transistor Q1 with its base resistor), have schematics and layouts. The block
 `lna` adds the degeneration spiral, simulated with Loire's own model, and the
-RF devices, and has a schematic only. The coherent two-tone measurement that
-the iip3 and bypass benches will use is built and tested on the degenerated
-stage. The RF benches on the block, the spiral's layout, the layout of `lna`
-and the optimiser come later; `signoff/pending` lists what is not built or not
-met yet.
+RF devices, and has a schematic only. Its dc, S-parameter and noise benches
+run in sign-off at every corner and over mismatch, where the block is stable
+from 50 MHz to 20 GHz and meets the s21, s11, nf and stability rows on its
+schematic; doc/stability.md gives the study that sized it. The coherent
+two-tone measurement that the iip3 and bypass benches will use is built and
+tested on the degenerated stage. The large-signal benches on the block, the
+spiral's layout, the layout of `lna` and the optimiser come later;
+`signoff/pending` lists what is not built or not met yet.
 
 ## Quick start
 
@@ -63,9 +66,10 @@ to ground, so the bias and Q1 draw only leakage.
 | BYP | mode: low for high gain, high (VDD) for bypass |
 | VB | mirror node, decoupled by Cdec, to Rb1 of `lna_gain` |
 
-`lna_gain` holds Q1, built from eight npn13G2 units at the current density
-of Qref, and its base resistor Rb1. A base-balance resistor in series with
-Qref's base cancels the base-current drop across Rb1.
+`lna_gain` holds Q1, built from npn13G2 units at the current density of
+Qref, and its base resistor Rb1; the sizing file gives the count and Nx of
+both. A base-balance resistor in series with Qref's base cancels the
+base-current drop across Rb1.
 
 | Port | Function |
 | --- | --- |
@@ -128,8 +132,8 @@ current-sheet expression (1.41 against 1.43 nH at w 6 um, s 3 um, d 150 um
 and 2 turns, where a swapped inner and outer diameter or a doubled turn count
 misses by 92 % and 294 %), the resistance and skin factor by hand, and the
 subcircuit's L and Q in an ngspice `.ac` run within 1 %. The sizing file's
-spiral (w 6 um, s 3 um, d 123 um, 2 turns) gives 1.126 nH, 1.68 ohm at dc and
-3.26 ohm at 2.14 GHz.
+spiral (w 8.28 um, s 3 um, d 82.15 um, 2 turns) gives 0.684 nH, 0.90 ohm at dc
+and 1.74 ohm at 2.14 GHz.
 
 ## Flow
 
@@ -140,26 +144,29 @@ spiral (w 6 um, s 3 um, d 123 um, 2 turns) gives 1.126 nH, 1.68 ohm at dc and
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
 | `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
+| `python -m loire.couplings NETLIST` | the B-E, COL-E and B-COL couplings of an extracted `lna_gain` such as `build/extracted/lna_gain.spice`, printed as name = value in fF |
+| `python -m loire.stability COMMAND` | the stability study of doc/stability.md: `corners` runs dc, sp and noise of a sizing file at every corner (or `--samples 40`, with `--couplings` and `--bond`), `attempts` and `mechanism` print its tables, and `search --seed 1 --trials 200 --stretch` repeats the search that found the sizing |
 | `make views` | copies the generated schematics, symbols and netlists to `designs/lna/xschem` and `designs/lna/netlist`, and the generated benches to `benches`, where they are committed |
 | `make signoff` | `signoff run signoff/lna.toml`, with its report in `build/signoff/lna` |
 | `make lock` | copies the locked limits file from the shared lock; never run by CI |
 
-The sizing file holds the first hand values of the cells and the RF devices
-of the block. They are a starting point for the optimiser, not an optimum. The
-RF devices, Rb1 and the off-chip Lb and Lc take the stabilised point of a study
-with the kit's cap_cmim and rppd (Cbe 0.29 pF, C1 0.77 pF, C2 0.10 pF, Rstab
-1 kohm with 1.97 pF, Lb 2.56 nH and Lc 3.94 nH), which the project's benches
-have not measured yet. The hand design of `loire equations` solves its own
-Cbe, Lb, C1 and C2 from the choices of the `[match]` section instead.
+The sizing file holds the first hand values of the bias cell, and the
+stable point of the stability study for Q1, Qref, the spiral, the RF devices
+and the off-chip Lb and Lc (doc/stability.md). They are a starting point for
+the optimiser, not an optimum. The hand design of `loire equations` solves its
+own Cbe, Lb, C1 and C2 from the choices of the `[match]` section instead.
 Capacitors are given in pF and resistors in ohm, and `loire netlist` draws
 them as square cap_cmim and as rppd of the given width from the kit's typical
-area, perimeter, sheet and contact values.
+area, perimeter, sheet and contact values. It refuses a capacitor above the
+8 pF that one cap_cmim holds or with a side under 1.14 um, and an rppd
+shorter or narrower than 0.5 um.
 
-The dc bench, `benches/dc.sp`, is rendered from `designs/lna/templates/dc.sp.j2`
-with the off-chip Lb and Lc of the sizing file. It places the specification's
-package between ideal sources and the block `lna`: the bond wires, the pads,
-the ground return, Lb and Lc with their loss, and a decoupling capacitor after
-the supply's bond wire. The bench prints `supply_current_ma` with BYP low and
+The benches of the block, `benches/dc.sp`, `benches/sp.sp` and
+`benches/noise.sp`, are rendered from their templates in
+`designs/lna/templates` with the off-chip Lb and Lc of the sizing file. Each
+places the specification's package (`package.sp.j2`) between ideal sources and
+the block `lna`: the bond wires, the pads, the ground return, Lb and Lc with
+their loss, and a decoupling capacitor after the supply's bond wire. The bench prints `supply_current_ma` with BYP low and
 `bypass_current_ua` with BYP high. `tests/test_dc.py` compares the block's
 current at typical with that of the landed cells with ideal stand-ins
 (`tests/cases/dc_cells.sp`): 2.921 mA against 3.197 mA, 8.6 % lower, because
@@ -246,39 +253,44 @@ below are from `make equations` in `.ci/run`, at the typical corner.
 
 | Element | Value | Set by |
 | --- | --- | --- |
-| Q1 | 8 x npn13G2 Nx 8 at 2.751 mA | sizing file and the bias equations |
+| Q1 | 24 x npn13G2 Nx 1 at 2.751 mA | sizing file and the bias equations |
 | Le | 1.000 nH | sizing file |
-| Cbe | 0.341 pF | 50 ohm at the RF port |
-| Lb | 2.234 nH | input resonance with the bond wire and pad |
+| Cbe | 1.571 pF | 50 ohm at the RF port |
+| Lb | 1.665 nH | input resonance with the bond wire and pad |
 | Cin, Rfb, Cfb | 5 pF, 2900 ohm, 4.5 pF | sizing file |
-| C1, C2 | 1.844 pF, 1.066 pF | 140 ohm at the collector, resonant with Lc |
+| C1, C2 | 2.146 pF, 1.305 pF | 140 ohm at the collector, resonant with Lc |
 | Lc | 3.9 nH | sizing file, Q of 30 |
 
-Le with the ground return alone would give 208 ohm of series real part
-(gm (Le + Lground) / (Cpi + Cbe)). The base-collector capacitance, multiplied by
-1 - Av across the resistive collector load, shunts the base and brings it to
-51 ohm, and Rfb/Cfb moves it to 55 ohm. Cmu therefore sets most of the input
-match at this collector resistance. With Le of 0.8 nH, a collector resistance
-of 140 ohm leaves no Cbe that reaches 50 ohm, so Le is 1.0 nH here.
+Le with the ground return gives 65.7 ohm of series real part
+(gm (Le + Lground) / (Cpi + Cbe)) with this Cbe. The base-collector
+capacitance, multiplied by 1 - Av across the resistive collector load, shunts
+the base and brings it to 52.0 ohm, and Rfb/Cfb moves it to 54.1 ohm. The
+`[match]` section is the hand design's own; the RF devices of the block come
+from the stability study instead (doc/stability.md).
 
 `tests/test_equations.py` compares each equation with a second simulation at
 the typical corner. The noise match is compared with ngspice's two-port noise
-analysis (`sp ... 1`) of the same eight units at the same bias in
+analysis (`sp ... 1`) of the same units at the same bias in
 `tests/cases/npn_noise.sp`, and the input impedance and gain with `.sp` on the
 stage in `tests/cases/stage_sp.sp`, which holds an ideal Le, ideal capacitors
 and the specification's package. The figures below were printed by
-`pytest -s tests/test_equations.py`.
+`pytest -s tests/test_equations.py`. The noise match and the impedance into
+the base also run on the review's Q1 of 8 units of Nx 8
+(`tests/cases/sizing_review.toml`), where they were first compared.
 
 | Figure | Hand | Second simulation | Asked agreement |
 | --- | --- | --- | --- |
-| gm of a unit | 12.75 mS | Ic/VT = 13.30 mS | 10 % |
-| fT | 49.92 GHz (f \|h21\|) | 49.70 GHz (gm / (1 + gm re) / 2pi(Cpi + Cmu)) | 5 % |
-| Zopt of Q1 at 2140 MHz | 165.4 + j138.3 ohm | 155.2 + j153.9 ohm | 15 % in each part |
-| NFmin of Q1, source at the device temperature | 0.223 dB | 0.221 dB | 10 % of F - 1 |
-| Rn of Q1 | 7.22 ohm | 7.80 ohm | 15 % |
-| Impedance into the base | 55.0 - j27.5 ohm | 53.1 - j28.2 ohm | 10 % in each part |
-| Port impedance of the hand design | 50.0 ohm | 48.2 - j0.4 ohm, S11 of -34.7 dB | S11 below -20 dB |
-| Transducer gain | 13.99 dB | S21 14.04 dB | 0.15 dB |
+| gm of a unit | 4.134 mS | Ic/VT = 4.432 mS | 10 % |
+| fT | 106.65 GHz (f \|h21\|) | 105.80 GHz (gm / (1 + gm re) / 2pi(Cpi + Cmu)) | 5 % |
+| Zopt of Q1 at 2140 MHz | 336.6 + j117.5 ohm | 339.9 + j153.1 ohm, a listed miss | 15 % in each part |
+| NFmin of Q1, source at the device temperature | 0.240 dB | 0.257 dB | 10 % of F - 1 |
+| Rn of Q1 | 10.49 ohm | 12.04 ohm | 15 % |
+| Impedance into the base | 54.1 - j19.0 ohm | 46.1 - j18.0 ohm, a listed miss | 10 % in each part |
+| Port impedance of the hand design | 50.0 ohm | 42.9 + j1.9 ohm, S11 of -22.0 dB | S11 below -20 dB |
+| Transducer gain | 13.35 dB | S21 13.31 dB | 0.15 dB |
+| Zopt of the review's Q1 | 165.4 + j138.3 ohm | 155.2 + j153.9 ohm | 15 % in each part |
+| NFmin and Rn of the review's Q1 | 0.223 dB, 7.22 ohm | 0.221 dB, 7.80 ohm | 10 % of F - 1, 15 % |
+| Impedance into the base, review's Q1 | 55.0 - j27.5 ohm | 53.1 - j28.2 ohm | 10 % in each part |
 
 ngspice refers its two-port noise figure to a source at the circuit
 temperature, so the comparison does the same. The printed NFmin is referred to
@@ -337,20 +349,27 @@ amplitude within 0.05 dB of its hand value.
 The deck runs on the test stage only. The iip3 and bypass benches on the block
 wait for the top cell, so `lna:spec:iip3*` stays on the pending list.
 
-## S-parameter and noise decks
+## S-parameter and noise benches
 
 `benches.sp_deck` renders `designs/lna/templates/sp.sp.j2` around a circuit
 whose ports are vsources with portnum 1 and 2 and a z0 of 50 ohm. It prints
 s21_min_db, s11_max_db and s22_max_db as the worst of seven points from f_low
 to f_high, and mu_min as the lowest of the Edwards-Sinsky factors mu and mu'
 from 50 MHz to 20 GHz at 200 points a decade, refined at 201 points between
-the neighbours of the lowest point. `tests/test_sp.py` checks it on a matched
+the neighbours of the lowest point. Because the margin of a stable block lies
+below 10 GHz (above about 12 GHz both ports become nearly lossless through
+the ideal package and mu tends to 1), it also prints mu_below_10ghz, the
+lowest of the same sweep below 10 GHz, refined the same way. Each figure's
+frequency follows as `_hz`. `tests/test_sp.py` checks the deck on a matched
 3.01 dB attenuator (mu of 2), a lossless through (mu of 1) and a negative
 resistance (mu below 1). It also compares the deck's mu with
 `measure.edwards_sinsky` in Python from the S-parameters the deck prints. A
 dip planted at 14.8 GHz between the 11.0 and 20.0 GHz points of a ten-point
 sweep reads 1.355 on those points and 1.004 at 14.800 GHz on the bench's
-sweep.
+sweep. Shunt elements that put the lowest point below 10 GHz at the sweep's
+first point (1.01024 at 50 MHz) or at its last point below 10 GHz (1.02805 at
+9.976 GHz, while the whole sweep's lowest falls at 19.9 GHz) check
+mu_below_10ghz against mu and mu' computed in Python from the written sweep.
 
 `benches.noise_deck` renders `designs/lna/templates/noise.sp.j2` around a
 circuit that takes the source at `rf_port` and drives `rf_load`. It prints
@@ -363,7 +382,24 @@ a matched 3.01 dB pad as 3.0103 dB at 16.85 C and 3.4928 dB at 85 C, where
 1 + (L - 1) T / 290 K gives 3.0103 and 3.4926 dB, and a through connection as
 0.0000 dB at both.
 
-Neither deck runs on the block yet.
+`benches/sp.sp` and `benches/noise.sp` are these decks around the package and
+the block, and `signoff/lna.toml` runs them at every corner, over 40 mismatch
+samples and at the temperature and supply extremes. `tests/test_lna_rf.py`
+compares them on the block at typical with second simulations (figures from
+`pytest -s tests/test_lna_rf.py`):
+
+| Figure | Bench | Second simulation | Asked agreement |
+| --- | --- | --- | --- |
+| NF at 2140 MHz | 1.264 dB | 1.264 dB from `sp ... 1`, whose 1.227 dB with the source at 300.15 K is referred to 290 K | 0.1 dB |
+| S21, lowest in the band and at 2140 MHz | 14.382 and 14.502 dB | 14.382 and 14.502 dB, twice the load voltage over the emf in an `.ac` run | 0.1 dB |
+
+The same test runs the sp bench over 40 mismatch samples at typical and holds
+mu to the stability row in each (1.0087 at least), and checks the mechanism of
+doc/stability.md by hand. From the Y-parameters of the block with ports at B
+and COL at 1.57 GHz, the least conductance that any passive collector load can
+give the base, Re y11 - (|y12 y21| + Re(y12 y21)) / (2 Re y22), is -2.92 mS for
+the first sizing (`tests/cases/sizing_review.toml`) and 2.73 mS for the
+committed one.
 
 ## Hand IIP3 and compression bound
 
@@ -398,34 +434,40 @@ kernels. The figures below were printed by `pytest -s tests/test_iip3.py`.
 
 | Lb, Rb1 | Cin | Hand | Kit's model, -30 dBm per tone | Power series, -50 dBm |
 | --- | --- | --- | --- | --- |
-| 10 nH, 5 kohm | 1.14 pF | 8.60 dBm | 8.74 dBm | 8.68 dBm |
-| 5 nH, 3 kohm | 1.44 pF | 5.15 dBm | 5.55 dBm | 5.15 dBm |
-| 2 nH, 5 kohm | 6.17 pF | 4.09 dBm | 4.33 dBm | 4.10 dBm |
+| 10 nH, 5 kohm | 1.11 pF | 3.81 dBm | 3.80 dBm | 3.81 dBm |
+| 5 nH, 3 kohm | 1.41 pF | 2.75 dBm | 2.89 dBm | 2.74 dBm |
+| 2 nH, 5 kohm | 4.14 pF | 1.51 dBm | 1.79 dBm | 1.51 dBm |
 
 The same test runs the hand design itself on the landed cells at
 2130/2140 MHz: `lna_bias` and `lna_gain` from their schematic netlists, with
 the hand design's networks as ideal elements and the package
-(`tests/cases/two_tone_cells.sp.j2`). With Rb1 of 4 kohm, Q1 runs at 2.802 mA
-against 2.751 mA by hand, and the hand IIP3 of 4.13 dBm lies 0.36 dB under the
-cells' 4.49 dBm.
+(`tests/cases/two_tone_cells.sp.j2`). With Rb1 of 4 kohm, Q1 runs at 2.787 mA
+against 2.751 mA by hand, and the hand IIP3 of 1.79 dBm lies 0.32 dB under the
+cells' 2.11 dBm. Q1 is the committed 24 units of Nx 1 in every case; on the
+previous 8 units of Nx 8 the three networks gave 8.60, 5.15 and 4.09 dBm by
+hand and 8.74, 5.55 and 4.33 dBm on the kit's model.
 A transient of the cells takes about two minutes, against 7 to 9 s for the
 stage with an ideal current into Qref (`tests/misses.md`).
 
 The asked agreement is 1 dB with the kit's model and 0.3 dB with the power
-series. The floor runs lay 79 to 120 dB under the products. Avalanche and the
-base-collector charge matter here: with both left out of the same hand model
-the three figures are 6.16, 3.17 and 2.42 dBm, 1.9 to 2.6 dB under the kit's
-(computed with the committed code and those coefficients set to zero). The
+series. The floor runs of the kit's model lay 97 to 111 dB under the tones.
+Avalanche and the base-collector charge matter here: on the previous Q1 of 8
+units of Nx 8, with both left out of the same hand model, the three figures
+were 6.16, 3.17 and 2.42 dBm, 1.9 to 2.6 dB under the kit's (computed with
+those coefficients set to zero). The
 collector swings about ten times as far as vbe, and the base impedance at the
 difference frequency is a few kohm, so a small avalanche current in the base
 moves the difference-frequency term.
 
 The power series are checked against the model's own equations in the same
-test. g2 and h2 follow the exponential law with the model's nf and nei within
-5 %, and g3 lies 11 % under it, inside the 15 % that the test allows; the
-test does not separate the model's terms that cause it. m1 meets the VBIC avalanche expression with the model's avc1,
-avc2, pc and mc within 3 %, and k2 the depletion law of cjc and cjep within
-1 %.
+test, on the review's Q1 of 8 units of Nx 8 and on the committed one. On the
+review's, g2 and h2 follow the exponential law with the model's nf and nei
+within 5 %, and g3 lies 11 % under it, inside the 15 % that the test allows,
+and m1 meets the VBIC avalanche expression with the model's avc1, avc2, pc and
+mc within 3 %. On the committed 24 units of Nx 1, g2 lies 9 % and g3 25 % under
+the law, and m1 9 % under the expression, so those two cases are listed
+misses; the test does not separate the model's terms that cause it. k2 meets
+the depletion law of cjc and cjep within 1 %.
 
 The compression bound of a class-A collector is P = Vpk Ipk / 2, with Ipk the
 bias current and Vpk the lesser of Ic RL and the headroom from the DC Vce to
@@ -440,13 +482,13 @@ For the hand design at typical, `make equations` prints these figures.
 
 | Figure | Value |
 | --- | --- |
-| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 4.01, 4.13 and 4.29 dBm |
-| Slowest bias time constant, and the settling before the window | 35.0 ns, 350 ns |
+| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 1.73, 1.79 and 1.87 dBm |
+| Slowest bias time constant, and the settling before the window | 37.5 ns, 375 ns |
 | Vpk at the collector, limited by the vce_peak row | 0.385 V |
 | Collector power | -2.76 dBm |
 | Share of it that misses the load | 0.43 dB |
-| Highest ICP1dB at the hand gain of 13.99 dB | -16.18 dBm |
-| Peak Vce with the input at the icp1db row | 1.836 V |
+| Highest ICP1dB at the hand gain of 13.35 dB | -15.54 dBm |
+| Peak Vce with the input at the icp1db row | 1.749 V |
 
 At this gain and current the bound leaves the icp1db stretch row out of
 reach, as "Loire architecture" (section "Budgets") expects. The p1db bench
@@ -454,30 +496,52 @@ will measure it.
 
 ## Figures
 
-The figures below come from the `signoff run signoff/lna.toml` step of
-`.ci/run`, and are read from `build/signoff/lna/spec/values.csv` of that run.
-The dc bench runs on the block `lna`, which has no layout yet, so they are
+The figures below come from `signoff run signoff/lna.toml` on the committed
+sizing, and are read from `build/signoff/lna/spec/values.csv` of that run.
+The benches run on the block `lna`, which has no layout yet, so they are
 measured on its schematic.
 
 | Figure | Typical | Corners | 40 mismatch samples at typical |
 | --- | --- | --- | --- |
-| Supply current, BYP low | 2.92 mA | 2.62 to 3.31 mA | 2.71 to 3.14 mA, sigma 3.9 % |
-| Bypass current, BYP high | 0.9 nA | 0.2 to 4.3 nA | |
-| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.42 to 3.55 mA | 2.17 to 4.04 mA | |
+| Supply current, BYP low | 3.03 mA | 2.72 to 3.43 mA | 2.81 to 3.28 mA, sigma 4.2 % |
+| Bypass current, BYP high | 1.0 nA | 0.3 to 4.4 nA | |
+| S21, lowest in the band | 14.38 dB | 13.72 to 14.86 dB | 14.19 to 14.59 dB |
+| S11, highest in the band | -16.48 dB | -22.88 to -12.75 dB | |
+| S22, highest in the band | -15.61 dB | -19.92 to -11.92 dB | |
+| NF, highest in the band | 1.27 dB | 1.15 to 1.41 dB | |
+| Lowest mu, 50 MHz to 20 GHz | 1.0092 | 1.0078 to 1.0127 | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.50 to 3.68 mA | 2.25 to 4.18 mA | |
+| S21 over -20 to 85 C and 1.14 to 1.26 V | | 13.53 to 14.97 dB | |
+| NF over -20 to 85 C and 1.14 to 1.26 V | | 0.98 to 1.66 dB | |
 
 The supply current follows temperature, because the reference is PTAT, so the
 stretch row supply_current_temperature is missed at the fast corners at 85 C
-and 1.26 V. The spiral's dc resistance in Q1's emitter lowers the current by
-8.6 % against the cells with an ideal Le, and it also lowers the mismatch
-sigma, which was 5.5 % on the extracted cells without it. `tests/misses.md`
-lists this and the other known weaknesses.
+(4.03 mA at 1.14 V and 4.18 mA at 1.26 V). The stretch rows s22,
+s21_temperature and nf_temperature are met. `tests/misses.md` lists the known
+weaknesses.
 
 The cells are laid out and extracted with wiring resistance (parasitics "rc").
 
 | Cell | Area | Wiring |
 | --- | --- | --- |
-| `lna_bias` | 2297 um2 | 253 fF, 260 resistors |
-| `lna_gain` | 1279 um2 | 180 fF, 14 resistors |
+| `lna_bias` | 2076 um2 | 241 fF, 253 resistors |
+| `lna_gain` | 1240 um2 | 116 fF, 13 resistors |
+
+Q1 lies in two rows with the bases to the middle. Each row's emitters are
+stacked from Metal2 to TopMetal2 over the emitter strips alone, and the rows
+join at the right end of the array, beyond the base. The collector bars run
+outside the rows and meet around that junction, and the base leaves on Metal2
+to Rb1 at the left end, so no emitter metal lies over the base or the
+collector. What is left is mostly lateral Metal2 coupling, so base and
+collector meet Metal2 only 1.3 um and 1.5 um away from the emitter. The
+table compares this with the earlier emitter plate over the whole array.
+
+| Q1 layout | B-E | COL-E | B-COL |
+| --- | --- | --- | --- |
+| 8 x Nx 8, emitter plate over the array | 82.7 fF | 42.5 fF | 1.5 fF |
+| 24 x Nx 1, emitter plate over the array | 71.6 fF | 41.9 fF | 0.8 fF |
+| 8 x Nx 8, rows joined at one end | 26.1 fF | 24.4 fF | 1.1 fF |
+| 24 x Nx 1, rows joined at one end | 15.6 fF | 15.0 fF | 0.4 fF |
 
 On the extracted cells of the previous sizing (Rb1 of 2.5 kohm), the wiring
 resistance lowered the typical current from 3.19 mA to 3.03 mA. Most of the

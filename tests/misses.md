@@ -4,15 +4,15 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 
 | Case | What was seen | Where it stands |
 | --- | --- | --- |
-| supply_current_temperature (stretch row) | 4.04 mA at fast_cap_high and fast_cap_low at 85 C and 1.26 V on the block's schematic in the sign-off run of `.ci/run`; 2 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. |
-| Mismatch sigma against the plan's budget | 3.9 % over the 40 samples of the sign-off run on the block's schematic, where the spiral's dc resistance degenerates Q1; 5.5 % on the rc-extracted cells of the previous sizing without the spiral, against a budget of 4 %; runs on the schematic with one model group drawn at a time gave 5.4 % from the npn13G2 area factors, 0.85 % from the MOS and 0.6 % from the resistors | The mc_supply_current row holds on the schematic (2.71 to 3.14 mA). The figure on the laid-out block comes with its layout. |
+| supply_current_temperature (stretch row) | 4.03 mA at 1.14 V and 4.18 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. |
+| Mismatch sigma against the plan's budget | 4.2 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 24; 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.81 to 3.28 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `tests/cases/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
 | Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.27 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic, and 4.15 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.998 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
 | Mirror current through the VB wiring of `lna_bias` | On the rc-extracted cells the typical supply current is 3.03 mA, and 3.21 mA with every wiring resistor shorted. Shorting one group at a time in the dc bench moved it by +4.5 % for the VB net of `lna_bias` (53 resistors), +0.9 % for ptat_emitter and less than 0.3 % for every other net. One resistor of 5.6 ohm between the VB port and the PMOS drains gives the whole 4.5 %, because the mirror's output current crosses it on its way to Qref's collector, while the base-balance resistor taps on the mirror side and Rb1 on the port side, so Qref's base-emitter voltage sits 1.25 mV above Q1's, against -0.20 mV with the wiring shorted. | The supply_current rows hold. Tapping Rbal and Rb1 at the same point of VB, away from the path of the mirror's current, removes the offset; this comes with the layout of the top cell. |
-| Emitter coupling in `lna_gain` | The extracted netlist has 83 fF from B to E and 43 fF from COL to E, because the wide emitter plates lie over the base and collector wiring | To be counted in Cbe and the feedback when the RF devices are sized. |
+| Emitter coupling in `lna_gain` | The first layout put the emitter plate over the base and collector wiring (83 fF B-E, 43 fF COL-E). The re-routed array holds 15.6 fF B-E, 15.0 fF COL-E and 0.4 fF B-COL, most of it inside the devices and in lateral Metal2 | doc/stability.md runs the block's schematic with these couplings, twice and four times them, and mu stays at 1.0067, 1.0053 and 1.0014 or more; `tests/test_couplings.py` holds the extraction to twice these values. The couplings of the top cell's own routing come with its layout. |
 | kTB against the paper (`tests/test_budget.py`, two cases) | kTB in 3.84 MHz at 290 K is -108.13 dBm against the paper's -108.2 dBm, and -104.13 dBm against -104.2 dBm with the 4 dB noise figure, 0.018 dB past the paper's rounding | The paper takes kT as -174 dBm/Hz, where 1.380649e-23 J/K at 290 K gives -173.98 dBm/Hz. Both cases are marked xfail (strict), and every later value of the budget agrees within the paper's rounding. |
 | Two-tone floor of a nonlinear device | In a probe, the stage of `tests/test_iip3.py` with the kit's npn13G2 at -50 and -60 dBm per tone gave products that fell 39 to 44 dB for the 10 dB step, so the model's own numerical error lies near -100 dBc of the tones. The linear floor run of the same deck lies near -164 dBc and does not show it. | The slope test and the 0.5 dB agreement of the two inputs refuse such a run. At -30 and -40 dBm the stage's readings agreed within 0.3 dB. |
 | Two-tone reading at -30 dBm against the small-signal IIP3 | In an earlier probe, the stage with Q1 as a power series of the collector current and base-emitter charge only read its lower IIP3 0.2 to 0.6 dB higher at -30 dBm per tone than at -50 dBm, and the other product's up to 1.6 dB higher, through the fifth-order terms that the emitter feedback builds | The bench measures at -30 dBm as "Loire architecture" (section "Package and benches") asks. The hand IIP3 is the small-signal figure and lies 0.14 to 0.40 dB under the kit's reading at -30 dBm at the three tested networks. |
@@ -22,4 +22,8 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test runs the cells at the centre pair only. The iip3 and bypass benches on the block, at three pairs, two inputs and five corners, need a sign-off budget for this, or the mirror's devices must be cheaper to simulate. |
 | Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 2.921 mA against 3.197 mA for the cells with an ideal Le, 8.6 % lower, where the case asks for 1 %. The spiral's 1.68 ohm of dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. A matching resistor in Qref's emitter, or a re-centred mirror ratio, comes with the optimiser's sizing of the bias. The case is marked xfail (strict). |
 | Spiral model | The spiral's R splits into its dc value and the skin effect's excess at 2.14 GHz across an inductor, which is exact at dc and at the band centre only. The leads, the underpass and the 140 nm line-width shrink are left out, and the capacitance to the substrate comes from the kit's Magic rules, because the process specification gives none for TopMetal2. | To be compared with the extracted spiral when it is drawn. |
-| Stability of the block with the spiral's model | A probe of the S-parameter deck on `lna` at typical, with the package and the sizing's Lb and Lc, gave a lowest mu of 0.480 at 1.56 GHz (0.254 at 1.44 GHz at slow_cap_high). The same block with the spiral's resistance removed gave 1.001, and with an ideal 1.126 nH 1.003; the dc resistance alone gave 0.692. S11 at typical was -9.86 dB. | The sp bench on the block and the stabilising study come next. The model's skin branch (the excess resistance across an inductor) is exact only at dc and at 2.14 GHz, so a model whose resistance follows the square root of frequency comes first. |
+| Stability of the block with the spiral's model | A probe of the S-parameter deck on the first sizing at typical gave a lowest mu of 0.480 at 1.56 GHz (0.059 at 1.48 GHz at slow_cap_low). The re-sized block holds mu at 1.0078 or more at every corner (doc/stability.md). The spiral's skin branch is exact only at dc and at 2.14 GHz, and above the band its resistance rises less than the square root of frequency, while more spiral loss lowers mu | The figures near 20 GHz may read high until a model whose resistance follows the square root of frequency replaces the skin branch, or the drawn spiral is measured. |
+| Hand noise match and input resistance on 24 units of Nx 1 (`tests/test_equations.py`, two cases) | On the committed Q1 the hand Zopt is 336.6 + j117.5 ohm against 339.9 + j153.1 ohm from `sp ... 1` (23 % in the imaginary part, 15 % asked), and the impedance into the base 54.1 - j19.0 ohm against 46.1 - j18.0 ohm from `.sp` (17 % in the real part, 10 % asked). On the review's 8 units of Nx 8 both hold | The two committed cases are marked xfail (strict), and the review's cases stay and catch the planted noise-match fault. Which left-out parasitic causes the miss is not isolated. The chosen sizing comes from the benches, not from these equations. |
+| Power series on 24 units of Nx 1 (`tests/test_iip3.py`, two cases) | On the committed Q1, g2 lies 9 % and g3 25 % under the exponential law (5 % and 15 % asked), and m1 9 % under the VBIC avalanche expression (5 % asked). On the review's 8 units of Nx 8 they hold | The hand IIP3 still meets the kit's two-tone runs within 0.3 dB at the three networks. The two committed cases are marked xfail (strict). |
+| Qref of 2 units in `lna_bias` | A layout probe with Qref of 2 units failed LVS in signoff, as it does on the layout generator before this change; 3, 4, 5 and 9 units pass | The stability search may pick Q1 as 16 units of Nx 1 with Qref of 2 (it did not choose it). A sizing with Qref of 2 units cannot be laid out until the generator is mended. |
+| Lowest mu below 10 GHz at the sweep's start | At every corner the lowest mu below 10 GHz of the committed sizing lies at 50 MHz, the first point of the sweep that the stability row names | The row is judged from 50 MHz as the specification writes it; the bench does not show whether mu falls further below 50 MHz. |
