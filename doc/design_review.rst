@@ -53,11 +53,14 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - With Qref as one Nx=1 instance and Q1 as one Nx=8 instance, 8 of 40
        mismatch samples lie above the supply_current window.
      - high
-     - Q1 is eight unit instances and Qref eight unit instances at equal
-       current density, the delta-Vbe pair four units a side, so the kit's
-       per-instance area mismatch averages out.
+     - Q1 and Qref are built from unit instances at equal current density
+       (24 and 3 units of Nx 1 since the stability study, R24), the delta-Vbe
+       pair four units a side, so the kit's per-instance area mismatch
+       averages out.
      - The mc_supply_current row over 40 fixed seeds in
-       ``signoff run signoff/lna.toml``, on the extracted netlists.
+       ``signoff run signoff/lna.toml`` on the block's schematic (2.81 to
+       3.28 mA, sigma 4.2 %). The row on the extracted block comes with the
+       top cell's layout.
    * - R4
      - At Lb 10 nH, Le 0.5 nH and Cbe 380 fF the matched stage gave IIP3 of
        -3.3 dBm at Rb1 of 3 kohm, and a 1.0 nH spiral gave NF 2.55 dB at the

@@ -91,7 +91,7 @@ def test_bias_cell_devices(built):
 
 
 def test_netlist_follows_a_changed_sizing(tmp_path):
-    text = SIZING.read_text().replace("[q1]\nunits = 8\nnx = 8", "[q1]\nunits = 6\nnx = 5")
+    text = SIZING.read_text().replace("[q1]\nunits = 24\nnx = 1", "[q1]\nunits = 6\nnx = 5")
     text = text.replace("[rb1]\nw_um = 1.0\nl_um = 15.2", "[rb1]\nw_um = 1.0\nl_um = 12.5")
     assert text != SIZING.read_text()
     path = tmp_path / "sizing.toml"
@@ -150,8 +150,8 @@ def test_block_devices(built):
 
 def test_block_follows_a_changed_sizing(tmp_path):
     text = SIZING.read_text()
-    for old, new in (("cbe_pf = 0.29", "cbe_pf = 0.9"), ("rfb_ohm = 2900", "rfb_ohm = 1500"),
-                     ("d_um = 123.0", "d_um = 150.0"), ("[bypass]\nw_um = 100.0", "[bypass]\nw_um = 60.0")):
+    for old, new in (("cbe_pf = 0.3878", "cbe_pf = 0.9"), ("[resistors]\nrfb_ohm = 1400", "[resistors]\nrfb_ohm = 1500"),
+                     ("d_um = 82.15", "d_um = 150.0"), ("[bypass]\nw_um = 51.3", "[bypass]\nw_um = 60.0")):
         assert old in text
         text = text.replace(old, new)
     path = tmp_path / "sizing.toml"

@@ -169,8 +169,8 @@ the block `lna`: the bond wires, the pads, the ground return, Lb and Lc with
 their loss, and a decoupling capacitor after the supply's bond wire. The bench prints `supply_current_ma` with BYP low and
 `bypass_current_ua` with BYP high. `tests/test_dc.py` compares the block's
 current at typical with that of the landed cells with ideal stand-ins
-(`tests/cases/dc_cells.sp`): 2.921 mA against 3.197 mA, 8.6 % lower, because
-the spiral's dc resistance of 1.68 ohm lies in Q1's emitter and nothing
+(`tests/cases/dc_cells.sp`): 3.034 mA against 3.181 mA, 4.6 % lower, because
+the spiral's dc resistance of 0.90 ohm lies in Q1's emitter and nothing
 matches it in Qref's. The case asks for 1 % and is a listed miss.
 
 Every bench starts from an operating point, which can be the conducting state

@@ -7,7 +7,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | supply_current_temperature (stretch row) | 4.03 mA at 1.14 V and 4.18 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. |
 | Mismatch sigma against the plan's budget | 4.2 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 24; 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.81 to 3.28 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `tests/cases/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
-| Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.27 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic, and 4.15 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.998 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
+| Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.24 mA at 1.14 V and 4.40 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells, and 4.11 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.96 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
@@ -20,7 +20,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Product spread in the two-tone measurement | "Loire architecture" (section "Package and benches") refuses a run whose two third-order products differ by more than 1 dB; the stage with the kit's model shows 2.7 to 9.5 dB, and the hand Volterra model and its power series in ngspice show the same spread | `loire/measure.py` does not apply that test, because the spread is a property of the circuit (the difference-frequency term adds to one product and subtracts from the other). It reports the lower IIP3 and prints both. |
 | ddt() in an ngspice B source | A base-emitter or base-collector charge written as a B source current ddt(q) left an error in the two-tone products that did not fall as the cube of the input at -50 and -60 dBm | `tests/cases/two_tone_stage.sp.j2` writes the charges as capacitors with a charge expression (q=), whose products then agree with the hand model within 0.1 dB. |
 | Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test runs the cells at the centre pair only. The iip3 and bypass benches on the block, at three pairs, two inputs and five corners, need a sign-off budget for this, or the mirror's devices must be cheaper to simulate. |
-| Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 2.921 mA against 3.197 mA for the cells with an ideal Le, 8.6 % lower, where the case asks for 1 %. The spiral's 1.68 ohm of dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. A matching resistor in Qref's emitter, or a re-centred mirror ratio, comes with the optimiser's sizing of the bias. The case is marked xfail (strict). |
+| Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 3.034 mA against 3.181 mA for the cells with an ideal Le, 4.6 % lower, where the case asks for 1 %. The spiral's 0.90 ohm of dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. A matching resistor in Qref's emitter, or a re-centred mirror ratio, comes with the optimiser's sizing of the bias. The case is marked xfail (strict). |
 | Spiral model | The spiral's R splits into its dc value and the skin effect's excess at 2.14 GHz across an inductor, which is exact at dc and at the band centre only. The leads, the underpass and the 140 nm line-width shrink are left out, and the capacitance to the substrate comes from the kit's Magic rules, because the process specification gives none for TopMetal2. | To be compared with the extracted spiral when it is drawn. |
 | Stability of the block with the spiral's model | A probe of the S-parameter deck on the first sizing at typical gave a lowest mu of 0.480 at 1.56 GHz (0.059 at 1.48 GHz at slow_cap_low). The re-sized block holds mu at 1.0078 or more at every corner (doc/stability.md). The spiral's skin branch is exact only at dc and at 2.14 GHz, and above the band its resistance rises less than the square root of frequency, while more spiral loss lowers mu | The figures near 20 GHz may read high until a model whose resistance follows the square root of frequency replaces the skin branch, or the drawn spiral is measured. |
 | Hand noise match and input resistance on 24 units of Nx 1 (`tests/test_equations.py`, two cases) | On the committed Q1 the hand Zopt is 336.6 + j117.5 ohm against 339.9 + j153.1 ohm from `sp ... 1` (23 % in the imaginary part, 15 % asked), and the impedance into the base 54.1 - j19.0 ohm against 46.1 - j18.0 ohm from `.sp` (17 % in the real part, 10 % asked). On the review's 8 units of Nx 8 both hold | The two committed cases are marked xfail (strict), and the review's cases stay and catch the planted noise-match fault. Which left-out parasitic causes the miss is not isolated. The chosen sizing comes from the benches, not from these equations. |
