@@ -71,7 +71,7 @@ STARTS = {"A": POINT_A, "B": POINT_B}
 # Attempts of the study, each as changes to the review's sizing
 HALVED = {("q1", "units"): 4, ("q1", "nx"): 8, ("qref", "units"): 4, ("qref", "nx"): 1}
 ATTEMPTS = {
-    "review's sizing": {},
+    "first sizing": {},
     "Q1 halved to 4 x Nx 8, Qref 4": HALVED,
     "Q1 halved, Cbe 0.6 pF (20 um square)": {**HALVED, ("capacitors", "cbe_pf"): 0.6},
     "A: Q1 kept, one-turn spiral": POINT_A,
@@ -109,9 +109,9 @@ def _spiral_rf_resistance(ohms):
 MECHANISM = {
     "none": (None, None, ""),
     "Q1's Cmu cancelled by a negative capacitor from B to COL": (None, None, "cmu"),
-    "spiral's RF resistance 0 ohm, dc resistance kept": (None, _spiral_rf_resistance(0.0), ""),
-    "spiral's RF resistance 3.3 ohm, dc resistance kept": (None, _spiral_rf_resistance(3.3), ""),
-    "spiral's RF resistance 6.6 ohm, dc resistance kept": (None, _spiral_rf_resistance(6.6), ""),
+    "spiral's resistance 0 ohm above dc, dc resistance kept": (None, _spiral_rf_resistance(0.0), ""),
+    "spiral's resistance 3.3 ohm above dc": (None, _spiral_rf_resistance(3.3), ""),
+    "spiral's resistance 6.6 ohm above dc": (None, _spiral_rf_resistance(6.6), ""),
     "Mbyp removed": (_drop("XMBYP"), None, ""),
     "Rfb removed": (_drop("XRFB"), None, ""),
     "Rstab and Cstab removed": (_drop("XRSTAB", "XCSTAB"), None, ""),
@@ -234,6 +234,8 @@ def search(starts, trials, seed, folder, jobs=None, sigma=0.12, targets=TARGETS,
     for trial in range(trials):
         if queue:
             origin, candidate = queue.pop(0)
+        elif best is None:
+            raise StudyError("no starting point could be simulated")
         else:
             origin, candidate = f"trial {best[2]}", _mutate(best[1], generator, sigma)
         reason = _refused(candidate)
@@ -344,7 +346,7 @@ def mechanism(folder, jobs=None, report=print):
         if lines == "cmu":
             cmu = q1_cmu(base, Path(folder) / "cmu")
             lines = f"cmu_cancel xlna.b col_pad {-cmu:.4g}"
-            name += f" ({-cmu * 1e15:.1f} fF)"
+            name = name.replace("capacitor", f"capacitor of {cmu * 1e15:.1f} fF")
         results = evaluate(base, Path(folder) / f"change_{index}", jobs, added=lines, corner_list=typical,
                            edits=(netlist, subcircuit))
         figures = results["typical", None]
@@ -395,7 +397,7 @@ def main(argv=None):
             print(TABLE_HEAD)
             attempts(out, arguments.jobs, report=print)
         elif arguments.command == "mechanism":
-            print("| Change to the review's block, typical | Lowest mu | S21, dB |\n| --- | --- | --- |")
+            print("| Change to the first sizing, typical | Lowest mu | S21, dB |\n| --- | --- | --- |")
             mechanism(out, arguments.jobs, report=print)
         else:
             corners_list = [_bonds(corner, arguments.bond) for corner in spec.corners()]

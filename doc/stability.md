@@ -65,7 +65,7 @@ mechanism`).
 | spiral's resistance 3.3 ohm above dc | 0.337 at 1.53 GHz | 13.00 |
 | spiral's resistance 6.6 ohm above dc | 0.023 at 1.46 GHz | 12.63 |
 | Mbyp removed | 0.795 at 1.73 GHz | 13.61 |
-| Rfb removed | -0.734 at 0.98 GHz | 14.19 |
+| Rfb removed | -0.734 at 0.982 GHz | 14.19 |
 | Rstab and Cstab removed | 0.487 at 1.57 GHz | 13.41 |
 
 Cmu is taken from the kit's npn13G2 at Q1's bias (the imaginary part of y12
