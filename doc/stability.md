@@ -40,7 +40,7 @@ the lowest mu to 20 GHz lies at 19.9 GHz and the lowest mu below 10 GHz at
 | fast_cap_low | 14.86 | -15.83 | -19.92 | 1.17 | 1.0107 | 1.0297 | 3.43 | -4.11 |
 
 Over the 40 mismatch samples at typical (the mc rows of the same sign-off
-run, and `python -m loire.stability corners --samples 40` for mu), S21 lies
+run, and `python -m loire.stability corners --samples 40` for mu and NF), S21 lies
 between 14.19 and 14.59 dB, mu stays at 1.0087 or more (1.0387 below
 10 GHz), NF at 1.31 dB or less, and the supply current between 2.81 and
 3.28 mA with a sigma of 4.2 %. At -20 and 85 C with 1.14 and 1.26 V, S21 is
