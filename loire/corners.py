@@ -35,23 +35,24 @@ def build(sizing_path, folder):
 
 
 def _run(job):
-    folder, bench, corner, seed, extra = job
+    folder, bench, corner, seed = job
     where = folder / "run" / (f"{bench}_{corner.name}" + (f"_sample_{seed}" if seed is not None else ""))
     try:
         figures = simulate.block(folder / "benches" / f"{bench}.sp", corner, where, netlist_folder=folder / "netlist",
-                                 seed=seed, extra=extra.get(bench, ""))
+                                 seed=seed)
     except simulate.SimulationError as error:
         figures = {"error": str(error)}
     return corner.name, seed, bench, figures
 
 
-def run(folder, corners=None, seeds=(None,), names=BENCHES, jobs=None, extra=None):
+def run(folder, corners=None, seeds=(None,), names=BENCHES, jobs=None):
     """Figures by (corner name, seed) of the benches built in folder, one ngspice run a worker.
 
-    The figures of a bench outside BENCHES carry its name as a prefix. A run that fails leaves its message under the key error, so the caller sees it beside the figures."""
+    The figures of a bench outside BENCHES carry its name as a prefix. A run that fails leaves
+    its message under the key error, so the caller sees it beside the figures."""
     folder = Path(folder).resolve()
     corners = corners or spec.corners()
-    tasks = [(folder, bench, corner, seed, extra or {}) for corner in corners for seed in seeds for bench in names]
+    tasks = [(folder, bench, corner, seed) for corner in corners for seed in seeds for bench in names]
     found = {}
     with concurrent.futures.ProcessPoolExecutor(jobs or len(os.sched_getaffinity(0))) as pool:
         for corner, seed, bench, figures in pool.map(_run, tasks):
