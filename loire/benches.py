@@ -113,9 +113,9 @@ vrfin rf_port 0 dc 0 ac 1 portnum 1 z0 50
 vrfout rf_load 0 dc 0 ac 0 portnum 2 z0 50"""
 
 
-def render_bench(name, sizing):
-    """A bench of the block with the package and the off-chip Lb and Lc of the sizing file."""
-    circuit = package(sizing)
+def render_bench(name, sizing, byp="0"):
+    """A bench of the block with the package and the off-chip Lb and Lc of the sizing file, BYP at byp."""
+    circuit = package(sizing, byp)
     if name == "sp":
         return sp_deck("LNA S-parameter bench: band figures and stability", SP_PORTS + "\n\n" + circuit,
                        banner=bench_banner(name, "package.sp.j2", "stability.control.j2"))

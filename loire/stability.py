@@ -190,8 +190,7 @@ def evaluate(sizing, folder, jobs=None, seeds=(None,), added="", corner_list=Non
     path = folder / "sizing.toml"
     path.write_text(dump(sizing, "Sizing of a stability study run"))
     corners.build(path, folder)
-    (folder / "benches/bypass.sp").write_text(benches.sp_deck(
-        "LNA S-parameters in bypass mode", benches.SP_PORTS + "\n\n" + benches.package(sizing, byp="{vdd}")))
+    (folder / "benches/bypass.sp").write_text(benches.render_bench("sp", sizing, byp="{vdd}"))
     for edit, built in zip(edits, (folder / "netlist/lna.spice", folder / "spice/inductor.spice")):
         if edit is not None:
             built.write_text(edit(built.read_text()))
