@@ -72,8 +72,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - ``tests/test_iip3.py`` compares the hand IIP3 with two-tone runs of the
        stage on the kit's npn13G2 within 1 dB at Lb 10 nH with Rb1 5 kohm,
        5 nH with 3 kohm and 2 nH with 5 kohm (8.60, 5.15 and 4.09 dBm by hand
-       against 8.74, 5.55 and 4.33 dBm). The nf and iip3 rows at the slow
-       corners come with the noise and two-tone benches on the block.
+       against 8.74, 5.55 and 4.33 dBm). ``tests/test_large_signal.py``
+       holds the block's iip3 bench at typical within 1 dB of the hand IIP3
+       with the sizing's networks at each pair. The nf and iip3 rows run at
+       every corner in ``signoff run`` on the block's schematic.
    * - R5
      - At 15 dB of gain, ICP1dB of -14 dBm needs a collector swing that takes
        Vce to 1.83 V, above the vce_peak row.
@@ -81,8 +83,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The gain is budgeted near 13 dB, and the hand equations carry the bound
        P = Vpk Ipk / 2.
      - The bound is in the hand equations, and ``tests/test_iip3.py`` checks
-       it against the figures above. The p1db bench at typical and the fast
-       corners, compared once with that bound, comes with the p1db bench.
+       it against the figures above. The p1db bench runs at every corner in
+       ``signoff run``, and doc/large_signal.md compares it once with the
+       bound at typical.
    * - R6
      - A bypass path near +26 dBm IIP3 read +13.6 dBm from an FFT of
        interpolated points, and +1.6 dBm with 20 ns of settling.
@@ -94,8 +97,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
        below, whose products do not fall 30 dB within 3 dB, or whose IIP3 at
        the two input powers differ by more than 0.5 dB, as "Loire
        architecture" (section "Package and benches") asks. ``tests/test_measure.py`` covers each refusal
-       and a behavioural cubic, and ``tests/test_iip3.py`` the stage. The
-       benches on the block come with the top cell.
+       and a behavioural cubic, and ``tests/test_iip3.py`` the stage. On the
+       block, ``tests/test_large_signal.py`` runs the floor deck at the
+       bench's grid and tolerances at typical, and the iip3 and bypass benches
+       run at every corner in ``signoff run``.
    * - R7
      - Magic sees the spiral as one wire, so Q1's emitter merges with GND and
        Le disappears from the extracted netlist.
@@ -205,8 +210,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The search measures every stretch row in every trial and ranks trials
        by their shortfall. A stretch row that no trial meets is reported with
        its best figure and the rows that moved against it.
-     - The optimiser's report and the p1db bench. Comes with the optimiser and
-       the p1db bench, not built yet.
+     - The p1db bench at every corner in ``signoff run``, whose vce_peak row is
+       listed unmet in ``signoff/pending`` with its figure. The optimiser's
+       report comes with the optimiser.
    * - R17
      - The kit's KLayout deck extracted a 2-turn octagonal spiral of d 150 um,
        with its turn-to-turn jog on TopMetal2, as d 168 um, because it counts
@@ -259,9 +265,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - Both windows are recomputed with the output loss. The plan names icp1db
        as the stretch row expected to stay unmet, and asks the search for its
        analysis.
-     - The optimiser's report of the unmet stretch row with its best figure,
-       and the p1db bench. Comes with the optimiser and the p1db bench, not
-       built yet.
+     - The p1db bench at every corner in ``signoff run``. The optimiser's
+       report of the unmet stretch row with its best figure comes with the
+       optimiser.
    * - R21
      - Adding shortfalls in mA, uA, V, dB and dBm lets a 15 uA bypass leak
        outweigh a 0.17 V peak-Vce overshoot thirtyfold. No trial meets every
@@ -280,9 +286,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The benches run in four stages, cheapest first. The compression and
        bypass transients run only for the best trials, and the bound
        P = Vpk Ipk / 2 estimates them until then.
-     - The optimiser's count of runs per stage in its report, and a timed run
-       of the whole sign-off before the CI budget is relied on. Both come with
-       the optimiser and the benches on the block, not built yet.
+     - The timed sign-off runs of the large-signal benches in the README. The
+       optimiser's count of runs per stage in its report comes with the
+       optimiser.
    * - R23
      - On the stabilised design at typical, a Fourier window from the first
        stored point, up to one step after tstart, left the tones in the
@@ -307,9 +313,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
        other.
      - ``tests/test_measure.py`` checks that points one step short of the
        window are refused and that the deck takes the step and settling above,
-       and ``tests/test_iip3.py`` runs the measurement on the stage. The iip3
-       row at every corner comes with the two-tone bench on the top cell, not
-       built yet.
+       and ``tests/test_iip3.py`` runs the measurement on the stage. On the
+       block the step, settling and tolerances were chosen again against a
+       reference run (R28, doc/large_signal.md), and the iip3 row runs at every
+       corner in ``signoff run``.
    * - R24
      - The first sizing with the kit's devices (Q1 of 8 units of Nx 8, a
        1.13 nH spiral with 3.3 ohm at 2.14 GHz, Rfb 2.9 kohm, a 100 um Mbyp)
@@ -335,7 +342,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - medium
      - The large-signal benches are timed before they are relied on, with
        settling and step chosen against a reference run.
-     - Comes with the large-signal benches, not built yet.
+     - doc/large_signal.md, from ``python -m loire.large_signal timing``:
+       device evaluation takes three quarters of a run, and the benches cut
+       time points (a uniform 12.2 ps step and 130 ns of settling, 29 s a
+       run). ``tests/test_large_signal.py`` holds each pair within 0.2 dB of
+       the reference runs.
    * - R26
      - Halving Q1 to 4 units of Nx 8 with every other value kept leaves mu
        below 1 at the slow corners, where the spiral's loss is highest.
@@ -366,7 +377,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - high
      - The block's tolerances are chosen on the block by an accuracy test
        against a reference run, and a run that stops fails its row.
-     - Comes with the large-signal benches, not built yet.
+     - The two-tone benches keep abstol 1e-12; at their uniform 12.2 ps step
+       abstol 1e-15 also runs and gives the same figures (doc/large_signal.md).
+       In the p1db study, reltol 1e-6 stops with a time step too small at the
+       same sense transistor, and a stopped run prints no figure, so its row
+       fails.
    * - R29
      - Sixty two-tone runs at 120 s take 60 minutes on two cores, so the
        large-signal benches do not fit CI as planned.
@@ -374,7 +389,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The cost of a run comes down about three and a half times before the
        benches are relied on, and the budget is set from a timed sign-off
        pinned to two cores.
-     - Comes with the large-signal benches, not built yet.
+     - The README's timings of the benches and of ``.ci/run``, on this machine
+       and pinned to two cores.
    * - R30
      - A screening margin that adds the measured shortfall learns the wrong
        quantity, so a candidate with the same hand error fails again.

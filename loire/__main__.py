@@ -30,9 +30,11 @@ def receiver_budget(arguments):
 
 def hand_equations(arguments):
     corner = spec.corner(arguments.corner, arguments.limits)
-    hand = equations.hand_design(sizing.load(arguments.sizing), corner, ROOT / f"build/sim/equations/{corner.name}",
-                                 arguments.limits)
+    chosen = sizing.load(arguments.sizing)
+    hand = equations.hand_design(chosen, corner, ROOT / f"build/sim/equations/{corner.name}", arguments.limits)
     print(equations.report(hand), end="")
+    print()
+    print(equations.sizing_iip3_report(hand, equations.sizing_network(chosen)), end="")
 
 
 def main(argv=None):

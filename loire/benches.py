@@ -46,12 +46,14 @@ class Timing:
     window: float
 
 
-def timing(time_constant):
-    """Window start at least SETTLING time constants in, on the step grid, and the span around it."""
-    if not time_constant > 0:
-        raise BenchError(f"a settling time constant of {time_constant!r} s is not positive")
-    step = WINDOW / POINTS
-    start = math.ceil(SETTLING * time_constant / step) * step
+def timing(settle, points=POINTS):
+    """Window start at least settle seconds in, on the step grid, and the span around it."""
+    if not settle > 0:
+        raise BenchError(f"a settling span of {settle!r} s is not positive")
+    if points < 2 or points != int(points):
+        raise BenchError(f"{points!r} points a window is no grid")
+    step = WINDOW / points
+    start = math.ceil(settle / step - 1e-9) * step
     return Timing(step, start - LEAD_STEPS * step, start, start + WINDOW, WINDOW)
 
 
@@ -122,12 +124,23 @@ def render_bench(name, sizing, byp="0"):
     if name == "noise":
         return noise_deck("LNA noise bench: noise figure over the band", circuit,
                           banner=bench_banner(name, "package.sp.j2"))
+    if name == "iip3":
+        return block_two_tone("LNA iip3 bench: two-tone transients in high-gain mode", two_tone_circuit(sizing),
+                              IIP3_PIN_DBM, bench_banner("two_tone", "package.sp.j2"))
+    if name == "p1db":
+        return block_p1db("LNA p1db bench: compression and peak Vce at the band centre", sizing,
+                          bench_banner("p1db", "package.sp.j2"))
+    if name == "bypass":
+        band = _templates().get_template("bypass.control.j2").render(band_points=BAND_POINTS).strip()
+        return block_two_tone("LNA bypass bench: S-parameters and two-tone transients with BYP high",
+                              two_tone_circuit(sizing, bypass=True), BYPASS_PIN_DBM,
+                              bench_banner("two_tone", "package.sp.j2", "bypass.control.j2"), operating=band, ports=True)
     return _templates().get_template(f"{name}.sp.j2").render(banner=bench_banner(name, "package.sp.j2"),
                                                             package=circuit)
 
 
 # Benches of the block rendered from the sizing file
-BENCHES = ("dc", "sp", "noise")
+BENCHES = ("dc", "sp", "noise", "iip3", "bypass", "p1db")
 
 
 def build(out=ROOT / "build", sizing_path=None):
@@ -141,22 +154,149 @@ def build(out=ROOT / "build", sizing_path=None):
         print(f"bench: {name} -> {folder / f'{name}.sp'}")
 
 
-def two_tone_deck(title, circuit, pin_dbm, time_constant, pairs=PAIRS, source="", port="rf_port", load="rf_load",
-                  operating=""):
+# Tolerances of the two-tone method on the stage
+STAGE_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15"
+
+
+# Two-tone runs of the block. Uniform steps of 100 ns / 2^13 with the truncation
+# error test relaxed (trtol), and settling short of ten time constants; the
+# accuracy test against the reference run in doc/large_signal.md holds them.
+# abstol stays at 1e-12, because 1e-15 stops the block with a time step too
+# small at the start-up sense transistor.
+BLOCK_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50"
+BLOCK_POINTS = 2 ** 13
+BLOCK_SETTLE = 130e-9
+IIP3_PIN_DBM = -30.0
+BYPASS_PIN_DBM = -10.0
+BYPASS = "{vdd}"
+BAND = ".csparam band_low = {f_low}\n.csparam band_high = {f_high}"
+
+
+def two_tone_circuit(sizing, bypass=False):
+    """The package and block of a two-tone bench: a 50 ohm load in high-gain mode, and the band
+    parameters for .sp with BYP high, where port 2 is the load."""
+    if bypass:
+        return BAND + "\n\n" + package(sizing, BYPASS)
+    return package(sizing) + "\n\n* 50 ohm load\nrload rf_load 0 50"
+
+
+def block_two_tone(title, circuit, pin_dbm, banner, operating="", ports=False, points=BLOCK_POINTS,
+                   settle=BLOCK_SETTLE, pairs=PAIRS, options=BLOCK_OPTIONS, **more):
+    """Two-tone deck of the block at the settings of the sign-off benches, or at another grid and settling."""
+    return two_tone_deck(title, circuit, pin_dbm, settle, pairs=pairs, operating=operating, options=options,
+                         points=points, banner=banner, ports=ports,
+                         settle_note=", which the accuracy test holds against the reference run", **more)
+
+
+# Compression of the block at the band centre: 1 dB steps below compression and
+# 0.5 dB steps through it. ngspice's truncation-error test sets the step, at
+# trtol 1, because near the collector's peaks no fixed grid that a run can
+# afford gives a settled figure (doc/large_signal.md); the maximum step is a
+# sixteenth of a cycle.
+P1DB_LEVELS_DBM = (-40, -30, -20, -16, -14, -13, -12, -11.5, -11, -10.5, -10, -9.5, -9, -8)
+P1DB_FREQUENCY = 2140e6
+P1DB_WINDOW_CYCLES = 10
+P1DB_STEPS_PER_CYCLE = 16
+P1DB_HOLD = 20e-9
+P1DB_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=1"
+VCE = "v(col_pad) - v(xlna.e)"
+
+
+def block_p1db(title, sizing, banner, hold=P1DB_HOLD, options=P1DB_OPTIONS, steps_per_cycle=P1DB_STEPS_PER_CYCLE):
+    """Compression deck of the block at the settings of the sign-off bench, or at another hold and step."""
+    period = 1 / P1DB_FREQUENCY
+    return p1db_deck(title, two_tone_circuit(sizing), P1DB_LEVELS_DBM, P1DB_FREQUENCY, hold,
+                     P1DB_WINDOW_CYCLES * period, period / steps_per_cycle, options, VCE, banner=banner)
+
+
+def two_tone_deck(title, circuit, pin_dbm, settle, pairs=PAIRS, source="", port="rf_port", load="rf_load",
+                  operating="", options=STAGE_OPTIONS, points=POINTS, lower_db=LOWER_DB, banner=None, ports=False,
+                  settle_note="", lower=True, keep_settling=False):
     """Two-tone deck around a circuit that takes the 50 ohm port at node port and ends in its load at node load.
 
-    source names the circuit's own template for the generated-file banner, and
-    operating holds control lines run before the transients.
+    settle is the span before the window in seconds. source names the
+    circuit's own template for the generated-file banner, unless banner is
+    given, and operating holds control lines run before the transients. With
+    ports, the tones come from an S-parameter port, and port 2 at node load
+    is the 50 ohm load, so the operating lines can run .sp on the same
+    circuit. Without lower, only the run at pin_dbm is made, and with
+    keep_settling the raw files hold the settling span too.
     """
     check_pairs(pairs)
     if not math.isfinite(pin_dbm):
         raise BenchError(f"an input of {pin_dbm!r} dBm is not a power")
-    grid = timing(time_constant)
-    environment = _templates()
-    text = environment.get_template("two_tone.sp.j2").render(
-        title=title, source=f" and {source}" if source else "", pin_dbm=f"{pin_dbm:g}", lower_db=f"{LOWER_DB:g}",
-        window_ns=f"{grid.window * 1e9:g}", time_constant_ns=f"{time_constant * 1e9:.3g}", plan=PLAN,
-        pairs=[(float(low), float(high)) for low, high in pairs], port=port, load=load,
-        circuit=circuit.strip(), operating=operating.strip(), step=repr(grid.step), begin=repr(grid.begin),
-        start=repr(grid.start), stop=repr(grid.stop), window=repr(grid.window))
+    grid = timing(settle, points)
+    if banner is None:
+        banner = (f"* Generated by loire/benches.py from designs/lna/templates/two_tone.sp.j2"
+                  f"{f' and {source}' if source else ''}.\n* Edit those and render the deck again; do not edit this file.")
+    text = _templates().get_template("two_tone.sp.j2").render(
+        title=title, banner=banner, pin_dbm=f"{pin_dbm:g}", lower_db=f"{lower_db:g}",
+        window_ns=f"{grid.window * 1e9:g}", settle_ns=f"{grid.start * 1e9:.4g}", settle_note=settle_note, plan=PLAN,
+        pairs=[(float(low), float(high)) for low, high in pairs], port=port, load=load, ports=ports,
+        circuit=circuit.strip(), operating=operating.strip(), step=repr(grid.step),
+        begin=repr(0.0 if keep_settling else grid.begin), levels=("", "_lower") if lower else ("",),
+        start=repr(grid.start), stop=repr(grid.stop), window=repr(grid.window), options=options)
+    return re.sub(r"\n{3,}", "\n\n", text)
+
+
+def p1db_deck(title, circuit, levels_dbm, frequency, hold, window, step, options, vce, port="rf_port",
+              load="rf_load", first_hold=None, banner=None):
+    """Single-tone compression deck whose available power rises level by level within one transient.
+
+    The circuit takes the 50 ohm port at node port and ends in its own load at
+    node load, and vce is an expression of its nodes. Every level holds for
+    hold seconds (the first for first_hold), rounded up to the step grid, and
+    its Fourier window of window seconds ends its hold.
+    """
+    from .compression import PLAN as P1DB_PLAN, RAW, VCE_NODE
+    from .measure import WHOLE_CYCLES
+
+    # Check the levels and the grid
+    levels = [float(level) for level in levels_dbm]
+    if len(levels) < 3 or not all(math.isfinite(level) for level in levels):
+        raise BenchError(f"the levels {levels_dbm} are not three or more finite powers")
+    if any(upper <= lower for lower, upper in zip(levels, levels[1:])):
+        raise BenchError(f"the levels {levels_dbm} do not rise")
+    first_hold = hold if first_hold is None else first_hold
+    if not all(value > 0 and math.isfinite(value) for value in (frequency, hold, first_hold, window, step)):
+        raise BenchError(f"a frequency of {frequency!r} Hz, holds of {first_hold!r} and {hold!r} s, a window of "
+                         f"{window!r} s and a step of {step!r} s are not all positive")
+    cycles = frequency * window
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > WHOLE_CYCLES:
+        raise BenchError(f"the window of {window * 1e9:.6g} ns is not a whole number of periods of "
+                         f"{frequency / 1e6:.6g} MHz ({cycles:.6g} cycles)")
+    window_steps = round(window / step)
+    if abs(window / step - window_steps) > WHOLE_CYCLES:
+        raise BenchError(f"the window of {window * 1e9:.6g} ns is not a whole number of {step * 1e12:.6g} ps steps")
+
+    # Ramp each level in over a few carrier cycles to keep the step's spectrum near the carrier
+    ramp_steps = math.ceil(4 / frequency / step - WHOLE_CYCLES)
+    holds = [math.ceil(value / step - WHOLE_CYCLES) for value in [first_hold] + [hold] * (len(levels) - 1)]
+    if min(holds) < ramp_steps + window_steps:
+        raise BenchError(f"a hold of {min(first_hold, hold) * 1e9:.6g} ns leaves no room for the ramp of "
+                         f"{ramp_steps * step * 1e9:.6g} ns and the window of {window * 1e9:.6g} ns")
+
+    # Place the envelope's corners and each level's window, counted in steps
+    corners, plan, edge, previous = [(0, 0.0)], [], 0, 0.0
+    for level, length in zip(levels, holds):
+        amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+        if edge:
+            corners.append((edge, previous))
+        corners.append((edge + ramp_steps, amplitude))
+        edge += length
+        plan.append({"dbm": f"{level:.10g}", "start": repr((edge - window_steps) * step)})
+        previous = amplitude
+    corners.append((edge, previous))
+
+    if banner is None:
+        banner = ("* Generated by loire/benches.py from designs/lna/templates/p1db.sp.j2.\n"
+                  "* Edit that template and render the deck again; do not edit this file.")
+    text = _templates().get_template("p1db.sp.j2").render(
+        title=title, banner=banner, frequency_mhz=f"{frequency / 1e6:g}", hold_ns=f"{holds[-1] * step * 1e9:.4g}",
+        first_hold_ns=f"{holds[0] * step * 1e9:.4g}", window_ns=f"{window * 1e9:.4g}", plan=P1DB_PLAN, raw=RAW,
+        corners=[(repr(steps * step), f"{amplitude:.12g}") for steps, amplitude in corners], levels=plan,
+        omega=repr(2 * math.pi * frequency), port=port, load=load, circuit=circuit.strip(), vce=vce,
+        vce_node=VCE_NODE, options=options, step=repr(step), stop=repr(edge * step),
+        begin=repr(max(0, holds[0] - window_steps - LEAD_STEPS) * step), frequency=f"{frequency:.12g}",
+        window=repr(window))
     return re.sub(r"\n{3,}", "\n\n", text)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize
 
-from . import ROOT, simulate, spec
+from . import ROOT, simulate, spec, spiral
 from .spec import LIMITS
 
 BOLTZMANN = 1.380649e-23
@@ -457,6 +457,29 @@ def hand_design(sizing, corner, folder, limits=LIMITS):
     return HandDesign(corner.name, unit, q1, junction.array(sizing.q1.units), package, network, bias,
                       sizing.match["r_collector_ohm"], spec.bound("vce_peak", "max", "V", limits),
                       spec.bound("icp1db", "min", "dBm", limits))
+
+
+def sizing_network(sizing):
+    """The block's own networks from the sizing file, Le from the spiral's geometry."""
+    coil = spiral.Spiral(w=sizing.spiral.w_um * 1e-6, s=sizing.spiral.s_um * 1e-6, d=sizing.spiral.d_um * 1e-6,
+                         nr_r=sizing.spiral.turns)
+    capacitors = sizing.capacitors
+    return Network(le=spiral.inductance(coil), cbe=capacitors.cbe_pf * 1e-12, cin=capacitors.cin_pf * 1e-12,
+                   lb=sizing.offchip.lb_nh * 1e-9, rfb=sizing.resistors.rfb_ohm, cfb=capacitors.cfb_pf * 1e-12,
+                   c1=capacitors.c1_pf * 1e-12, c2=capacitors.c2_pf * 1e-12, lc=sizing.offchip.lc_nh * 1e-9)
+
+
+def sizing_iip3_report(hand, network):
+    """Hand IIP3 of Q1 with the sizing's own networks in place of the hand design's."""
+    lines = [f"Hand IIP3 with the sizing's networks (Le {network.le * 1e9:.3f} nH, Cbe {network.cbe * 1e12:.3f} pF, "
+             f"Cin {network.cin * 1e12:.3f} pF, Rfb {network.rfb:.0f} ohm, Lb {network.lb * 1e9:.3f} nH):"]
+    for low, high in TONE_PAIRS:
+        below, above = hand_iip3(hand.q1, hand.junction, network, hand.package, hand.bias, low, high)
+        lines.append(f"  {low / 1e6:.0f}/{high / 1e6:.0f} MHz  {min(below, above):6.2f} dBm "
+                     f"(product below the tones {below:.2f}, above {above:.2f})")
+    tau = bias_time_constant(hand.q1, network, hand.package, hand.bias)
+    lines.append(f"  Slowest bias time constant {tau * 1e9:.1f} ns")
+    return "\n".join(lines) + "\n"
 
 
 def report(hand):

@@ -3,10 +3,13 @@
 import argparse
 import dataclasses
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
 import numpy
+from spicelib import RawRead
 
 # Coherence: cycles in the window must be whole within this many cycles
 WHOLE_CYCLES = 1e-6
@@ -28,53 +31,82 @@ class MeasureError(RuntimeError):
 
 # ngspice binary raw files
 
+BINARY_LINE = re.compile(rb"^binary:\r*\n", re.I | re.M)
+
+
+def _unreadable(path, reason):
+    return MeasureError(f"{path}: {reason}; only ngspice binary raw files are read")
+
+
+def open_raw(path):
+    """The header of a real ngspice binary raw file, checked against its body."""
+    # Read the header only
+    try:
+        raw = RawRead(path, dialect="ngspice", verbose=False)
+    except KeyError as error:
+        raise _unreadable(path, f"header has no '{error.args[0]}' line") from None
+    except Exception as error:
+        # RawRead raises KeyError, ValueError, AssertionError and its own
+        # exception on a garbled header, so every one is taken as a refusal.
+        raise _unreadable(path, f"{type(error).__name__}: {error}") from error
+
+    # A header cut short before its Binary line gives no plot rather than an error
+    if raw.get_nr_plots() == 0:
+        raise _unreadable(path, "no 'Binary:' line")
+    if raw.raw_type != "binary:":
+        raise _unreadable(path, "holds ASCII values")
+    plot = raw.plots[0]
+    command = raw.get_raw_properties().get("Command", "ngspice")
+    if "ngspice" not in command.lower():
+        raise _unreadable(path, f"written by {command}")
+
+    # Check every header line, because RawRead takes a line without a colon as a key
+    listing = False
+    for line in plot.header[:-1]:
+        if listing:
+            fields = line.split()
+            if len(fields) < 3 or not fields[0].isdigit():
+                raise MeasureError(f"{path}: garbled variable line {line!r}")
+        elif ":" not in line:
+            raise MeasureError(f"{path}: garbled header line {line!r}")
+        else:
+            listing = line.partition(":")[0].strip().lower() == "variables"
+
+    if any(flag.lower() == "complex" for flag in raw.flags):
+        raise MeasureError(f"{path}: holds complex data; a transient is real")
+    names = raw.get_trace_names()
+    if raw.nVariables != len(names):
+        raise MeasureError(f"{path}: header lists {len(names)} variables, not {raw.nVariables}")
+
+    # Size the body here, because RawRead ignores bytes past the last point
+    data = path.read_bytes()
+    found = BINARY_LINE.search(data)
+    if found is None:
+        raise _unreadable(path, "no 'Binary:' line in plain ASCII")
+    body = len(data) - found.end()
+    if body != 8 * raw.nVariables * raw.nPoints:
+        raise MeasureError(f"{path}: holds {body} bytes of data, not {raw.nVariables} x {raw.nPoints} doubles")
+    return raw
+
 
 def read_raw(path, names):
     """The named vectors of a real ngspice binary raw file."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no raw file")
-    data = path.read_bytes()
-    marker = b"Binary:\n"
-    at = data.find(marker)
-    if at < 0:
-        raise MeasureError(f"{path}: no 'Binary:' line; only ngspice binary raw files are read")
+    raw = open_raw(path)
 
-    # Header lines, then one indented line a variable
-    fields, variables, listing = {}, [], False
-    for line in data[:at].decode("ascii", errors="replace").splitlines():
-        if listing and line[:1] in ("\t", " "):
-            parts = line.split()
-            if len(parts) < 3 or not parts[0].isdigit():
-                raise MeasureError(f"{path}: garbled variable line {line!r}")
-            variables.append(parts[1].lower())
-            continue
-        listing = False
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise MeasureError(f"{path}: garbled header line {line!r}")
-        key = key.strip().lower()
-        if key == "variables":
-            listing = True
-        fields[key] = value.strip()
-    if "complex" in fields.get("flags", "real"):
-        raise MeasureError(f"{path}: holds complex data; a transient is real")
-    try:
-        count, points = int(fields["no. variables"]), int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise MeasureError(f"{path}: header gives no number of variables or points") from None
-    if count != len(variables):
-        raise MeasureError(f"{path}: header lists {len(variables)} variables, not {count}")
-
-    body = data[at + len(marker):]
-    if len(body) != 8 * count * points:
-        raise MeasureError(f"{path}: holds {len(body)} bytes of data, not {count} x {points} doubles")
-    table = numpy.frombuffer(body, dtype="<f8").reshape(points, count)
+    listed = {name.lower(): name for name in raw.get_trace_names()}
     vectors = {}
     for name in names:
-        if name.lower() not in variables:
-            raise MeasureError(f"{path}: has no vector {name} (it has {', '.join(variables)})")
-        vectors[name] = table[:, variables.index(name.lower())].copy()
+        if name.lower() not in listed:
+            raise MeasureError(f"{path}: has no vector {name} (it has {', '.join(listed.values())})")
+
+        # Take the stored data, because get_wave() returns the magnitude of a vector named time
+        try:
+            vectors[name] = numpy.array(raw.get_trace(listed[name.lower()]).data, dtype=float)
+        except Exception as error:
+            raise _unreadable(path, f"{type(error).__name__}: {error}") from error
         if not numpy.all(numpy.isfinite(vectors[name])):
             raise MeasureError(f"{path}: {name} holds a value that is not finite")
     return vectors
@@ -171,11 +203,11 @@ class Iip3:
     products_dbm: tuple
     step_db: float
     slope_db: tuple
-    floor_dbc: float
+    floor_dbc: float | None
 
 
-def iip3(measured, lower, floor):
-    """IIP3 of a tone pair from the measured run, the run 10 dB lower and the linear floor run.
+def iip3(measured, lower, floor=None):
+    """IIP3 of a tone pair from the measured run, the run 10 dB lower and, where given, the linear floor run.
 
     The figure is the lower of the two products' IIP3, so the larger product
     sets it. A run that fails a test of the method raises MeasureError with
@@ -183,7 +215,7 @@ def iip3(measured, lower, floor):
     because the base impedance at the difference frequency adds to one and
     takes from the other.
     """
-    runs = [measured, lower, floor]
+    runs = [run for run in (measured, lower, floor) if run is not None]
     if any((run.low, run.high) != (measured.low, measured.high) for run in runs):
         raise MeasureError("the runs of one IIP3 do not share their tone pair")
     name = f"{measured.low / 1e6:g}/{measured.high / 1e6:g} MHz"
@@ -206,6 +238,8 @@ def iip3(measured, lower, floor):
                            f"{lower.pin_dbm:g} dBm, more than {IIP3_SPREAD_DB:g} dB apart")
 
     # The linear deck's products show the numerical floor
+    if floor is None:
+        return Iip3(measured.low, measured.high, value, measured.iip3_dbm(), step, slope, None)
     if floor.pin_dbm != measured.pin_dbm:
         raise MeasureError(f"{name}: the floor run is at {floor.pin_dbm:g} dBm, not {measured.pin_dbm:g} dBm")
     floor_dbc = _db(max(floor.product_low, floor.product_high) / min(measured.product_low, measured.product_high))
@@ -291,8 +325,11 @@ def pair_runs(folder, output):
 
 
 def iip3_folders(measured, floor, output):
-    """IIP3 of every tone pair from the run folders of the measured and the linear deck."""
-    runs, floors = pair_runs(measured, output), pair_runs(floor, output)
+    """IIP3 of every tone pair from the run folders of the measured and, unless None, the linear deck."""
+    runs = pair_runs(measured, output)
+    if floor is None:
+        return [iip3(*runs[key]) for key in sorted(runs)]
+    floors = pair_runs(floor, output)
     if set(runs) != set(floors):
         raise MeasureError(f"{measured} and {floor} do not hold the same tone pairs")
     return [iip3(*runs[key], floors[key][0]) for key in sorted(runs)]
@@ -307,10 +344,14 @@ def lowest_iip3(results):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m loire.measure",
                                      description="Print IIP3 of the two-tone runs in a folder.")
-    parser.add_argument("measured", help="run folder of the two-tone deck")
-    parser.add_argument("floor", help="run folder of the same deck with linear elements")
+    parser.add_argument("measured", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder of the two-tone deck (default: $SIGNOFF_DIR)")
+    parser.add_argument("--floor", help="run folder of the same deck with linear elements")
     parser.add_argument("--output", default="v(rf_load)", help="output vector (default: %(default)s)")
     arguments = parser.parse_args(argv)
+    if not arguments.measured:
+        print("two-tone: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
     try:
         results = iip3_folders(arguments.measured, arguments.floor, arguments.output)
         worst = lowest_iip3(results)
@@ -324,7 +365,8 @@ def main(argv=None):
         print(f"iip3_{tag}_below_dbm = {below:.3f}")
         print(f"iip3_{tag}_above_dbm = {above:.3f}")
         print(f"im3_slope_{tag}_db = {max(result.slope_db, key=lambda value: abs(value - 3 * result.step_db)):.3f}")
-        print(f"im3_floor_{tag}_dbc = {result.floor_dbc:.1f}")
+        if result.floor_dbc is not None:
+            print(f"im3_floor_{tag}_dbc = {result.floor_dbc:.1f}")
     print(f"iip3_min_dbm = {worst.iip3_dbm:.3f}")
     return 0
 

@@ -3,6 +3,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 
 import jinja2
 import pytest
@@ -100,14 +101,15 @@ def runs(hand, tmp_path_factory):
 
     def add(key, tag, title, text, pin_dbm, tau, pairs, operating, netlists=()):
         bench = folder / f"{tag}.sp"
-        bench.write_text(benches.two_tone_deck(title, text, pin_dbm, tau, pairs=pairs, operating=operating))
+        bench.write_text(benches.two_tone_deck(title, text, pin_dbm, benches.SETTLING * tau, pairs=pairs,
+                                                operating=operating))
         jobs.append((simulate.deck(title, corner, list(netlists), bench), folder / tag))
         found[key] = folder / tag
 
     # The hand design on the landed cells, with the stage's linear model as its
     # floor, at the centre pair only, because each transient of the cells takes
     # about two minutes; it goes first so that the stage runs share the other
-    # core
+    # cores
     for path in CELLS:
         if not path.is_file():
             raise simulate.SimulationError(f"{path} is missing: run make netlist first")
@@ -127,12 +129,12 @@ def runs(hand, tmp_path_factory):
             add((lb, rb1, name), tag, f"stage {tag}", circuit(hand, network, bias, model), pin_dbm, tau * settling,
                 [PAIR], OPERATING)
 
-    # Two ngspice runs at a time, each in its own folder
+    # One ngspice run a core, each in its own folder
     def start(job):
         print(f"iip3: two-tone run in {job[1]}")
         return simulate.run(*job)
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
         figures = dict(zip(found, pool.map(start, jobs)))
     return found, figures
 

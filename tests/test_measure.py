@@ -1,10 +1,12 @@
 """Coherent two-tone measurement against synthetic runs, a behavioural cubic and broken inputs."""
 
 import math
+import re
 
 import jinja2
 import numpy
 import pytest
+from spicelib import RawRead
 
 from conftest import CASES, ROOT
 from loire import benches, measure, simulate, spec
@@ -202,6 +204,48 @@ def test_raw_file_is_read_and_its_faults_named(tmp_path):
         measure.read_raw(tmp_path / "good.raw", ["time", "v(out)"])
 
 
+def test_time_is_neither_made_absolute_nor_reordered(tmp_path):
+    time = numpy.linspace(-2e-9, 2e-9, 9)
+    write_raw(tmp_path / "early.raw", time, -time)
+    vectors = measure.read_raw(tmp_path / "early.raw", ["TIME", "V(RF_LOAD)"])
+    axis = RawRead(tmp_path / "early.raw", traces_to_read="*", dialect="ngspice", verbose=False).get_axis()
+    print(f"measure: time from -2 ns read as {vectors['TIME'][:3]}, RawRead's axis starts {axis[:3]}")
+    assert list(vectors) == ["TIME", "V(RF_LOAD)"]
+    assert numpy.array_equal(vectors["TIME"], time)
+    assert numpy.array_equal(vectors["V(RF_LOAD)"], -time)
+
+
+def edit(old, new):
+    return lambda data: data.replace(old, new, 1)
+
+
+GARBLED = {
+    "empty": (lambda data: b"", "no 'Binary:' line"),
+    "header cut short": (lambda data: data[:data.index(b"Variables:")], "no 'Binary:' line"),
+    "no point count": (edit(b"No. Points: 9\n", b""), "header has no 'No. Points' line"),
+    "point count in words": (edit(b"No. Points: 9", b"No. Points: nine"), "ValueError"),
+    "no variable list": (edit(b"Variables:\n", b""), "only ngspice binary raw files"),
+    "variable count": (edit(b"No. Variables: 2", b"No. Variables: 3"), "lists 2 variables, not 3"),
+    "variable line": (edit(b"\t1\tv(rf_load)\tvoltage", b"\tone\tv(rf_load)\tvoltage"), "garbled variable line"),
+    "other simulator": (edit(b"Flags: real", b"Command: LTspice XVII\nFlags: real"), "written by LTspice"),
+    "binary start": (lambda data: bytes(range(64)) + data, "only ngspice binary raw files"),
+    "not finite": (lambda data: data[:-8] + numpy.array([numpy.nan]).tobytes(),
+                   r"v\(rf_load\) holds a value that is not finite"),
+}
+
+
+@pytest.mark.parametrize("fault", GARBLED)
+def test_garbled_raw_file_is_refused(tmp_path, fault):
+    change, reason = GARBLED[fault]
+    time = numpy.linspace(0, 8e-9, 9)
+    write_raw(tmp_path / "good.raw", time, numpy.sin(time * 1e9))
+    (tmp_path / "bad.raw").write_bytes(change((tmp_path / "good.raw").read_bytes()))
+    with pytest.raises(MeasureError, match=reason) as refusal:
+        measure.read_raw(tmp_path / "bad.raw", ["time", "v(rf_load)"])
+    print(f"measure: {fault}: {refusal.value}")
+    assert str(tmp_path / "bad.raw") in str(refusal.value)
+
+
 def test_plan_faults_are_named(tmp_path):
     with pytest.raises(MeasureError, match="no plan"):
         measure.read_plan(tmp_path)
@@ -221,10 +265,74 @@ def test_post_script_fails_on_a_missing_raw_file(tmp_path, capsys):
         (tmp_path / folder).mkdir()
         (tmp_path / folder / measure.PLAN).write_text(
             "two_tone gone.raw 2130e6 2140e6 -30 5e-7 1e-7\ntwo_tone gone_lower.raw 2130e6 2140e6 -40 5e-7 1e-7\n")
-    assert measure.main([str(tmp_path / "measured"), str(tmp_path / "floor")]) == 1
+    assert measure.main([str(tmp_path / "measured"), "--floor", str(tmp_path / "floor")]) == 1
     out = capsys.readouterr()
     assert "no raw file" in out.err
     assert "iip3_min_dbm" not in out.out
+
+
+# Raw files of a real ngspice run
+
+
+def read_ascii_raw(path):
+    """Names and point table of an ngspice ASCII raw file."""
+    header, values = path.read_text().split("Values:\n")
+    names = [line.split()[1] for line in header.split("Variables:\n")[1].splitlines()]
+    points = int(re.search(r"^No\. Points: *(\d+)$", header, re.M)[1])
+    words = values.split()
+    width = len(names) + 1
+    assert len(words) == points * width
+    rows = [words[start:start + width] for start in range(0, len(words), width)]
+    assert [int(row[0]) for row in rows] == list(range(points))
+    return names, numpy.array([[float(word) for word in row[1:]] for row in rows])
+
+
+@pytest.fixture(scope="module")
+def rc_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc") / "run"
+    print(f"measure: RC deck run in {folder}")
+    simulate.run((CASES / "raw_rc.sp").read_text(), folder)
+    return folder
+
+
+def test_rawread_matches_the_ascii_copy_of_an_ngspice_transient(rc_run):
+    names, table = read_ascii_raw(rc_run / "rc_ascii.raw")
+    raw = RawRead(rc_run / "rc.raw", traces_to_read="*", dialect="ngspice", verbose=False)
+    print(f"measure: {raw.nPoints} points of {', '.join(raw.get_trace_names())} against the ASCII copy")
+    assert names == ["time", "v(out)"]
+    assert raw.get_trace_names() == names and raw.nPoints == len(table)
+    assert numpy.array_equal(raw.get_trace("time").data, table[:, 0])
+    assert numpy.array_equal(raw.get_axis(), table[:, 0])
+    assert numpy.array_equal(raw.get_trace("v(out)").get_wave(), table[:, 1])
+
+    # Saved points run from tstart to tstop, and the output swings below zero
+    assert numpy.all(numpy.diff(table[:, 0]) > 0)
+    assert 1e-6 <= table[0, 0] < 1e-6 + 10e-9 and table[-1, 0] == pytest.approx(5e-6, rel=1e-12)
+    assert table[:, 1].min() < 0
+
+
+def test_read_raw_gives_the_ngspice_vectors_exactly(rc_run):
+    table = read_ascii_raw(rc_run / "rc_ascii.raw")[1]
+    vectors = measure.read_raw(rc_run / "rc.raw", ["time", "V(OUT)"])
+    assert vectors["time"].dtype == float and vectors["V(OUT)"].dtype == float
+    assert numpy.array_equal(vectors["time"], table[:, 0])
+    assert numpy.array_equal(vectors["V(OUT)"], table[:, 1])
+
+
+def test_faults_of_real_ngspice_files_are_named(rc_run, tmp_path):
+    with pytest.raises(MeasureError, match="holds complex data"):
+        measure.read_raw(rc_run / "rc_ac.raw", ["frequency", "v(out)"])
+    with pytest.raises(MeasureError, match="holds ASCII values"):
+        measure.read_raw(rc_run / "rc_ascii.raw", ["time", "v(out)"])
+    with pytest.raises(MeasureError, match=r"has no vector v\(in\) \(it has time, v\(out\)\)"):
+        measure.read_raw(rc_run / "rc.raw", ["time", "v(in)"])
+
+    # Cut the body short or lengthen it by one point or more
+    data = (rc_run / "rc.raw").read_bytes()
+    for name, changed in (("short.raw", data[:-8]), ("long.raw", data + bytes(16)), ("longer.raw", data + bytes(64))):
+        (tmp_path / name).write_bytes(changed)
+        with pytest.raises(MeasureError, match="bytes of data"):
+            measure.read_raw(tmp_path / name, ["time", "v(out)"])
 
 
 # Deck template
@@ -232,20 +340,20 @@ def test_post_script_fails_on_a_missing_raw_file(tmp_path, capsys):
 
 def test_deck_refuses_tones_off_the_10_mhz_grid_and_bad_settling():
     with pytest.raises(benches.BenchError, match="whole multiple of 10 MHz"):
-        benches.two_tone_deck("probe", "", -30, 1e-9, pairs=[(2135e6, 2145e6)])
+        benches.two_tone_deck("probe", "", -30, 10e-9, pairs=[(2135e6, 2145e6)])
     with pytest.raises(benches.BenchError, match="not 10 MHz apart"):
-        benches.two_tone_deck("probe", "", -30, 1e-9, pairs=[(2130e6, 2150e6)])
+        benches.two_tone_deck("probe", "", -30, 10e-9, pairs=[(2130e6, 2150e6)])
     with pytest.raises(benches.BenchError, match="not positive"):
         benches.two_tone_deck("probe", "", -30, 0.0)
 
 
 def test_deck_settles_ten_time_constants_on_the_output_grid():
-    timing = benches.timing(38e-9)
+    timing = benches.timing(benches.SETTLING * 38e-9)
     assert timing.step == WINDOW / 2 ** 15
     assert 380e-9 <= timing.start < 380e-9 + timing.step
     assert round(timing.start / timing.step) * timing.step == timing.start
     assert timing.begin < timing.start and timing.stop == timing.start + WINDOW
-    deck = benches.two_tone_deck("probe", "* circuit", -10, 38e-9)
+    deck = benches.two_tone_deck("probe", "* circuit", -10, benches.SETTLING * 38e-9)
     assert f"tran {timing.step!r} {timing.stop!r} {timing.begin!r} {timing.step!r}" in deck
     assert deck.count("\ntran ") == 6 and ".csparam pin_dbm = -10" in deck
 
@@ -267,7 +375,7 @@ def cubic(tmp_path_factory):
     results = {}
     for name, a3 in (("measured", A3), ("floor", 0.0)):
         bench = folder / f"{name}.sp"
-        bench.write_text(benches.two_tone_deck(f"cubic, {name}", cubic_circuit(a3), -30, 1e-9))
+        bench.write_text(benches.two_tone_deck(f"cubic, {name}", cubic_circuit(a3), -30, benches.SETTLING * 1e-9))
         print(f"measure: cubic {name} run in {folder / name}")
         simulate.run(simulate.deck(f"cubic {name}", corner, [], bench), folder / name)
         results[name] = folder / name
@@ -294,7 +402,24 @@ def test_cubic_tone_amplitude_matches_the_hand_value(cubic):
 
 
 def test_post_script_prints_the_lowest_of_the_three_pairs(cubic, capsys):
-    assert measure.main([str(cubic["measured"]), str(cubic["floor"])]) == 0
+    assert measure.main([str(cubic["measured"]), "--floor", str(cubic["floor"])]) == 0
     figures = simulate.parse(capsys.readouterr().out)
     pairs = [figures[f"iip3_{low / 1e6:.0f}_{high / 1e6:.0f}_dbm"] for low, high in benches.PAIRS]
     assert figures["iip3_min_dbm"] == pytest.approx(min(pairs), abs=1e-3)
+    assert all(f"im3_floor_{low / 1e6:.0f}_{high / 1e6:.0f}_dbc" in figures for low, high in benches.PAIRS)
+
+
+def test_post_script_reads_the_signoff_folder_without_a_floor(cubic, capsys, monkeypatch):
+    # As a sign-off post script it takes $SIGNOFF_DIR and runs no floor
+    monkeypatch.setenv("SIGNOFF_DIR", str(cubic["measured"]))
+    assert measure.main([]) == 0
+    figures = simulate.parse(capsys.readouterr().out)
+    with_floor = measure.lowest_iip3(measure.iip3_folders(cubic["measured"], cubic["floor"], "v(rf_load)"))
+    assert figures["iip3_min_dbm"] == pytest.approx(with_floor.iip3_dbm, abs=1e-3)
+    assert not any(name.startswith("im3_floor") for name in figures)
+
+
+def test_post_script_without_a_folder_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main([]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err

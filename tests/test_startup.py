@@ -1,6 +1,8 @@
 """Bias start-up at every corner, on the schematic and the extracted netlists."""
 
+import concurrent.futures
 import dataclasses
+import os
 import subprocess
 
 import pytest
@@ -39,17 +41,42 @@ def extracted_netlists():
     return [ROOT / f"build/extracted/{cell}.spice" for cell in CELLS]
 
 
+VIEWS = ("schematic", "extracted")
+
+
+@pytest.fixture(scope="module")
+def startup_runs(schematic_netlists, extracted_netlists, tmp_path_factory):
+    """Every start-up run of both views, one ngspice thread and one folder each, on every core."""
+    folder = tmp_path_factory.mktemp("startup_runs")
+    netlists = {"schematic": schematic_netlists, "extracted": extracted_netlists}
+    cases = [(view, name, grid) for view in VIEWS for name, grid in CASES]
+
+    def start(case):
+        view, name, grid = case
+        corner = spec.corner(name)
+        if grid:
+            corner = dataclasses.replace(corner, temp=grid[0], vdd=grid[1])
+        tag = f"{view}_{name}" + (f"_{grid[0]}_{grid[1]}" if grid else "")
+        try:
+            figures = simulate.run(simulate.deck("start-up", corner, netlists[view], DECK), folder / tag)
+        except simulate.SimulationError as error:
+            figures = error
+        print(f"start-up: {view} {name} {grid or ''}: {figures}", flush=True)
+        return figures
+
+    with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        return dict(zip(cases, pool.map(start, cases)))
+
+
 @pytest.mark.parametrize("view, name, grid", [
     pytest.param(view, name, grid, id=f"{name}-{grid}-{view}" if grid else f"{name}-{view}",
                  marks=[pytest.mark.xfail(strict=True, reason=HOT_REASON)]
                  if (view, name, grid) in HOT_FAST else [])
-    for view in ("schematic", "extracted") for name, grid in CASES])
-def test_bias_starts_and_restarts(name, grid, view, request, tmp_path):
-    netlists = request.getfixturevalue(f"{view}_netlists")
-    corner = spec.corner(name)
-    if grid:
-        corner = dataclasses.replace(corner, temp=grid[0], vdd=grid[1])
-    figures = simulate.run(simulate.deck("start-up", corner, netlists, DECK), tmp_path / "run")
+    for view in VIEWS for name, grid in CASES])
+def test_bias_starts_and_restarts(name, grid, view, startup_runs):
+    figures = startup_runs[(view, name, grid)]
+    if isinstance(figures, Exception):
+        raise figures
     print(f"{view} {name} {grid or ''}: {figures}")
 
     problems = failures(figures)

@@ -1,0 +1,232 @@
+"""Large-signal benches of the block at typical against the reference runs and second calculations."""
+
+import concurrent.futures
+import math
+import os
+
+import jinja2
+import pytest
+
+from conftest import CASES, ROOT
+from loire import benches, compression, equations, large_signal, measure, simulate, spec
+from loire.sizing import load
+
+SIZING = ROOT / "designs/lna/sizing.toml"
+OUTPUT = "v(rf_load)"
+
+# The sign-off settings must read each pair's IIP3 within ACCURACY_DB of the
+# reference run, and the hand Volterra figure must meet the block within HAND_DB
+ACCURACY_DB = 0.2
+HAND_DB = 1.0
+BYPASS_AC_DB = 0.1
+
+# The p1db bench against its reference: ICP1dB in dB and the peak Vce relative
+P1DB_DB = 0.2
+VCE_RELATIVE = 0.01
+
+
+def render(name, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined)
+    return environment.get_template(name).render(**values)
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory):
+    return large_signal.hand(load(SIZING), tmp_path_factory.mktemp("hand"))
+
+
+def floor_circuit(hand):
+    """The stage of the hand equations with Q1 and Qref as linear models and the block's networks."""
+    from test_iip3 import circuit
+
+    return circuit(hand, hand.network, hand.bias, "linear")
+
+
+@pytest.fixture(scope="module")
+def runs(hand, tmp_path_factory):
+    """The committed iip3, bypass and p1db benches at typical, the linear floor deck and the bypass AC deck."""
+    folder = tmp_path_factory.mktemp("large_signal")
+    corner = spec.corner("typical")
+    sizing = load(SIZING)
+    jobs = {name: (ROOT / f"benches/{name}.sp", folder / name) for name in ("iip3", "bypass", "p1db")}
+
+    # Floor deck: the sign-off grid and tolerances on the linear stage
+    floor = folder / "floor.sp"
+    floor.write_text(benches.block_two_tone("linear floor of the iip3 bench", floor_circuit(hand),
+                                            benches.IIP3_PIN_DBM, "* Rendered by tests/test_large_signal.py"))
+    jobs["floor"] = (floor, folder / "floor")
+
+    # AC run of the bypass bench's circuit
+    ac = folder / "bypass_ac.sp"
+    ac.write_text(render("lna_ac.sp.j2", package=benches.package(sizing, benches.BYPASS), points=benches.BAND_POINTS,
+                         centre=(benches.BAND_POINTS - 1) // 2))
+    jobs["bypass_ac"] = (ac, folder / "bypass_ac")
+
+    def start(name):
+        bench, where = jobs[name]
+        print(f"large-signal: {name} at typical in {where}", flush=True)
+        if name == "floor":
+            return simulate.run(simulate.deck("floor", corner, [], bench), where)
+        return simulate.block(bench, corner, where)
+
+    # The longest runs go first, each in its own folder with one ngspice thread
+    order = ["bypass", "iip3", "p1db", "floor", "bypass_ac"]
+    with concurrent.futures.ThreadPoolExecutor(min(3, len(os.sched_getaffinity(0)))) as pool:
+        figures = dict(zip(order, pool.map(start, order)))
+    return {name: where for name, (_, where) in jobs.items()}, figures
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return large_signal.read_reference()
+
+
+def pair_key(entry):
+    return (entry["low_mhz"] * 1e6, entry["high_mhz"] * 1e6)
+
+
+def measured(runs, name):
+    return {(result.low, result.high): result for result in measure.iip3_folders(runs[0][name], None, OUTPUT)}
+
+
+@pytest.mark.parametrize("mode", ["iip3", "bypass"])
+def test_each_pair_within_0_2_db_of_the_reference_run(runs, reference, mode):
+    results = measured(runs, mode)
+    for entry in reference[mode]:
+        expected = min(entry["below_dbm"], entry["above_dbm"])
+        found = results[pair_key(entry)].iip3_dbm
+        print(f"large-signal: {mode} {entry['low_mhz']}/{entry['high_mhz']} MHz: bench {found:.3f} dBm, "
+              f"reference {expected:.3f} dBm")
+        assert abs(found - expected) <= ACCURACY_DB
+
+
+@pytest.mark.parametrize("mode", ["iip3", "bypass"])
+def test_bench_settles_no_shorter_than_the_reference_took(reference, mode):
+    longest = max(entry["settled_ns"] for entry in reference[mode])
+    print(f"large-signal: {mode} settled to {large_signal.SETTLED_DB:g} dB after {longest:g} ns in the reference; "
+          f"the bench settles {benches.BLOCK_SETTLE * 1e9:g} ns")
+    assert benches.BLOCK_SETTLE * 1e9 >= longest
+
+
+def test_reference_ran_ten_hand_time_constants_at_2_16_points(reference, hand):
+    tau = large_signal.time_constant(hand)
+    assert reference["points"] == 2 ** 16 and reference["options"] == benches.BLOCK_OPTIONS
+    assert reference["settle_ns"] == pytest.approx(10 * tau * 1e9, rel=1e-3)
+
+
+def test_block_iip3_against_the_hand_volterra_figure(runs, hand):
+    results = measured(runs, "iip3")
+    for low, high in benches.PAIRS:
+        figure = min(equations.hand_iip3(hand.q1, hand.junction, hand.network, hand.package, hand.bias, low, high))
+        found = results[(low, high)].iip3_dbm
+        print(f"large-signal: {low / 1e6:.0f}/{high / 1e6:.0f} MHz: block {found:.3f} dBm, hand {figure:.3f} dBm")
+        assert abs(found - figure) <= HAND_DB
+
+
+def test_floor_of_the_deck_lies_20_db_under_the_block_products(runs):
+    folders = runs[0]
+    results = measure.iip3_folders(folders["iip3"], folders["floor"], OUTPUT)
+    for result in results:
+        print(f"large-signal: floor of {result.low / 1e6:.0f}/{result.high / 1e6:.0f} MHz at {result.floor_dbc:.1f} dB")
+    assert all(result.floor_dbc <= -measure.FLOOR_MARGIN_DB for result in results)
+
+
+def test_bypass_s21_against_an_ac_run(runs):
+    figures = runs[1]
+    bench, ac = figures["bypass"]["s21_min_db"], figures["bypass_ac"]["gain_min_db"]
+    print(f"large-signal: bypass S21 {bench:.3f} dB from .sp, {ac:.3f} dB from .ac")
+    assert abs(bench - ac) <= BYPASS_AC_DB
+
+
+def test_p1db_within_reach_of_the_reference_run(runs, reference):
+    result = compression.compression(compression.read_points(runs[0]["p1db"]))
+    expected = reference["p1db"]
+    print(f"large-signal: ICP1dB {result.icp1db_dbm:.3f} dBm against {expected['icp1db_dbm']:.3f} dBm, peak Vce "
+          f"{result.vce_peak_v:.4f} V against {expected['vce_peak_v']:.4f} V")
+    assert abs(result.icp1db_dbm - expected["icp1db_dbm"]) <= P1DB_DB
+    assert result.vce_peak_v == pytest.approx(expected["vce_peak_v"], rel=VCE_RELATIVE)
+
+
+def test_stale_reference_is_refused(tmp_path):
+    path = tmp_path / "reference.toml"
+    path.write_text(large_signal.REFERENCE.read_text().replace('fingerprint = "', 'fingerprint = "0'))
+    with pytest.raises(large_signal.LargeSignalError, match="run python -m loire.large_signal reference again"):
+        large_signal.read_reference(path)
+    with pytest.raises(large_signal.LargeSignalError, match="can't read"):
+        large_signal.read_reference(tmp_path / "missing.toml")
+
+
+def test_settled_after_takes_the_last_excursion():
+    # Both products must stay inside the band; an excursion of either one counts
+    curve = [(0.0, (0.0, 0.0)), (1.0, (1.0, 1.15)), (2.0, (1.05, 1.0)), (3.0, (1.0, 1.02))]
+    assert large_signal.settled_after(curve) == 2.0
+    swapped = [(start, (above, below)) for start, (below, above) in curve]
+    assert large_signal.settled_after(swapped) == 2.0
+    assert large_signal.settled_after([(0.0, (1.0, 1.0))]) == 0.0
+    with pytest.raises(large_signal.LargeSignalError):
+        large_signal.settled_after([])
+
+
+def test_settled_after_a_case_just_past_the_band():
+    curve = [(0.0, (1.0 + large_signal.SETTLED_DB + 0.001, 1.0)), (1.0, (1.0, 1.0))]
+    assert large_signal.settled_after(curve) == 1.0
+    curve = [(0.0, (1.0 + large_signal.SETTLED_DB - 0.001, 1.0)), (1.0, (1.0, 1.0))]
+    assert large_signal.settled_after(curve) == 0.0
+
+
+def reference_text(modes=("iip3", "bypass"), pairs=benches.PAIRS, p1db=True):
+    lines = [f'fingerprint = "{large_signal.fingerprint()}"']
+    if p1db:
+        lines += ["[p1db]", "icp1db_dbm = -10.5", "vce_peak_v = 2.1"]
+    for mode in modes:
+        for low, high in pairs:
+            lines += [f"[[{mode}]]", f"low_mhz = {low / 1e6:.0f}", f"high_mhz = {high / 1e6:.0f}"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("case, text, reason", [
+    ("no compression", reference_text(p1db=False), r"no \[p1db\] reference"),
+    ("a pair short", reference_text(pairs=benches.PAIRS[:2]), "not every tone pair"),
+    ("no bypass runs", reference_text(modes=("iip3",)), "bypass runs cover"),
+    ("garbled", "fingerprint = \n", "garbled TOML"),
+])
+def test_incomplete_reference_is_refused(tmp_path, case, text, reason):
+    path = tmp_path / "reference.toml"
+    path.write_text(text)
+    with pytest.raises(large_signal.LargeSignalError, match=reason) as refusal:
+        large_signal.read_reference(path)
+    print(f"large-signal: {case}: {refusal.value}")
+
+
+def test_complete_reference_is_read(tmp_path):
+    path = tmp_path / "reference.toml"
+    path.write_text(reference_text())
+    assert large_signal.read_reference(path)["p1db"]["icp1db_dbm"] == -10.5
+
+
+def fake_run(folder, bench, corner, start, end):
+    run = folder / bench / corner
+    run.mkdir(parents=True)
+    for name, stamp in (("run.sp", start), ("run.log", (start + end) / 2), ("post.log", end)):
+        (run / name).write_text("")
+        os.utime(run / name, (stamp, stamp))
+
+
+def test_bench_times_take_each_run_from_its_deck_to_its_last_file(tmp_path, capsys):
+    fake_run(tmp_path, "iip3", "typical", 1000.0, 1130.0)
+    fake_run(tmp_path, "iip3", "slow_cap_high", 1000.0, 1150.0)
+    fake_run(tmp_path, "p1db", "typical", 2000.0, 2090.0)
+    fake_run(tmp_path, "p1db", "fast_cap_low", 2000.0, 2070.0)
+    times = large_signal.bench_times(tmp_path)
+    assert times == {"iip3": {"slow_cap_high": 150.0, "typical": 130.0},
+                     "p1db": {"fast_cap_low": 70.0, "typical": 90.0}}
+    large_signal.print_times(tmp_path)
+    out = capsys.readouterr().out
+    assert "| iip3 | 2 | 150 | 280 |" in out and "| p1db | 2 | 90 | 160 |" in out
+
+
+def test_bench_times_refuse_a_missing_or_empty_folder(tmp_path):
+    with pytest.raises(large_signal.LargeSignalError, match="no sign-off run folder"):
+        large_signal.bench_times(tmp_path / "missing")
+    with pytest.raises(large_signal.LargeSignalError, match="no bench runs"):
+        large_signal.bench_times(tmp_path)

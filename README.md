@@ -12,14 +12,14 @@ file `designs/lna/sizing.toml`. The two central cells, `lna_bias` (the
 supply-independent bias with its bypass power-down) and `lna_gain` (the gain
 transistor Q1 with its base resistor), have schematics and layouts. The block
 `lna` adds the degeneration spiral, simulated with Loire's own model, and the
-RF devices, and has a schematic only. Its dc, S-parameter and noise benches
-run in sign-off at every corner and over mismatch, where the block is stable
-from 50 MHz to 20 GHz and meets the s21, s11, nf and stability rows on its
-schematic; doc/stability.md gives the study that sized it. The coherent
-two-tone measurement that the iip3 and bypass benches will use is built and
-tested on the degenerated stage. The large-signal benches on the block, the
-spiral's layout, the layout of `lna` and the optimiser come later;
-`signoff/pending` lists what is not built or not met yet.
+RF devices, and has a schematic only. Its dc, S-parameter, noise, two-tone,
+bypass and compression benches run in sign-off at every corner, and the dc and
+S-parameter benches also over mismatch. On its schematic the block is stable
+from 50 MHz to 20 GHz and meets the s21, s11, nf, stability and iip3 rows;
+doc/stability.md gives the study that sized it, and doc/large_signal.md the
+study of the large-signal benches. The spiral's layout, the layout of `lna`
+and the optimiser come later; `signoff/pending` lists what is not built or not
+met yet.
 
 ## Quick start
 
@@ -304,18 +304,22 @@ A two-tone deck is rendered from `designs/lna/templates/two_tone.sp.j2` by
 in its load at `rf_load`. Each tone pair (2110/2120, 2130/2140 and
 2160/2170 MHz, every tone a whole multiple of 10 MHz) runs twice, at the input
 power per tone of the bench (-30 dBm in high-gain mode, -10 dBm in bypass
-mode) and 10 dB lower. Every run uses the trapezoidal rule with a maximum step
-of 100 ns / 2^15 and reltol 1e-5, vntol 1e-9 and abstol 1e-15. Its window of
-100 ns starts after ten times the slowest time constant of the bias and
-DC-blocking network, which `equations.bias_time_constant` finds from the
-sizing as the largest eigenvalue of the low-frequency RC network (port, Cin,
-base, Rfb/Cfb, Rb1 to the mirror node with Qref and Cdec, and the output
-divider). Saving starts four steps before the window. Each run writes a raw
-file and a line of `two_tone.plan` in its run folder.
+mode) and 10 dB lower. Every run uses the trapezoidal rule. On the stage of
+the tests, the maximum step is 100 ns / 2^15 with reltol 1e-5, vntol 1e-9 and
+abstol 1e-15, and the window of 100 ns starts after ten times the slowest time
+constant of the bias and DC-blocking network, which
+`equations.bias_time_constant` finds from the sizing as the largest eigenvalue
+of the low-frequency RC network (port, Cin, base, Rfb/Cfb, Rb1 to the mirror
+node with Qref and Cdec, and the output divider). The benches on the block use
+their own step, settling and tolerances (see "Large-signal benches"). Saving
+starts four steps before the window. Each run writes a raw file and a line of
+`two_tone.plan` in its run folder.
 
-`python -m loire.measure MEASURED FLOOR` reads the runs of a deck and of the
-same deck with linear elements in place of the devices, and prints IIP3 for
-each pair and `iip3_min_dbm` last. The tone and third-order amplitudes are
+`python -m loire.measure [FOLDER] [--floor FLOOR]` reads the runs of a deck,
+and of the same deck with linear elements in place of the devices where
+`--floor` names it, and prints IIP3 for each pair and `iip3_min_dbm` last.
+Without FOLDER it reads `$SIGNOFF_DIR`, which is how sign-off runs it after
+the iip3 and bypass decks. The tone and third-order amplitudes are
 Fourier coefficients of the piecewise-linear interpolant of the simulator's
 points, integrated in closed form over exactly the window, with no
 resampling. Each product gives IIP3 = Pin + (tone - product) / 2 against its
@@ -327,7 +331,8 @@ gives no figure, and names the reason, when:
 - a raw file is missing or garbled, or `two_tone.plan` holds a line it cannot read,
 - the products do not fall by 30 dB within 3 dB for the 10 dB lower input,
 - the IIP3 at the two inputs differ by more than 0.5 dB, or
-- the floor run's products lie less than 20 dB under the measured ones.
+- a floor run is given and its products lie less than 20 dB under the measured
+  ones.
 
 "Loire architecture" (section "Package and benches") also asks to refuse a run
 whose two products differ by more than 1 dB. That test is not applied, because
@@ -346,8 +351,13 @@ and on a behavioural cubic y = x - 4x^3 in ngspice
 closed form. The measurement must read it within 0.2 dB, and the tone
 amplitude within 0.05 dB of its hand value.
 
-The deck runs on the test stage only. The iip3 and bypass benches on the block
-wait for the top cell, so `lna:spec:iip3*` stays on the pending list.
+Raw files are read with spicelib's `RawRead`, and `measure.read_raw` adds the
+checks that `RawRead` leaves out: every header line, the variable count and the
+exact size of the body. Time is taken from the stored vector, because
+`RawRead` returns the magnitude of a time axis. The test deck
+`tests/cases/raw_rc.sp` writes one transient as a binary and as a 17-digit
+ASCII raw file, and the two must agree exactly at every point.
+
 
 ## S-parameter and noise benches
 
@@ -400,6 +410,84 @@ and COL at 1.57 GHz, the least conductance that any passive collector load can
 give the base, Re y11 - (|y12 y21| + Re(y12 y21)) / (2 Re y22), is -2.92 mS for
 the first sizing (`tests/cases/sizing_review.toml`) and 2.73 mS for the
 committed one.
+
+## Large-signal benches
+
+Three transient benches run the block with the same package as the
+small-signal benches, at every corner in sign-off. Each deck writes raw files
+in its run folder, and a post script (`python -m loire.measure` or
+`python -m loire.compression`) prints the figures from them.
+
+| Bench | Runs | Figures | Rows |
+| --- | --- | --- | --- |
+| iip3 | two tones at -30 and -40 dBm each, at 2110/2120, 2130/2140 and 2160/2170 MHz | `iip3_min_dbm`, and each pair's IIP3 of both products | iip3, and the linearity-efficiency goal |
+| bypass | BYP high: `.sp` at seven band points, then the same tone pairs at -10 and -20 dBm | `s21_min_db`, `iip3_min_dbm` | bypass_loss, bypass_iip3 |
+| p1db | one transient at 2140 MHz through 14 input levels from -40 to -8 dBm, 0.5 dB apart from -12 dBm | `icp1db_dbm`, `vce_peak_v`, `small_signal_gain_db` | icp1db, vce_peak |
+
+The two-tone runs of the block take a uniform step of 100 ns / 2^13
+(12.2 ps), with the trapezoidal rule, reltol 1e-5, vntol 1e-9, abstol 1e-12
+and trtol 50, so that the truncation-error test never shortens a step, and
+settle for 130 ns before the 100 ns window. The p1db run lets the
+truncation-error test (trtol 1) set its step under a maximum of 1/16 of a
+cycle, holds each level for 20 ns and takes a window of ten cycles at the end
+of each hold. ICP1dB is the input where the gain has fallen 1 dB below that of
+the lowest level, interpolated between levels, and the peak Vce is the
+highest of v(col_pad) - v(xlna.e) over a window, interpolated the same way.
+doc/large_signal.md gives the study behind these settings: where the time of
+a run goes, the settling, and the step studies of both kinds of run.
+
+`tests/test_large_signal.py` runs the three committed benches at typical and
+compares them with the reference runs of
+`tests/cases/large_signal_reference.toml`, which
+`python -m loire.large_signal reference` writes (2^16 points a window and
+270 ns, ten hand time constants, of settling for the two-tone runs, and 90 ns
+holds for the p1db run):
+
+| Check at typical | Bench | Reference or second calculation | Asked |
+| --- | --- | --- | --- |
+| iip3, lowest product at 2110/2120, 2130/2140, 2160/2170 MHz | 0.676, 0.672, 0.639 dBm | 0.649, 0.644, 0.643 dBm | 0.2 dB |
+| bypass IIP3 at the same pairs | 29.146, 29.072, 28.981 dBm | 29.162, 29.096, 28.999 dBm | 0.2 dB |
+| settling to 0.1 dB in the reference | 130 ns in the benches | 100 ns (high gain), 5 ns (bypass) | no shorter |
+| ICP1dB and peak Vce | -10.508 dBm, 2.1521 V | -10.642 dBm, 2.1355 V | 0.2 dB, 1 % |
+| iip3 against the hand Volterra IIP3 with the sizing's networks | 0.676, 0.672, 0.639 dBm | 0.029, 0.031, 0.039 dBm | 1 dB |
+| bypass S21, lowest in the band | -3.592 dB from `.sp` | -3.592 dB from `.ac` | 0.1 dB |
+| linear floor of the iip3 bench's deck | | 73.7, 92.9, 74.0 dB under the block's products | 20 dB |
+
+The figures are those printed by `pytest -s tests/test_large_signal.py`. The
+compression measurement itself is checked in `tests/test_compression.py` on a
+behavioural cubic y = x - a3 x^3 in ngspice, whose ICP1dB lies 9.64 dB under
+its IIP3 in closed form (read within 0.01 dB), on cubics placed 0.3 dB either
+side of the icp1db limit, on a linear circuit that never compresses, on a
+known sine on a known bias for the peak Vce (1.1995 V for 1.2 V), and on
+missing or garbled files.
+
+The reference runs take 284 to 935 s of CPU each, so they are committed, with
+a hash of the sources they ran on; the test refuses a reference whose sources
+have changed. `python -m loire.large_signal timing` and
+`python -m loire.large_signal compression` print the step and settling
+studies of doc/large_signal.md.
+
+### Run times
+
+The sign-off runs each bench at every corner as one ngspice run, which for
+the two-tone benches holds the six transients of three pairs at two inputs.
+The table gives wall seconds from `python -m loire.large_signal times`, which
+`.ci/run` prints after the sign-off run, for a whole `signoff run
+signoff/lna.toml` on this machine's eight cores, where each run had a core of
+its own (8 min 15 s in all, 52 min 53 s of CPU).
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+| --- | --- | --- | --- |
+| iip3 | 5 | 155 | 760 |
+| bypass | 5 | 175 | 791 |
+| p1db | 5 | 350 | 1351 |
+| sp | 65 | 6 | 206 |
+| dc | 65 | 3 | 52 |
+| noise | 25 | 3 | 28 |
+
+The large-signal runs come to 2,902 s, against the 2,400 s that "Design review of the LNA plan"
+(section R29) set as a target; the p1db runs take 1351 s of it, because
+their step falls to a few picoseconds near the collector's peaks.
 
 ## Hand IIP3 and compression bound
 
@@ -513,12 +601,24 @@ measured on its schematic.
 | Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.50 to 3.68 mA | 2.25 to 4.18 mA | |
 | S21 over -20 to 85 C and 1.14 to 1.26 V | | 13.53 to 14.97 dB | |
 | NF over -20 to 85 C and 1.14 to 1.26 V | | 0.98 to 1.66 dB | |
+| IIP3, lowest of the three pairs | 0.64 dBm | -2.21 to 2.82 dBm | |
+| ICP1dB at 2140 MHz | -10.51 dBm | -11.57 to -9.79 dBm | |
+| Peak Vce at ICP1dB | 2.15 V | 1.96 to 2.23 V | |
+| S21 with BYP high, lowest in the band | -3.59 dB | -3.89 to -3.20 dB, none at fast_cap_low | |
+| IIP3 with BYP high | 28.98 dBm | 28.30 to 29.76 dBm, none at fast_cap_low | |
 
 The supply current follows temperature, because the reference is PTAT, so the
 stretch row supply_current_temperature is missed at the fast corners at 85 C
 (4.03 mA at 1.14 V and 4.18 mA at 1.26 V). The stretch rows s22,
-s21_temperature and nf_temperature are met. `tests/misses.md` lists the known
-weaknesses.
+s21_temperature, nf_temperature and icp1db are met. The collector swings to
+1.96 to 2.23 V at ICP1dB, so vce_peak is missed. At fast_cap_low the bypass
+bench gives no figure, because its two inputs' IIP3 lie 0.51 dB apart (the
+products leave the cube law at -10 dBm per tone), so both bypass rows are
+unmeasured there; the run's `.sp` printed -4.11 dB. The iip3 row holds with
+0.8 dB to spare at slow_cap_high. Sign-off computes the linearity-efficiency
+goal only from the laid-out block; from the schematic figures it is 0.32 at
+typical (1.16 mW of IIP3 over 3.64 mW from the supply). `tests/misses.md`
+lists the known weaknesses.
 
 The cells are laid out and extracted with wiring resistance (parasitics "rc").
 

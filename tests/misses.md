@@ -19,7 +19,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Self-heating in the hand IIP3 | A probe with selft=0 on Q1 lowered the kit's two-tone IIP3 of the stage by 0.2 to 0.3 dB at the three tested networks; the thermal time constant of an Nx 8 unit is about 5 ns, so the device heats and cools at the 10 MHz difference frequency | The hand IIP3 leaves self-heating out and stays within 1 dB of the kit's reading. |
 | Product spread in the two-tone measurement | "Loire architecture" (section "Package and benches") refuses a run whose two third-order products differ by more than 1 dB; the stage with the kit's model shows 2.7 to 9.5 dB, and the hand Volterra model and its power series in ngspice show the same spread | `loire/measure.py` does not apply that test, because the spread is a property of the circuit (the difference-frequency term adds to one product and subtracts from the other). It reports the lower IIP3 and prints both. |
 | ddt() in an ngspice B source | A base-emitter or base-collector charge written as a B source current ddt(q) left an error in the two-tone products that did not fall as the cube of the input at -50 and -60 dBm | `tests/cases/two_tone_stage.sp.j2` writes the charges as capacitors with a charge expression (q=), whose products then agree with the hand model within 0.1 dB. |
-| Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test runs the cells at the centre pair only. The iip3 and bypass benches on the block, at three pairs, two inputs and five corners, need a sign-off budget for this, or the mirror's devices must be cheaper to simulate. |
+| Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test still runs the cells at the centre pair only, at the stage's settings. The benches on the block take 29 s a run at a uniform 12.2 ps step and 130 ns of settling (doc/large_signal.md). |
 | Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 3.034 mA against 3.181 mA for the cells with an ideal Le, 4.6 % lower, where the case asks for 1 %. The spiral's 0.90 ohm of dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. A matching resistor in Qref's emitter, or a re-centred mirror ratio, comes with the optimiser's sizing of the bias. The case is marked xfail (strict). |
 | Spiral model | The spiral's R splits into its dc value and the skin effect's excess at 2.14 GHz across an inductor, which is exact at dc and at the band centre only. The leads, the underpass and the 140 nm line-width shrink are left out, and the capacitance to the substrate comes from the kit's Magic rules, because the process specification gives none for TopMetal2. | To be compared with the extracted spiral when it is drawn. |
 | Stability of the block with the spiral's model | A probe of the S-parameter deck on the first sizing at typical gave a lowest mu of 0.480 at 1.56 GHz (0.059 at 1.48 GHz at slow_cap_low). The re-sized block holds mu at 1.0078 or more at every corner (doc/stability.md). The spiral's skin branch is exact only at dc and at 2.14 GHz, and above the band its resistance rises less than the square root of frequency, while more spiral loss lowers mu | The figures near 20 GHz may read high until a model whose resistance follows the square root of frequency replaces the skin branch, or the drawn spiral is measured. |
@@ -27,3 +27,10 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Power series on 24 units of Nx 1 (`tests/test_iip3.py`, two cases) | On the committed Q1, g2 lies 9 % and g3 25 % under the exponential law (5 % and 15 % asked), and m1 9 % under the VBIC avalanche expression (5 % asked). On the review's 8 units of Nx 8 they hold | The hand IIP3 still meets the kit's two-tone runs within 0.3 dB at the three networks. The two committed cases are marked xfail (strict). |
 | Qref of 2 units in `lna_bias` | A layout probe with Qref of 2 units failed LVS in signoff, as it does on the layout generator before this change; 3, 4, 5 and 9 units pass | The stability search may pick Q1 as 16 units of Nx 1 with Qref of 2 (it did not choose it). A sizing with Qref of 2 units cannot be laid out until the generator is mended. |
 | Lowest mu below 10 GHz at the sweep's start | At every corner the lowest mu below 10 GHz of the committed sizing lies at 50 MHz, the first point of the sweep that the stability row names | The row is judged from 50 MHz as the specification writes it; the bench does not show whether mu falls further below 50 MHz. |
+| Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | The bench lies 0.13 dB from the reference, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
+| vce_peak (stretch row) | 1.96 to 2.23 V at ICP1dB over the corners in the sign-off run, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | The gain of 13.8 to 14.9 dB puts 2.0 to 3.8 dBm at the output at ICP1dB (-11.6 to -9.8 dBm), which needs the swing (R5, R16). The plan expected icp1db to be the unmet row; here icp1db is met and vce_peak is not, because the collector swings past 1.6 V instead of compressing there. The row stays on the pending list for the optimiser's analysis. |
+| Bypass IIP3 at fast_cap_low (stretch row) | IIP3 of 29.63 dBm at -10 dBm and 30.14 dBm at -20 dBm per tone at 2110/2120 MHz, 0.51 dB apart, so the measurement refuses the run. In a probe of the same corner, -20 and -30 dBm read 30.09 and 30.12 dBm, and -5 dBm 28.36 dBm, so the products leave the cube law at -10 dBm; a step of 100 ns / 2^14 gives the same figures. At typical the two inputs lie 0.39 dB apart | The bypass rows at fast_cap_low stand as not measured on the pending list. The inputs of -10 and -20 dBm are the plan's (R6). |
+| Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 284 to 935 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; a change of settings in `loire/benches.py` alone is caught only by the comparison itself. |
+| Accuracy and settling at typical only | The reference runs and the accuracy test are at typical. The slow corners have larger resistors and a longer bias time constant, and the bench's 130 ns of settling was set 30 ns past the last excursion at typical | Not measured at the other corners. |
+| Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.7 to 92.9 dB under the block's products | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
+| Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
