@@ -158,11 +158,11 @@ def build(out=ROOT / "build", sizing_path=None):
 STAGE_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15"
 
 
-# Two-tone runs of the block. Uniform steps of 100 ns / 2^13 with the truncation
-# error test relaxed (trtol), and settling short of ten time constants; the
-# accuracy test against the reference run in doc/large_signal.md holds them.
-# abstol stays at 1e-12, because 1e-15 stops the block with a time step too
-# small at the start-up sense transistor.
+# Two-tone runs of the block: uniform steps of 100 ns / 2^13, because trtol 50
+# keeps the truncation-error test from shortening any, and settling short of
+# ten time constants. The accuracy test against the reference runs holds both
+# (doc/large_signal.md). abstol is 1e-12, because 1e-15 stopped the block at
+# the stage's 3.05 ps step; at this grid the two give the same figures.
 BLOCK_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50"
 BLOCK_POINTS = 2 ** 13
 BLOCK_SETTLE = 130e-9

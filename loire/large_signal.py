@@ -59,13 +59,9 @@ def time_constant(design):
 
 
 def settling_curve(time, values, low, high, pin_dbm, last_start, window=benches.WINDOW, slide=SLIDE):
-    """IIP3 of both products over windows that start every slide seconds up to last_start."""
-    curve = []
-    for index in range(int(math.floor(last_start / slide + 1e-9)) + 1):
-        start = index * slide
-        run = measure.two_tone(time, values, low, high, pin_dbm, start, window)
-        curve.append((start, run.iip3_dbm()))
-    return curve
+    """IIP3 of both products over windows that start every slide seconds, ending with the one at last_start."""
+    starts = [index * slide for index in range(int(math.floor(last_start / slide - 1e-9)) + 1)] + [last_start]
+    return [(start, measure.two_tone(time, values, low, high, pin_dbm, start, window).iip3_dbm()) for start in starts]
 
 
 def settled_after(curve, tolerance=SETTLED_DB):

@@ -461,7 +461,7 @@ side of the icp1db limit, on a linear circuit that never compresses, on a
 known sine on a known bias for the peak Vce (1.1995 V for 1.2 V), and on
 missing or garbled files.
 
-The reference runs take 284 to 935 s of CPU each, so they are committed, with
+The reference runs take 240 to 755 s of CPU each, so they are committed, with
 a hash of the sources they ran on; the test refuses a reference whose sources
 have changed. `python -m loire.large_signal timing` and
 `python -m loire.large_signal compression` print the step and settling
@@ -472,22 +472,33 @@ studies of doc/large_signal.md.
 The sign-off runs each bench at every corner as one ngspice run, which for
 the two-tone benches holds the six transients of three pairs at two inputs.
 The table gives wall seconds from `python -m loire.large_signal times`, which
-`.ci/run` prints after the sign-off run, for a whole `signoff run
-signoff/lna.toml` on this machine's eight cores, where each run had a core of
-its own (8 min 15 s in all, 52 min 53 s of CPU).
+`.ci/run` prints after the sign-off run. Sign-off gives every run a core of
+its own. The runs are those of `.ci/run` on clean clones of commit 29ef5b4
+with an empty HOME, one on six of this machine's eight cores
+(`taskset -c 2-7`) and one pinned to two cores (`taskset -c 0,1`), made at
+the same time.
 
-| Bench | Runs | Longest run (s) | All runs (s) |
+| Bench | Runs | Six cores: longest, all runs (s) | Two cores: longest, all runs (s) |
 | --- | --- | --- | --- |
-| iip3 | 5 | 155 | 760 |
-| bypass | 5 | 175 | 791 |
-| p1db | 5 | 350 | 1351 |
-| sp | 65 | 6 | 206 |
-| dc | 65 | 3 | 52 |
-| noise | 25 | 3 | 28 |
+| iip3 | 5 | 127, 615 | 135, 658 |
+| bypass | 5 | 134, 626 | 168, 769 |
+| p1db | 5 | 286, 1109 | 273, 1057 |
+| sp | 65 | 7, 173 | 5, 182 |
+| dc | 65 | 4, 36 | 9, 55 |
+| noise | 25 | 3, 22 | 1, 15 |
 
-The large-signal runs come to 2,902 s, against the 2,400 s that "Design review of the LNA plan"
-(section R29) set as a target; the p1db runs take 1351 s of it, because
-their step falls to a few picoseconds near the collector's peaks.
+| `.ci/run` | pytest | Sign-off spec check | Whole run |
+| --- | --- | --- | --- |
+| six cores | 13 min 35 s | 447 s | 22 min 41 s |
+| two cores | 22 min 48 s | 1372 s | 47 min 35 s |
+
+Both ended green with `SIGNOFF OPEN lna`. The large-signal runs come to
+2,350 s on six cores and 2,484 s on two, against the 2,400 s that "Design
+review of the LNA plan" (section R29) set as a target. The p1db runs take
+about 1,100 s of it, because their step falls to a few picoseconds near the
+collector's peaks. pytest runs its ngspice decks on every core it is given
+(the start-up runs, the stage's two-tone runs and the large-signal benches at
+typical), one thread and one folder a run.
 
 ## Hand IIP3 and compression bound
 
@@ -511,7 +522,9 @@ The second-order vbe and vcb at the difference frequency and at twice the tone
 mix back with the first-order ones. The difference-frequency term is where Rb1
 and the mirror node enter, and the term at twice the tone is where the Lb/Le
 split enters. `make equations` prints the hand IIP3 of the hand design at the
-three tone pairs.
+three tone pairs, and again with the sizing file's own networks (Le from the
+spiral's geometry), which `tests/test_large_signal.py` compares with the
+block.
 
 `tests/test_iip3.py` compares the hand IIP3 with two-tone runs of the stage
 with the kit's npn13G2 (`tests/cases/two_tone_stage.sp.j2`, with an ideal

@@ -99,9 +99,10 @@ reference's settled span.
 | 2160/2170 | 0.643 dBm | 0.639 dBm | 28.999 dBm | 28.981 dBm |
 
 The bench figures are those of `signoff sim signoff/lna.toml iip3 --corner
-typical --schematic` and the same for bypass. Each reference run took 293 to
-315 s of CPU, so the reference is committed rather than run in CI; a change
-to the block asks for it to be run again.
+typical --schematic` and the same for bypass. Each two-tone reference run
+took 240 to 270 s of CPU, and the p1db reference 755 s, so the reference is
+committed rather than run in CI; a change to the block asks for it to be run
+again.
 
 The hand Volterra IIP3 of `make equations` with the sizing's own networks is
 0.03 to 0.04 dBm at the three pairs, 0.6 to 0.65 dB under the block. The

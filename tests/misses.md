@@ -30,7 +30,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | The bench lies 0.13 dB from the reference, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
 | vce_peak (stretch row) | 1.96 to 2.23 V at ICP1dB over the corners in the sign-off run, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | The gain of 13.8 to 14.9 dB puts 2.0 to 3.8 dBm at the output at ICP1dB (-11.6 to -9.8 dBm), which needs the swing (R5, R16). The plan expected icp1db to be the unmet row; here icp1db is met and vce_peak is not, because the collector swings past 1.6 V instead of compressing there. The row stays on the pending list for the optimiser's analysis. |
 | Bypass IIP3 at fast_cap_low (stretch row) | IIP3 of 29.63 dBm at -10 dBm and 30.14 dBm at -20 dBm per tone at 2110/2120 MHz, 0.51 dB apart, so the measurement refuses the run. In a probe of the same corner, -20 and -30 dBm read 30.09 and 30.12 dBm, and -5 dBm 28.36 dBm, so the products leave the cube law at -10 dBm; a step of 100 ns / 2^14 gives the same figures. At typical the two inputs lie 0.39 dB apart | The bypass rows at fast_cap_low stand as not measured on the pending list. The inputs of -10 and -20 dBm are the plan's (R6). |
-| Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 284 to 935 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; a change of settings in `loire/benches.py` alone is caught only by the comparison itself. |
+| Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 240 to 755 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; a change of settings in `loire/benches.py` alone is caught only by the comparison itself. |
 | Accuracy and settling at typical only | The reference runs and the accuracy test are at typical. The slow corners have larger resistors and a longer bias time constant, and the bench's 130 ns of settling was set 30 ns past the last excursion at typical | Not measured at the other corners. |
 | Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.7 to 92.9 dB under the block's products | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
 | Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
