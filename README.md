@@ -473,30 +473,33 @@ The sign-off runs each bench at every corner as one ngspice run, which for
 the two-tone benches holds the six transients of three pairs at two inputs.
 The table gives wall seconds from `python -m loire.large_signal times`, which
 `.ci/run` prints after the sign-off run. Sign-off gives every run a core of
-its own. The runs are those of `.ci/run` on clean clones of commit 29ef5b4
-with an empty HOME, one on six of this machine's eight cores
-(`taskset -c 2-7`) and one pinned to two cores (`taskset -c 0,1`), made at
-the same time.
+its own. The runs are those of `.ci/run` on clean clones with an empty HOME:
+one on all eight cores of this machine (commit ef6ae4a), and two made at the
+same time on commit 29ef5b4, one on six cores (`taskset -c 2-7`) and one
+pinned to two cores (`taskset -c 0,1`). The two commits differ only in
+documents, comments, the reference file and the last window of the reference
+command's settling curve.
 
-| Bench | Runs | Six cores: longest, all runs (s) | Two cores: longest, all runs (s) |
-| --- | --- | --- | --- |
-| iip3 | 5 | 127, 615 | 135, 658 |
-| bypass | 5 | 134, 626 | 168, 769 |
-| p1db | 5 | 286, 1109 | 273, 1057 |
-| sp | 65 | 7, 173 | 5, 182 |
-| dc | 65 | 4, 36 | 9, 55 |
-| noise | 25 | 3, 22 | 1, 15 |
+| Bench | Runs | Eight cores: longest, all runs (s) | Six cores | Two cores |
+| --- | --- | --- | --- | --- |
+| iip3 | 5 | 158, 755 | 127, 615 | 135, 658 |
+| bypass | 5 | 153, 731 | 134, 626 | 168, 769 |
+| p1db | 5 | 333, 1298 | 286, 1109 | 273, 1057 |
+| sp | 65 | 6, 182 | 7, 173 | 5, 182 |
+| dc | 65 | 2, 47 | 4, 36 | 9, 55 |
+| noise | 25 | 5, 26 | 3, 22 | 1, 15 |
 
 | `.ci/run` | pytest | Sign-off spec check | Whole run |
 | --- | --- | --- | --- |
+| eight cores | 14 min 55 s | 436 s | 23 min 42 s |
 | six cores | 13 min 35 s | 447 s | 22 min 41 s |
 | two cores | 22 min 48 s | 1372 s | 47 min 35 s |
 
-Both ended green with `SIGNOFF OPEN lna`. The large-signal runs come to
-2,350 s on six cores and 2,484 s on two, against the 2,400 s that "Design
-review of the LNA plan" (section R29) set as a target. The p1db runs take
-about 1,100 s of it, because their step falls to a few picoseconds near the
-collector's peaks. pytest runs its ngspice decks on every core it is given
+All three ended green with `SIGNOFF OPEN lna`. The large-signal runs come to
+2,784 s on eight cores, 2,350 s on six and 2,484 s on two, against the
+2,400 s that "Design review of the LNA plan" (section R29) set as a target.
+The p1db runs take 1,057 to 1,298 s of it, because their step falls to a few
+picoseconds near the collector's peaks. pytest runs its ngspice decks on every core it is given
 (the start-up runs, the stage's two-tone runs and the large-signal benches at
 typical), one thread and one folder a run.
 
