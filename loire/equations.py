@@ -469,14 +469,21 @@ def sizing_network(sizing):
                    c1=capacitors.c1_pf * 1e-12, c2=capacitors.c2_pf * 1e-12, lc=sizing.offchip.lc_nh * 1e-9)
 
 
+def _iip3_lines(q1, junction, network, package, bias):
+    """One line of hand IIP3 for each tone pair, the lower product first."""
+    lines = []
+    for low, high in TONE_PAIRS:
+        below, above = hand_iip3(q1, junction, network, package, bias, low, high)
+        lines.append(f"  {low / 1e6:.0f}/{high / 1e6:.0f} MHz  {min(below, above):6.2f} dBm "
+                     f"(product below the tones {below:.2f}, above {above:.2f})")
+    return lines
+
+
 def sizing_iip3_report(hand, network):
     """Hand IIP3 of Q1 with the sizing's own networks in place of the hand design's."""
     lines = [f"Hand IIP3 with the sizing's networks (Le {network.le * 1e9:.3f} nH, Cbe {network.cbe * 1e12:.3f} pF, "
              f"Cin {network.cin * 1e12:.3f} pF, Rfb {network.rfb:.0f} ohm, Lb {network.lb * 1e9:.3f} nH):"]
-    for low, high in TONE_PAIRS:
-        below, above = hand_iip3(hand.q1, hand.junction, network, hand.package, hand.bias, low, high)
-        lines.append(f"  {low / 1e6:.0f}/{high / 1e6:.0f} MHz  {min(below, above):6.2f} dBm "
-                     f"(product below the tones {below:.2f}, above {above:.2f})")
+    lines += _iip3_lines(hand.q1, hand.junction, network, hand.package, hand.bias)
     tau = bias_time_constant(hand.q1, network, hand.package, hand.bias)
     lines.append(f"  Slowest bias time constant {tau * 1e9:.1f} ns")
     return "\n".join(lines) + "\n"
@@ -524,10 +531,7 @@ def report(hand):
     bias, junction = hand.bias, hand.junction
     lines += ["", f"Hand IIP3, Rb1 {bias.rb1 / 1e3:.2f} kohm from the mirror node (Rbal {bias.rbal / 1e3:.1f} kohm, "
               f"Cdec {bias.cdec * 1e12:.2f} pF):"]
-    for low, high in TONE_PAIRS:
-        below, above = hand_iip3(q1, junction, network, package, bias, low, high)
-        lines.append(f"  {low / 1e6:.0f}/{high / 1e6:.0f} MHz  {min(below, above):6.2f} dBm "
-                     f"(product below the tones {below:.2f}, above {above:.2f})")
+    lines += _iip3_lines(q1, junction, network, package, bias)
     tau = bias_time_constant(q1, network, package, bias)
     lines.append(f"  Slowest bias time constant {tau * 1e9:.1f} ns, so a two-tone window starts after "
                  f"{10 * tau * 1e9:.0f} ns")

@@ -80,25 +80,17 @@ def settled_after(curve, tolerance=SETTLED_DB):
 # Runs
 
 
-def _cells(replaced=None):
-    netlists = [Path((replaced or {}).get(cell, ROOT / f"build/netlist/{cell}.spice")) for cell in simulate.CELLS]
-    netlists.append(ROOT / "build/spice/inductor.spice")
-    for path in netlists:
-        if not path.is_file():
-            raise LargeSignalError(f"{path} is missing: run make netlist first")
-    return netlists
-
-
 def run_deck(job):
     """Run one deck at a corner; return its folder, figures and the CPU seconds of ngspice."""
     title, text, folder, corner_name, *replaced = job
+    netlists = simulate.block_netlists(replaced=replaced[0] if replaced else None)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"large-signal: {title} in {folder}", flush=True)
     bench = Path(folder).with_suffix(".sp")
     bench.parent.mkdir(parents=True, exist_ok=True)
     bench.write_text(text)
     try:
-        figures = simulate.run(simulate.deck(title, spec.corner(corner_name), _cells(*replaced), bench), folder)
+        figures = simulate.run(simulate.deck(title, spec.corner(corner_name), netlists, bench), folder)
         error = None
     except simulate.SimulationError as failure:
         figures, error = {}, str(failure)

@@ -80,13 +80,19 @@ def parse(log, where="the log"):
 CELLS = ("lna_bias", "lna_gain", "lna")
 
 
-def block(bench, corner, folder, netlist_folder=ROOT / "build/netlist", seed=None, extra="", cells=CELLS):
-    """A bench of the block at a corner on the schematic netlists, with the spiral's subcircuit beside them."""
-    netlists = [Path(netlist_folder, f"{cell}.spice") for cell in cells]
+def block_netlists(netlist_folder=ROOT / "build/netlist", cells=CELLS, replaced=None):
+    """The cells' schematic netlists, any of them replaced by another file, and the spiral's subcircuit."""
+    netlists = [Path((replaced or {}).get(cell, Path(netlist_folder, f"{cell}.spice"))) for cell in cells]
     netlists.append(Path(netlist_folder).parent / "spice/inductor.spice")
     for path in netlists:
         if not path.is_file():
             raise SimulationError(f"{path} is missing: run make netlist first")
+    return netlists
+
+
+def block(bench, corner, folder, netlist_folder=ROOT / "build/netlist", seed=None, extra="", cells=CELLS):
+    """A bench of the block at a corner on the schematic netlists, with the spiral's subcircuit beside them."""
+    netlists = block_netlists(netlist_folder, cells)
     title = f"LNA {Path(bench).stem} bench at {corner.name}"
     return run(deck(title, corner, netlists, bench, seed=seed, extra=extra), folder)
 
