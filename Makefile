@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_CELLS := lna_bias lna_gain
 
-.PHONY: budget equations setup netlist layout run test pytest signoff check views lock clean
+.PHONY: budget equations setup size netlist layout run test pytest signoff check views lock clean
 
 # Set up the virtual environment
 setup: $(VENV)/installed
@@ -24,6 +24,10 @@ budget: setup
 # Print the hand design of Q1 and its networks
 equations: setup
 	$(PYTHON) -m loire equations
+
+# Search the sizing; SIZE_OPTIONS passes options such as --trials and --jobs
+size: setup
+	$(PYTHON) -m loire size $(SIZE_OPTIONS)
 
 # Render and netlist the schematics
 netlist: setup

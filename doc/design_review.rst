@@ -162,8 +162,12 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - Every trial runs the bypass sp bench, and trials that pass the cheap
        rows run the bypass two-tone bench, with bypass_loss and bypass_iip3 as
        constraints.
-     - A test that the optimiser's trial record holds bypass figures. Comes
-       with the optimiser, not built yet.
+     - Every trial of ``loire size`` runs the bypass sp bench at every corner
+       in its second stage, with bypass_loss ranked among the stretch rows.
+       The bypass two-tone bench runs in the verification of the chosen
+       designs, not in every trial, because R22 prices it out of the trials.
+       ``tests/test_optimise.py`` checks that a trial's record holds the
+       bypass loss of every corner and the bypass current.
    * - R13
      - An extracted netlist with wiring capacitance only hides the drop of a
        thin emitter route (1 ohm lowers Q1's current by about 10 %) and the
@@ -186,8 +190,13 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The reference's temperature coefficient, the typical current and the
        mirror ratio become sizing variables, and every trial runs the dc bench
        at the temperature and supply extremes.
-     - The supply_current_temperature stretch row in sign-off, listed as
-       missed with its best figure until the optimiser is built.
+     - Every trial of ``loire size`` runs the dc bench at every corner and at
+       its four temperature and supply extremes, and ranks the
+       supply_current_temperature row among the stretch rows. The mirror
+       ratio and Rptat are sizing variables; the Vbe/R term beside the PTAT
+       term is not drawn in ``lna_bias`` yet, so the search cannot flatten the
+       reference. The row is in sign-off, and it stays listed in
+       ``signoff/pending`` with its best figure while missed.
    * - R15
      - The feasibility design met S21, S11, S22, NF and IIP3 with margin at
        typical and slow, yet its lowest mu was 0.983 to 0.994, at 1.0 to
@@ -211,8 +220,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
        by their shortfall. A stretch row that no trial meets is reported with
        its best figure and the rows that moved against it.
      - The p1db bench at every corner in ``signoff run``, whose vce_peak row is
-       listed unmet in ``signoff/pending`` with its figure. The optimiser's
-       report comes with the optimiser.
+       listed unmet in ``signoff/pending`` with its figure, and the report of
+       ``loire size`` (doc/sizing.md), which names each unmet stretch row
+       with its best figure on a feasible trial and the rows that moved
+       against it.
    * - R17
      - The kit's KLayout deck extracted a 2-turn octagonal spiral of d 150 um,
        with its turn-to-turn jog on TopMetal2, as d 168 um, because it counts
@@ -265,9 +276,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - Both windows are recomputed with the output loss. The plan names icp1db
        as the stretch row expected to stay unmet, and asks the search for its
        analysis.
-     - The p1db bench at every corner in ``signoff run``. The optimiser's
-       report of the unmet stretch row with its best figure comes with the
-       optimiser.
+     - The p1db bench at every corner in ``signoff run``, and the report of
+       ``loire size`` (doc/sizing.md) with the unmet stretch rows, their best
+       figures and the rows that moved against them.
    * - R21
      - Adding shortfalls in mA, uA, V, dB and dBm lets a 15 uA bypass leak
        outweigh a 0.17 V peak-Vce overshoot thirtyfold. No trial meets every
@@ -276,8 +287,9 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - Each shortfall is scaled by its limit, and the search keeps area and
        the largest scaled shortfall as two objectives. The smallest design
        within 0.1 of the best shortfall is chosen.
-     - A test of the ranking with unequal shortfalls in both orders and in
-       different units. Comes with the optimiser, not built yet.
+     - ``tests/test_optimise.py`` ranks unequal shortfalls in V, dBm and mA in
+       both orders, and chooses within 0.1 of the best shortfall with a
+       smaller and a larger design on each side of it.
    * - R22
      - Compression and bypass two-tone benches in every trial are at least 17
        transients, about 5.4 CPU-minutes a trial at a measured 12 s for each
@@ -286,9 +298,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The benches run in four stages, cheapest first. The compression and
        bypass transients run only for the best trials, and the bound
        P = Vpk Ipk / 2 estimates them until then.
-     - The timed sign-off runs of the large-signal benches in the README. The
-       optimiser's count of runs per stage in its report comes with the
-       optimiser.
+     - The timed sign-off runs of the large-signal benches in the README, and
+       the count of trials and runs per stage in the report of ``loire size``
+       (doc/sizing.md). ``tests/test_optimise.py`` checks that a trial that
+       fails stage 1 runs nothing of stage 2.
    * - R23
      - On the stabilised design at typical, a Fourier window from the first
        stored point, up to one step after tstart, left the tones in the
@@ -369,8 +382,10 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - ``python -m loire.couplings`` prints the extracted couplings (15.6 fF
        B-E, 15.0 fF COL-E, 0.4 fF B-COL), and ``tests/test_couplings.py``
        holds them to at most twice those values, with which doc/stability.md
-       keeps mu at 1.0053 or more at every corner. The optimiser's use of them
-       comes with the optimiser.
+       keeps mu at 1.0053 or more at every corner. ``loire size`` adds those
+       doubled values, scaled with the emitter count, beside the block in the
+       sp and noise runs of every trial, and the test holds the drawn cell to
+       them at its own emitter count.
    * - R28
      - A two-tone transient of the block stopped with "Timestep too small" at
        the start-up sense transistor with abstol 1e-15.
@@ -397,4 +412,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - medium
      - A screening margin for each corner, the largest hand-minus-measured
        error seen plus 0.3 dB.
-     - Comes with the optimiser, not built yet.
+     - ``loire size`` keeps a margin for each corner, updated after every
+       verified design, and passes the errors it saw to the next study in
+       ``designs/lna/screening.toml``. ``tests/test_optimise.py`` updates the
+       margins with errors of unequal size in both orders and checks that one
+       corner's error leaves the others' margins as they were.

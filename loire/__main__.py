@@ -1,9 +1,11 @@
 """Command line of Loire."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
-from . import ROOT, benches, budget, equations, schematic, simulate, sizing, spec
+from . import ROOT, benches, budget, equations, optimise, schematic, simulate, sizing, spec
 from .budget import BudgetError
 from .sizing import SizingError
 from .spec import SpecError
@@ -37,6 +39,37 @@ def hand_equations(arguments):
     print(equations.sizing_iip3_report(hand, equations.sizing_network(chosen)), end="")
 
 
+def size(arguments):
+    if arguments.trials < 1 or arguments.jobs < 1 or arguments.verify < 0 or arguments.rounds < 1:
+        raise optimise.OptimiseError("--trials, --jobs and --rounds must be at least 1 and --verify at least 0")
+    study, chosen = optimise.run_study(arguments.trials, arguments.jobs, arguments.seed, arguments.storage,
+                                       arguments.work, arguments.verify, arguments.rounds, arguments.sampler,
+                                       arguments.starts, arguments.sizing, arguments.limits,
+                                       None if str(arguments.screening) == "none" else arguments.screening)
+    text = optimise.report(study, chosen, arguments.limits)
+    report = Path(arguments.work) / "report.md"
+    report.write_text(text)
+    print(text, end="")
+    print(f"size: report written to {report}")
+    command = " ".join(["loire size", *(argv_of(arguments))])
+    path = optimise.write_sizing(study, chosen, arguments.out, command)
+    screening = optimise.write_screening(study, Path(arguments.out).with_name("screening.toml"), command)
+    print(f"size: trial {chosen.number} written to {path}, and the errors its verified runs saw to {screening}")
+
+
+def argv_of(arguments):
+    """The options of a size run that decide its trials, as they would be typed."""
+    words = [f"--trials {arguments.trials}", f"--seed {arguments.seed}", f"--rounds {arguments.rounds}",
+             f"--verify {arguments.verify}"]
+    if str(arguments.screening) == "none":
+        words.append("--screening none")
+    if arguments.sampler != "local":
+        words.append(f"--sampler {arguments.sampler}")
+    if not arguments.starts:
+        words.append("--no-starts")
+    return words
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loire", description="Size RF blocks on IHP SG13G2.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +84,31 @@ def main(argv=None):
     command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
     command.set_defaults(run=hand_equations)
     commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)
+    command = commands.add_parser("size", help="search the smallest sizing that holds every binding row at every corner")
+    command.add_argument("--trials", type=int, default=200, help="trial count (default: %(default)s)")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                         help="worker processes, one ngspice run each (default: the cores this process may use)")
+    command.add_argument("--seed", type=int, default=1, help="seed (default: %(default)s)")
+    command.add_argument("--rounds", type=int, default=2, help="rounds, each ended by verification (default: %(default)s)")
+    command.add_argument("--verify", type=int, default=3,
+                         help="designs verified by the large-signal benches after each round (default: %(default)s)")
+    command.add_argument("--sampler", choices=("local", "tpe"), default="local",
+                         help="local moves from the starting points, or plain TPE (default: %(default)s)")
+    command.add_argument("--no-starts", dest="starts", action="store_false",
+                         help="enqueue neither the hand design nor the base sizing")
+    command.add_argument("--storage", help="database URL shared by workers (default: sqlite in the work folder)")
+    command.add_argument("--work", type=Path, default=ROOT / "build/size", help="work folder (default: %(default)s)")
+    command.add_argument("--sizing", type=Path, default=sizing.SIZING, help="base sizing (default: %(default)s)")
+    command.add_argument("--out", type=Path, default=sizing.SIZING, help="sizing file written (default: %(default)s)")
+    command.add_argument("--screening", type=Path, default=optimise.SCREENING,
+                         help="errors seen by the study that wrote the base sizing, or none (default: %(default)s)")
+    command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
+    command.set_defaults(run=size)
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (BudgetError, SizingError, SpecError, equations.EquationsError, simulate.SimulationError, RuntimeError) as error:
+    except (BudgetError, SizingError, SpecError, equations.EquationsError, simulate.SimulationError, RuntimeError,
+            OSError) as error:
         print(f"loire {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

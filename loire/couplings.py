@@ -8,6 +8,11 @@ from pathlib import Path
 # Net pairs of lna_gain by the name they print under
 PAIRS = {"b_e": ("B", "E"), "col_e": ("COL", "E"), "b_col": ("B", "COL")}
 
+# Twice the couplings of the drawn Q1 array of 24 emitters, in fF. The stability study kept mu
+# above 1 with them at every corner, the optimiser adds them beside every trial, and the drawn
+# cell must stay at or below them.
+ASSUMED_FF = {"b_e": 31.1, "col_e": 30.0, "b_col": 0.85}
+
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT
 from loire import schematic
-from loire.sizing import load
+from loire.sizing import dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout")
@@ -41,16 +41,11 @@ def count(inventory, kind, **size):
 @pytest.fixture(scope="module")
 def changed(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
-    text = SIZING.read_text()
-    for old, new in [("[q1]\nunits = 24\nnx = 1", "[q1]\nunits = 16\nnx = 2"),
-                     ("[qref]\nunits = 3\nnx = 1", "[qref]\nunits = 5\nnx = 1"),
-                     ("[rb1]\nw_um = 1.0\nl_um = 15.2", "[rb1]\nw_um = 1.0\nl_um = 12.5"),
-                     ("[ptat]\nunits = 4", "[ptat]\nunits = 2"),
-                     ("l_um = 30.7\nsegments = 4", "l_um = 25.0\nsegments = 3")]:
-        assert old in text, old
-        text = text.replace(old, new)
+    sizing = load(SIZING).changed({("q1", "units"): 16, ("q1", "nx"): 2, ("qref", "units"): 5, ("qref", "nx"): 1,
+                                   ("rb1", "l_um"): 12.5, ("ptat", "units"): 2, ("rbal", "l_um"): 25.0,
+                                   ("rbal", "segments"): 3})
     path = folder / "sizing.toml"
-    path.write_text(text)
+    path.write_text(dump(sizing, "Sizing of the layout test"))
     return path, folder
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import ROOT
 from loire import equations, schematic
-from loire.sizing import load
+from loire.sizing import dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 
@@ -91,11 +91,9 @@ def test_bias_cell_devices(built):
 
 
 def test_netlist_follows_a_changed_sizing(tmp_path):
-    text = SIZING.read_text().replace("[q1]\nunits = 24\nnx = 1", "[q1]\nunits = 6\nnx = 5")
-    text = text.replace("[rb1]\nw_um = 1.0\nl_um = 15.2", "[rb1]\nw_um = 1.0\nl_um = 12.5")
-    assert text != SIZING.read_text()
+    sizing = load(SIZING).changed({("q1", "units"): 6, ("q1", "nx"): 5, ("rb1", "l_um"): 12.5})
     path = tmp_path / "sizing.toml"
-    path.write_text(text)
+    path.write_text(dump(sizing, "Sizing of the schematic test"))
     schematic.build(out=tmp_path / "views", sizing_path=path)
     gain = devices((tmp_path / "views/netlist/lna_gain.spice").read_text())
     assert sorted(name for name in gain if name.startswith("XQ1_")) == [f"XQ1_{unit}" for unit in range(1, 7)]
@@ -149,13 +147,11 @@ def test_block_devices(built):
 
 
 def test_block_follows_a_changed_sizing(tmp_path):
-    text = SIZING.read_text()
-    for old, new in (("cbe_pf = 0.3878", "cbe_pf = 0.9"), ("[resistors]\nrfb_ohm = 1400", "[resistors]\nrfb_ohm = 1500"),
-                     ("d_um = 82.15", "d_um = 150.0"), ("[bypass]\nw_um = 51.3", "[bypass]\nw_um = 60.0")):
-        assert old in text
-        text = text.replace(old, new)
+    sizing = load(SIZING).changed({("capacitors", "cbe_pf"): 0.9, ("resistors", "rfb_ohm"): 1500.0,
+                                   ("spiral", "d_um"): 150.0, ("bypass", "w_um"): 60.0})
+    assert sizing.as_dict() != load(SIZING).as_dict()
     path = tmp_path / "sizing.toml"
-    path.write_text(text)
+    path.write_text(dump(sizing, "Sizing of the schematic test"))
     schematic.build(out=tmp_path / "views", sizing_path=path)
     block = devices((tmp_path / "views/netlist/lna.spice").read_text())
     print("schematic: every device of lna against a changed sizing")

@@ -9,8 +9,9 @@ from loire.sizing import SizingError, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 
-# Q1's Nx, which follows Qref's in the file
-Q1_NX = r"(?<=\[q1\]\nunits = 24\n)nx = 1$"
+# Q1's units and Nx, whatever their values
+Q1_UNITS = r"(?<=\[q1\]\n)units = \d+$"
+Q1_NX = r"(\[q1\]\nunits = \d+\n)nx = \d+$"
 
 
 def edited(tmp_path, pattern, replacement):
@@ -45,9 +46,9 @@ def test_garbled_file_names_the_file():
     (r"^l_um = 15\.2$", "l_um = nan", r"rb1\.l_um = nan is not a number"),
     (r"^l_um = 15\.2$", "l_um = -9.4", r"rb1\.l_um = -9\.4 must be above zero"),
     (r"^l_um = 15\.2$", "l_um = 0.0", r"rb1\.l_um = 0\.0 must be above zero"),
-    (r"(?<=\[q1\]\n)units = 24$", "units = 0", r"q1\.units = 0 must be above zero"),
-    (r"(?<=\[q1\]\n)units = 24$", "units = 7.5", r"q1\.units = 7\.5 must be a whole number"),
-    (Q1_NX, "nx = 11", r"q1\.nx = 11 is outside the npn13G2 range 1 to 10"),
+    (Q1_UNITS, "units = 0", r"q1\.units = 0 must be above zero"),
+    (Q1_UNITS, "units = 7.5", r"q1\.units = 7\.5 must be a whole number"),
+    (Q1_NX, r"\1nx = 11", r"q1\.nx = 11 is outside the npn13G2 range 1 to 10"),
     (r"^l_um = 15\.2$", "l_um = 15.2\nlength = 3", r"rb1\.length is not a sizing key"),
 ])
 def test_bad_value_names_file_and_key(tmp_path, pattern, replacement, message):
@@ -58,7 +59,7 @@ def test_bad_value_names_file_and_key(tmp_path, pattern, replacement, message):
 
 @pytest.mark.parametrize("value", [1, 10])
 def test_nx_range_ends_load(tmp_path, value):
-    assert load(edited(tmp_path, Q1_NX, f"nx = {value}")).q1.nx == value
+    assert load(edited(tmp_path, Q1_NX, rf"\1nx = {value}")).q1.nx == value
 
 
 def test_smallest_size_loads(tmp_path):

@@ -9,8 +9,9 @@ import pytest
 
 from conftest import ROOT
 from loire import schematic, simulate, spec
+from loire.optimise import startup_problems
 
-DECK = ROOT / "tests/cases/startup.sp"
+DECK = ROOT / "benches/startup.sp"
 CELLS = ["lna_bias", "lna_gain"]
 EXTREMES = [(-20, 1.14), (-20, 1.26), (85, 1.14), (85, 1.26)]
 CASES = [(corner.name, grid) for corner in spec.corners() for grid in (None, *EXTREMES)]
@@ -86,16 +87,9 @@ def test_bias_starts_and_restarts(name, grid, view, startup_runs):
 def failures(figures):
     """What the start-up run got wrong: a current outside the window, a ramp or
     restart that did not reach the operating point, or a bypass that draws current."""
-    problems = []
-    settled = figures["settled_ma"]
-    for name in ("powerup_ma", "restart_ma"):
-        if not WINDOW[0] <= figures[name] <= WINDOW[1]:
-            problems.append(f"{name} = {figures[name]:.4g} mA is outside {WINDOW[0]:g} to {WINDOW[1]:g} mA")
-        if abs(figures[name] / settled - 1) > 0.01:
-            problems.append(f"{name} = {figures[name]:.4g} mA is not the .op current {settled:.4g} mA")
-    if figures["bypass_ma"] > 1e-3 * settled:
-        problems.append(f"bypass_ma = {figures['bypass_ma']:.4g} mA")
-    return problems
+    problems = [f"{name} = {figures[name]:.4g} mA is outside {WINDOW[0]:g} to {WINDOW[1]:g} mA"
+                for name in ("powerup_ma", "restart_ma") if not WINDOW[0] <= figures[name] <= WINDOW[1]]
+    return problems + startup_problems(figures)
 
 
 def test_bias_without_startup_switch_is_caught(schematic_netlists, tmp_path):

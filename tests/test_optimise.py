@@ -1,0 +1,323 @@
+"""Area search: ranking, choice, stages, margins, repeatability and refusals."""
+
+import os
+import signal
+import subprocess
+import sys
+import time
+
+import optuna
+import pytest
+
+import stand_in
+from conftest import CASES, ROOT
+from loire import optimise, spec
+from loire.optimise import OptimiseError, Record, Row
+from loire.sizing import SIZING, load
+
+PYTHON = sys.executable
+
+
+# Ranking and choice
+
+
+def test_largest_shortfall_scales_each_row_by_its_limit():
+    print("optimise: shortfalls in V, dBm and mA, in both orders")
+    vce = Row("vce_peak", "vce_peak_v", False, 1.6, 1.6, 3)
+    icp = Row("icp1db", "icp1db_dbm", True, -14.0, 1.0, 3)
+    hot = Row("hot_max", "hot_ma", False, 4.0, 4.0, 1)
+
+    # 0.16 V over 1.6 V is 0.10, against 0.30 dB
+    figures = {"vce_peak_v": 1.76, "icp1db_dbm": -14.3, "hot_ma": 4.1}
+    assert optimise.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.3, "icp1db"))
+    assert optimise.largest_shortfall(figures, (hot, icp, vce)) == pytest.approx((0.3, "icp1db"))
+
+    # 0.64 V over 1.6 V is 0.40, against the same 0.30 dB
+    figures["vce_peak_v"] = 2.24
+    assert optimise.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.4, "vce_peak"))
+    assert optimise.largest_shortfall(figures, (icp, hot, vce)) == pytest.approx((0.4, "vce_peak"))
+
+    # A met row and a missing figure give no shortfall
+    assert optimise.largest_shortfall({"vce_peak_v": 1.5}, (vce, icp)) == (0.0, "vce_peak")
+    assert optimise.largest_shortfall({}, (vce, icp)) == (0.0, "")
+
+
+def test_rows_scale_by_the_limit_file():
+    binding, stretch = optimise.rows()
+    scales = {row.name: row.scale for row in (*binding, *stretch)}
+    print(f"optimise: scales {scales}")
+    assert scales["vce_peak"] == spec.bound("vce_peak", "max", "V")
+    assert scales["supply_current_temperature_max"] == 4.0 and scales["supply_current_temperature_min"] == 2.0
+    assert scales["icp1db"] == scales["s22"] == scales["bypass_loss"] == 1.0
+
+
+def test_choice_within_tolerance_of_the_best_shortfall():
+    print("optimise: smallest design within 0.1 of the front's best shortfall")
+    points = [(1000.0, 0.20), (800.0, 0.29), (600.0, 0.31), (1200.0, 0.25), (700.0, 0.30 + 1e-9), (900.0, 0.35)]
+    order = optimise.ranked(points)
+
+    # 800 is the smallest within 0.30; 600 and 700 lie just past it, and 1200 within but larger
+    assert order[0] == 1
+    assert set(order[:2]) == {0, 1} and 3 not in order
+    assert order.index(4) > order.index(0) and order.index(2) > order.index(0)
+
+    # The same points listed in the other order choose the same design
+    reversed_points = points[::-1]
+    assert reversed_points[optimise.ranked(reversed_points)[0]] == (800.0, 0.29)
+
+
+def test_choice_takes_the_larger_design_when_the_smaller_is_past_the_tolerance():
+    points = [(600.0, 0.45), (900.0, 0.30)]
+    assert optimise.ranked(points)[0] == 1
+    assert optimise.ranked(points[::-1])[0] == 0
+    assert optimise.ranked([]) == []
+
+
+def test_pareto_front_drops_beaten_points():
+    points = [(1.0, 3.0), (2.0, 2.0), (2.5, 2.5), (3.0, 1.0), (3.0, 1.0)]
+    assert optimise.pareto_front(points) == [0, 1, 3, 4]
+
+
+# Margins
+
+
+def test_margin_update_takes_the_largest_error_plus_guard():
+    print("optimise: margins from hand-minus-measured errors")
+    margins = {"typical": 1.0, "slow_cap_low": 1.0, "fast_cap_high": 1.0}
+    for errors in ([0.4, 1.7], [1.7, 0.4]):
+        new = optimise.updated_margins(margins, {"slow_cap_low": errors})
+        assert new["slow_cap_low"] == pytest.approx(2.0)
+        assert new["typical"] == new["fast_cap_high"] == 1.0
+
+    # A hand figure below the measured one loosens the screen
+    assert optimise.updated_margins(margins, {"typical": [-0.6, -0.2]})["typical"] == pytest.approx(0.1)
+    assert optimise.updated_margins(margins, {"typical": []}) == margins
+
+
+def test_screen_applies_each_corners_margin():
+    class Trial:
+        user_attrs = {"passed": 3, "hand_iip3": {corner.name: -1.5 for corner in spec.corners()}}
+
+    assert optimise.screened(Trial, {})  # -1.5 - 1.0 >= -3
+    assert not optimise.screened(Trial, {"slow_cap_low": 1.6})
+    assert optimise.screened(Trial, {"slow_cap_low": 1.5})
+    Trial.user_attrs = {"passed": 1, "hand_iip3": {}}
+    assert not optimise.screened(Trial, {})
+
+
+# Stages
+
+
+class CountingRunner:
+    def __init__(self, current_ma):
+        self.count = {1: 0, 2: 0, 3: 0, 4: 0}
+        self.current_ma = current_ma
+
+    def __call__(self, stage, bench, corner, seed=None, extra=""):
+        self.count[stage] += 1
+        if bench == "dc":
+            return {"supply_current_ma": self.current_ma, "bypass_current_ua": 0.01, "q1_collector_ma": 2.6}
+        return {"s21_min_db": 9.0, "s11_max_db": -12.0, "s22_max_db": -12.0, "mu_min": 1.01, "mu_below_10ghz": 1.03,
+                "nf_max_db": 1.3}
+
+
+def test_trial_that_fails_stage_one_runs_no_stage_two():
+    print("optimise: a 5 mA current stops the trial in stage 1")
+    runner = CountingRunner(5.0)
+    record = optimise.evaluate(load(SIZING), None, {}, runner=runner)
+    print(f"optimise: {record.simulations}")
+    assert record.passed == 0 and record.failed_row == "supply_current_max"
+    assert record.simulations[1] >= 1 and record.simulations[2] == 0 and record.simulations[3] == 0
+
+
+def test_trial_that_fails_stage_two_runs_no_hand_stage():
+    runner = CountingRunner(3.0)
+    record = optimise.evaluate(load(SIZING), None, {}, runner=runner)
+    print(f"optimise: {record.simulations}, failed {record.failed_row}")
+    corners = len(spec.corners())
+    assert record.passed == 1 and record.failed_row == "s21"
+    assert record.simulations[1] == corners * 5 + optimise.samples()
+    assert record.simulations[2] == 3 * corners and not record.hand_iip3
+
+
+def test_trial_record_holds_bypass_figures():
+    print("optimise: the small-signal stage records the bypass loss of every corner")
+    record = optimise.evaluate(load(SIZING), None, {}, runner=CountingRunner(3.0))
+    assert record.figures["bypass_s21_min_db"] == 9.0 and record.figures["bypass_current_ua"] == 0.01
+    assert all(values["bypass_s21_min_db"] == 9.0 for values in record.corners.values())
+    assert len(record.corners) == len(spec.corners())
+
+
+def test_refused_sizing_runs_nothing():
+    runner = CountingRunner(3.0)
+    record = optimise.evaluate(load(SIZING).changed({("capacitors", "cin_pf"): 20.0}), None, {}, runner=runner)
+    assert record.failed_row == "netlister" and "cap_cmim" in record.note
+    assert sum(runner.count.values()) == 0
+
+
+# Variables
+
+
+def test_committed_sizing_is_a_point_of_the_search():
+    base = load(SIZING)
+    rebuilt = optimise.sizing_of(optimise.params_of(base), base)
+    changed = {key: (base[key], rebuilt[key]) for key in base._values if base[key] != rebuilt[key]}
+    print(f"optimise: values that follow others and differ: {changed}")
+    assert set(changed) <= {("rbal", "l_um")}
+    assert rebuilt["rbal", "l_um"] == pytest.approx(base["rbal", "l_um"], rel=0.01)
+
+
+def test_qref_follows_q1_at_one_current_density():
+    base = load(SIZING)
+    params = optimise.params_of(base)
+    for groups, nx in ((3, 8), (5, 2), (6, 1)):
+        sizing = optimise.sizing_of({**params, "q1.groups": groups, "q1.nx": nx}, base)
+        assert sizing.q1.units * sizing.q1.nx == optimise.MIRROR_AREA * sizing.qref.units * sizing.qref.nx
+    with pytest.raises(OptimiseError, match="current density"):
+        optimise.params_of(base.changed({("qref", "units"): 4}))
+    with pytest.raises(OptimiseError, match="bounds"):
+        optimise.params_of(base.changed({("offchip", "lb_nh"): 40.0}))
+
+
+# Study machinery on the stand-in
+
+
+def _params(study):
+    return [trial.params for trial in sorted(study.trials, key=lambda trial: trial.number)]
+
+
+def test_same_seed_gives_the_same_trials(tmp_path):
+    print("optimise: two studies of seed 1 and one of seed 2 on the stand-in")
+    first = stand_in.run(f"sqlite:///{tmp_path / 'first.db'}", tmp_path / "first", 12)
+    second = stand_in.run(f"sqlite:///{tmp_path / 'second.db'}", tmp_path / "second", 12)
+    other = stand_in.run(f"sqlite:///{tmp_path / 'other.db'}", tmp_path / "other", 12, seed=2)
+    assert _params(first) == _params(second)
+    assert _params(first)[1:] != _params(other)[1:]
+    assert any(optimise._feasible(trial) for trial in first.trials)
+
+
+def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    print("optimise: a stand-in study killed after three trials, then resumed to ten")
+    process = subprocess.Popen([PYTHON, str(ROOT / "tests/stand_in.py"), url, str(tmp_path / "work"), "20"],
+                               cwd=ROOT, env=dict(os.environ, PYTHONPATH=str(ROOT / "tests")))
+    try:
+        for _ in range(600):
+            time.sleep(0.1)
+            try:
+                if optimise.finished(optuna.load_study(study_name=optimise.STUDY, storage=url)) >= 3:
+                    break
+            except KeyError:
+                continue
+        else:
+            pytest.fail("the stand-in study finished no three trials")
+    finally:
+        process.send_signal(signal.SIGKILL)
+        process.wait()
+    study = optuna.load_study(study_name=optimise.STUDY, storage=url)
+    before = {trial.number: trial.params for trial in study.get_trials(states=(optuna.trial.TrialState.COMPLETE,))}
+    running = study.get_trials(states=(optuna.trial.TrialState.RUNNING,))
+    print(f"optimise: killed with {len(before)} finished and {len(running)} running")
+
+    resumed = stand_in.run(url, tmp_path / "work", 10 - len(before))
+    complete = resumed.get_trials(states=(optuna.trial.TrialState.COMPLETE,))
+    assert len(complete) == 10 and len({trial.number for trial in complete}) == 10
+    assert not resumed.get_trials(states=(optuna.trial.TrialState.RUNNING,))
+    assert {number: params for number, params in
+            ((trial.number, trial.params) for trial in complete) if number in before} == before
+    for trial in running:
+        if trial.params:
+            assert any(other.params == trial.params for other in complete if other.number > trial.number)
+
+
+def test_study_of_another_seed_is_refused(tmp_path):
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    stand_in.run(url, tmp_path / "work", 2)
+    with pytest.raises(OptimiseError, match="seed"):
+        stand_in.run(url, tmp_path / "work", 2, seed=5)
+
+
+# Refusals of the command
+
+
+def size(tmp_path, *arguments):
+    screening = [] if "--screening" in arguments else ["--screening", "none"]
+    return subprocess.run([PYTHON, "-m", "loire", "size", "--trials", "1", "--jobs", "1", "--verify", "0",
+                           "--work", str(tmp_path / "work"), "--out", str(tmp_path / "sizing.toml"), *screening,
+                           *arguments],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (["--sizing", str(CASES / "sizing_garbled.toml")], "garbled TOML"),
+    (["--sizing", "nokit/sizing.toml"], "sizing.toml"),
+    (["--limits", str(CASES / "limits_garbled.toml")], "limits_garbled.toml"),
+    (["--limits", "nokit/lna.limits.toml"], "lna.limits.toml"),
+    (["--storage", "not a url"], "not a database URL"),
+    (["--storage", "nokit://server/study"], "storage nokit://server/study"),
+    (["--screening", str(CASES / "screening_garbled.toml")], "sample_9 is not a corner"),
+    (["--screening", "nokit/screening.toml"], "can't read the screening file"),
+])
+def test_command_refuses_bad_inputs(tmp_path, arguments, reason):
+    done = size(tmp_path, *arguments)
+    print(f"optimise: loire size {' '.join(arguments)}: {done.stderr.strip().splitlines()[-1:]}")
+    assert done.returncode == 1 and reason in done.stderr
+    assert not (tmp_path / "sizing.toml").exists()
+
+
+def test_no_sizing_is_written_without_a_feasible_trial(tmp_path):
+    study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 1,
+                         evaluator=lambda *arguments: Record(failed_row="supply_current_max"))
+    with pytest.raises(OptimiseError, match="no trial holds"):
+        optimise.write_sizing(study, optimise.choose(study), tmp_path / "sizing.toml", "test")
+    assert not (tmp_path / "sizing.toml").exists()
+
+
+def test_screening_file_round_trip(tmp_path):
+    study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 1)
+    study.set_user_attr("verified", {"0": {"hand_errors": {"typical": 0.4, "slow_cap_low": -0.2}}})
+    study.set_user_attr("corrections", {"icp1db_dbm": {"typical": [5.5]}, "vce_peak_v": {"typical": [0.45]}})
+    path = optimise.write_screening(study, tmp_path / "screening.toml", "test")
+    print(path.read_text())
+    found = optimise.read_screening(path)
+    assert found["iip3_error_db"] == {"typical": [0.4], "slow_cap_low": [-0.2]}
+    assert found["icp1db_correction_db"] == {"typical": [5.5]} and found["vce_peak_correction_v"] == {"typical": [0.45]}
+
+    # A study started with it screens by those errors
+    inherited = stand_in.run(f"sqlite:///{tmp_path / 'next.db'}", tmp_path / "next", 1, inherited=found)
+    assert inherited.user_attrs["margins"] == pytest.approx({"typical": 0.7, "slow_cap_low": 0.1})
+
+
+def test_corrected_compression_takes_each_corners_mean():
+    by_corner = {"typical": {"estimated_icp1db_dbm": -16.0, "estimated_vce_peak_v": 1.7},
+                 "slow_cap_low": {"estimated_icp1db_dbm": -15.0, "estimated_vce_peak_v": 1.6}}
+    corrections = {"icp1db_dbm": {"typical": [5.0, 6.0], "slow_cap_low": [3.0]},
+                   "vce_peak_v": {"typical": [0.4]}}
+    found = optimise.corrected(by_corner, corrections)
+    assert found["icp1db_dbm"] == pytest.approx(-12.0) and found["vce_peak_v"] == pytest.approx(2.1)
+    by_corner["slow_cap_low"]["estimated_vce_peak_v"] = 2.3
+    assert optimise.corrected(by_corner, corrections)["vce_peak_v"] == pytest.approx(2.3)
+
+
+def test_startup_problems_at_the_tolerance():
+    settled = {"settled_ma": 3.0, "bypass_ma": 0.001}
+    assert not optimise.startup_problems({**settled, "powerup_ma": 3.0 * 1.009, "restart_ma": 3.0 * 0.991})
+    assert optimise.startup_problems({**settled, "powerup_ma": 3.0 * 1.011, "restart_ma": 3.0})
+    assert optimise.startup_problems({**settled, "powerup_ma": 3.0, "restart_ma": 0.0})
+    assert optimise.startup_problems({"settled_ma": 3.0, "bypass_ma": 0.004, "powerup_ma": 3.0, "restart_ma": 3.0})
+
+
+def test_verification_drops_a_design_only_for_a_binding_row():
+    worst = {"iip3_min_dbm": -2.0, "mc_s21_min_db": 13.5}
+    stretch_only = ["bypass at fast_cap_low: SimulationError: Timestep too small",
+                    "sp at fast_cap_low_85C_1.26V: SimulationError: no figure",
+                    "p1db at typical: MeasureError: the gain never compresses"]
+    assert optimise.judge_verified(worst, stretch_only) == (True, [])
+    for error in ("iip3 at fast_cap_low: SimulationError: Timestep too small", "sp at typical sample 7: no figure",
+                  "startup at slow_cap_low_85C_1.14V: restart_ma = 0 mA is not the .op current 2.9 mA"):
+        passed, missed = optimise.judge_verified(worst, [*stretch_only, error])
+        assert not passed and missed == [error]
+
+    # A binding figure just past its row, and one not measured
+    assert optimise.judge_verified({**worst, "iip3_min_dbm": -3.001}, []) == (False, ["iip3 -3.001"])
+    assert optimise.judge_verified({"iip3_min_dbm": -2.0}, []) == (False, ["mc_s21 not measured"])

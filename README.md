@@ -7,8 +7,9 @@ amplifier for a WCDMA direct-conversion receiver. Its specification is the
 locked limits file `signoff/lna.limits.toml`.
 
 Today Loire prints the receiver budget and the hand design of the gain stage,
-including its IIP3 and compression bound, and builds the LNA from the sizing
-file `designs/lna/sizing.toml`. The two central cells, `lna_bias` (the
+including its IIP3 and compression bound, searches the sizes of the LNA for
+the smallest block that meets its binding rows (`loire size`), and builds the
+LNA from the sizing file `designs/lna/sizing.toml` that the search writes. The two central cells, `lna_bias` (the
 supply-independent bias with its bypass power-down) and `lna_gain` (the gain
 transistor Q1 with its base resistor), have schematics and layouts. The block
 `lna` adds the degeneration spiral, simulated with Loire's own model, and the
@@ -16,10 +17,10 @@ RF devices, and has a schematic only. Its dc, S-parameter, noise, two-tone,
 bypass and compression benches run in sign-off at every corner, and the dc and
 S-parameter benches also over mismatch. On its schematic the block is stable
 from 50 MHz to 20 GHz and meets the s21, s11, nf, stability and iip3 rows;
-doc/stability.md gives the study that sized it, and doc/large_signal.md the
-study of the large-signal benches. The spiral's layout, the layout of `lna`
-and the optimiser come later; `signoff/pending` lists what is not built or not
-met yet.
+doc/sizing.md gives the search that sized it, doc/stability.md the stability
+study it started from, and doc/large_signal.md the study of the large-signal
+benches. The spiral's layout and the layout of `lna` come later;
+`signoff/pending` lists what is not built or not met yet.
 
 ## Quick start
 
@@ -140,6 +141,8 @@ and 1.74 ohm at 2.14 GHz.
 | Command | Output |
 | --- | --- |
 | `make budget` | the receiver budget (`loire budget`), printed |
+| `make size` | the sizing search (`loire size`), which writes `designs/lna/sizing.toml` and `designs/lna/screening.toml`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
+| `benchmarks/size_baseline.py` | `loire size` and plain TPE from a random start with the same benches and trial budget, and the trials and simulations each took to its first feasible design |
 | `make equations` | the hand design of Q1 and its networks at the typical corner (`loire equations`), with its IIP3 and compression bound, printed |
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
 | `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
@@ -150,11 +153,10 @@ and 1.74 ohm at 2.14 GHz.
 | `make signoff` | `signoff run signoff/lna.toml`, with its report in `build/signoff/lna` |
 | `make lock` | copies the locked limits file from the shared lock; never run by CI |
 
-The sizing file holds the first hand values of the bias cell, and the
-stable point of the stability study for Q1, Qref, the spiral, the RF devices
-and the off-chip Lb and Lc (doc/stability.md). They are a starting point for
-the optimiser, not an optimum. The hand design of `loire equations` solves its
-own Cbe, Lb, C1 and C2 from the choices of the `[match]` section instead.
+The sizing file is written by `loire size` (see "Sizing search" below), and
+its first lines name the command, the seed, the trial count and the study.
+The hand design of `loire equations` solves its own Cbe, Lb, C1 and C2 from
+the choices of the `[match]` section instead.
 Capacitors are given in pF and resistors in ohm, and `loire netlist` draws
 them as square cap_cmim and as rppd of the given width from the kit's typical
 area, perimeter, sheet and contact values. It refuses a capacitor above the
@@ -597,6 +599,35 @@ For the hand design at typical, `make equations` prints these figures.
 At this gain and current the bound leaves the icp1db stretch row out of
 reach, as "Loire architecture" (section "Budgets") expects. The p1db bench
 will measure it.
+
+## Sizing search
+
+`loire size` (or `make size`) searches the sizes of the block for the
+smallest area that holds every binding row at every corner and over mismatch,
+and writes the chosen design to `designs/lna/sizing.toml`. doc/sizing.md
+describes its variables, stages, objectives and screening margins, and gives
+the study that wrote the committed sizing.
+
+| Option | Default | Meaning |
+| --- | --- | --- |
+| `--trials N` | 200 | trials of the study, over all rounds |
+| `--rounds N` | 2 | rounds; after each, the chosen designs run the large-signal benches |
+| `--verify N` | 3 | designs verified after each round (0 skips verification, and the sizing file says so) |
+| `--jobs N` | the cores it may use | worker processes, each running one ngspice thread at a time in its own folder |
+| `--seed N` | 1 | seed of the sampler |
+| `--storage URL` | SQLite in the work folder | Optuna's storage, such as a PostgreSQL server shared by workers on several machines |
+| `--work PATH` | `build/size` | work folder, with `study.db` and `report.md` |
+| `--out PATH` | `designs/lna/sizing.toml` | sizing file written; `screening.toml` is written beside it |
+| `--sizing PATH`, `--screening PATH` | the committed files | base sizing and the errors its study saw (`none` starts at 1 dB) |
+| `--sampler tpe`, `--no-starts` | | plain TPE, and no enqueued starting points, for the baseline |
+
+A study that is stopped resumes from its storage when the same command runs
+again: finished trials are kept, and trials left running on the default
+SQLite file are failed and enqueued again. On a shared storage Optuna's
+heartbeat fails a stopped worker's trial after three minutes. While it runs,
+the search prints each trial's stage, area and shortfall with the best
+feasible area so far. CI runs two trials into `build/size` and checks that a
+sizing file is written; sign-off holds the committed sizing to the table.
 
 ## Figures
 
