@@ -806,7 +806,8 @@ def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherite
     """Create the study or load it to resume; a study of another sampler or seed is refused.
 
     A killed run leaves its trials RUNNING. On its own default file no other worker can hold them,
-    so they are failed at once and enqueued again; a shared storage waits for their heartbeat."""
+    so they are failed at once, and those that had drawn all their values are enqueued again. A
+    shared storage waits for their heartbeat."""
     storage = storage_of(url)
     study = optuna.create_study(study_name=name, storage=storage, directions=["minimize", "minimize"],
                                 sampler=sampler(kind, seed), load_if_exists=True)
@@ -829,8 +830,11 @@ def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherite
     if fresh_storage:
         for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.RUNNING,)):
             storage.set_trial_state_values(trial._trial_id, optuna.trial.TrialState.FAIL)
-            study.enqueue_trial(trial.params)
-            print(f"size: trial {trial.number} was left running by a stopped run; enqueued again")
+            if set(trial.params) == set(BY_NAME):
+                study.enqueue_trial(trial.params)
+                print(f"size: trial {trial.number} was left running by a stopped run; enqueued again")
+            else:
+                print(f"size: trial {trial.number} was stopped while drawing its values; failed")
     return study
 
 

@@ -236,7 +236,7 @@ SIZINGS = {"committed": SIZING, "review": CASES / "sizing_review.toml"}
 
 # Listed miss: on the committed Q1 of 24 units of Nx 1 the hand Zopt and input resistance lie
 # outside their tolerances; which left-out parasitic causes it is not isolated
-SMALL_UNITS = "the hand noise match and input resistance miss the .sp figures of 24 units of Nx 1"
+SMALL_UNITS = "the hand noise match and input resistance miss the .sp figures of Q1 in small units (12 of Nx 2)"
 BOTH = [pytest.param("committed", marks=pytest.mark.xfail(strict=True, reason=SMALL_UNITS)), "review"]
 
 

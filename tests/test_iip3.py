@@ -40,7 +40,7 @@ NF, NEI = 1.018, 1.066
 # The power-series checks also run on the review's Q1 of 8 units of Nx 8. Listed miss: on the
 # committed 24 units of Nx 1, g2, g3 and m1 leave their tolerances; the cause is not isolated
 SIZINGS = {"committed": SIZING, "review": CASES / "sizing_review.toml"}
-SMALL_UNITS = "g2, g3 and m1 of 24 units of Nx 1 leave the tolerances of their closed forms"
+SMALL_UNITS = "g2, g3 and m1 of Q1 in small units (12 of Nx 2) leave the tolerances of their closed forms"
 BOTH = [pytest.param("committed", marks=pytest.mark.xfail(strict=True, reason=SMALL_UNITS)), "review"]
 
 

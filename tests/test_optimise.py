@@ -225,9 +225,11 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
     assert not resumed.get_trials(states=(optuna.trial.TrialState.RUNNING,))
     assert {number: params for number, params in
             ((trial.number, trial.params) for trial in complete) if number in before} == before
+    # A trial stopped while drawing its values is not enqueued again
     for trial in running:
-        if trial.params:
+        if set(trial.params) == set(optimise.BY_NAME):
             assert any(other.params == trial.params for other in complete if other.number > trial.number)
+        assert resumed.trials[trial.number].state == optuna.trial.TrialState.FAIL
 
 
 def test_study_of_another_seed_is_refused(tmp_path):

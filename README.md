@@ -133,8 +133,8 @@ current-sheet expression (1.41 against 1.43 nH at w 6 um, s 3 um, d 150 um
 and 2 turns, where a swapped inner and outer diameter or a doubled turn count
 misses by 92 % and 294 %), the resistance and skin factor by hand, and the
 subcircuit's L and Q in an ngspice `.ac` run within 1 %. The sizing file's
-spiral (w 8.28 um, s 3 um, d 82.15 um, 2 turns) gives 0.684 nH, 0.90 ohm at dc
-and 1.74 ohm at 2.14 GHz.
+spiral (w 5.81 um, s 3.18 um, d 75.89 um, 2 turns) gives 0.649 nH, 1.14 ohm at
+dc and 2.21 ohm at 2.14 GHz.
 
 ## Flow
 
@@ -171,8 +171,8 @@ the block `lna`: the bond wires, the pads, the ground return, Lb and Lc with
 their loss, and a decoupling capacitor after the supply's bond wire. The bench prints `supply_current_ma` with BYP low and
 `bypass_current_ua` with BYP high. `tests/test_dc.py` compares the block's
 current at typical with that of the landed cells with ideal stand-ins
-(`tests/cases/dc_cells.sp`): 3.034 mA against 3.181 mA, 4.6 % lower, because
-the spiral's dc resistance of 0.90 ohm lies in Q1's emitter and nothing
+(`tests/cases/dc_cells.sp`): 3.007 mA against 3.193 mA, 5.8 % lower, because
+the spiral's dc resistance of 1.14 ohm lies in Q1's emitter and nothing
 matches it in Qref's. The case asks for 1 % and is a listed miss.
 
 Every bench starts from an operating point, which can be the conducting state

@@ -94,3 +94,142 @@ the sizing, and a study that starts from that sizing starts with those
 margins and corrections. While no trial passes the screen, the trials that
 missed only the hand IIP3 screen are verified in place of a chosen design, so
 a margin that is too wide can still be corrected.
+
+## The study behind the committed sizing
+
+The committed sizing is trial 132 of one study on this machine:
+
+    loire size --trials 180 --jobs 6 --rounds 3 --verify 2 --screening none
+
+It started from the sizing of the stability study (doc/stability.md) with
+margins of 1 dB, and ran from 02:47 to 04:33 on eight cores, two of which
+also ran the baseline below. A trial that reached stage 3 took 82 s of one
+worker (median). `build/size/report.md` holds the study's report, from which
+the tables below are taken.
+
+The study was stopped and resumed from its storage three times, each time to
+take a fix to the search, so its trials did not all run the same code:
+
+1. After 44 trials had started, so that while no trial passes the hand IIP3 screen the
+   nearest misses are verified in place of a chosen design.
+2. After the first round's verification, so that Q1 starts at three eights
+   (Qref of 2 units fails LVS) and a trial outside the bounds is never
+   chosen. Two trials with Qref of 2 units had run before it.
+3. At once after that, so that a resumed study does not verify a finished
+   round again. The first round had run before the storage recorded
+   finished rounds, so it was marked verified in the storage by hand.
+
+The stops left 11 trials running, which were failed and enqueued again, and
+11 finished trials that record a simulation error because their ngspice runs
+were stopped (trials 28 to 32, 71, 72 and 74 to 77). After the last round the same
+command ran once more with one more fix: a verification run that gives no
+figure drops the design only when it holds a binding row (the iip3 bench, S21
+over the samples or the start-up transient). That run added no trial and
+verified nothing new, and it chose trial 132 in place of trial 175, whose
+area is 1 um2 larger.
+
+| Stage | Trials that reached it | Runs |
+| --- | --- | --- |
+| 1: dc, mismatch and extremes | 153 (27 more were refused by the netlister) | 9,558 |
+| 2: sp, noise and bypass sp | 140 | 2,047 |
+| 3: hand IIP3 and compression bound | 124 | unit-device runs only |
+| 4: verification | 7 designs | 840 |
+
+Of the 180 trials, 85 passed stage 3 at the margins of their time. The
+first did so at trial 38, the 34th to finish, after 1,449 runs, because the committed starting
+point missed the 1 dB screen at slow_cap_high and the first round had to
+move away from it. Three trials stopped with an ngspice error in the dc run
+at slow_cap_high, 85 C and 1.14 V.
+
+Seven designs were verified. Trial 57 was dropped because its two-tone run at
+fast_cap_low stopped with "Timestep too small", so its IIP3 there is unknown.
+On trial 132 the bypass bench stopped the same way at fast_cap_low, so the
+bypass rows are not measured at that corner. Every other run of stage 4
+gave its figure, and every verified design held iip3 (-2.13 to -1.53 dBm at
+its worst corner), mc_s21 (13.29 to 13.81 dB) and the start-up check.
+
+The hand IIP3 read between 1.39 dB under and 1.24 dB over the two-tone
+benches, so the margins ended at 0.19 dB (typical), 0.22 dB
+(slow_cap_high), -0.76 dB (slow_cap_low), 1.54 dB (fast_cap_high) and
+0.90 dB (fast_cap_low). The compression bound read ICP1dB 3.7 to 6.5 dB
+under the p1db bench and the peak Vce 0.35 to 0.58 V under it, because the
+collector's current rises with the drive instead of clipping at the bias
+current. `designs/lna/screening.toml` holds every error.
+
+The Pareto front of the trials that may be chosen:
+
+| Trial | Area (um2) | Largest scaled shortfall | Row | Verified |
+| --- | --- | --- | --- | --- |
+| 132 | 49,472 | 0.395 | vce_peak | yes |
+| 162 | 49,942 | 0.394 | vce_peak | yes |
+| 170 | 50,037 | 0.365 | vce_peak | no |
+| 189 | 51,169 | 0.355 | vce_peak | no |
+| 188 | 51,376 | 0.342 | vce_peak | no |
+| 166 | 51,718 | 0.332 | vce_peak | no |
+| 156 | 52,034 | 0.332 | vce_peak | no |
+| 186 | 52,081 | 0.331 | vce_peak | no |
+
+The best shortfall is 0.331, so the tolerance reaches 0.431 and the
+smallest design, trial 132, is chosen. It is 11 % smaller than the starting
+point (55,828 um2): Q1 becomes 12 units of Nx 2 (the same 24 emitters), the
+spiral 2 turns of w 5.81 um, s 3.18 um and d 75.89 um, Rfb 1.11 kohm, Lb
+1.37 nH, and the PTAT pair's ratio 7 with a mirror ratio of 15. Its figures
+in the study, with the large-signal benches of stage 4:
+
+| Corner | Current (mA) | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | mu | Hand IIP3 (dBm) | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) | Bypass S21 (dB) | Bypass IIP3 (dBm) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| typical | 3.007 | 13.51 | -16.45 | -18.46 | 1.39 | 1.009 | -0.14 | 0.65 | -9.88 | 2.153 | -3.79 | 28.99 |
+| slow_cap_high | 2.694 | 12.93 | -15.34 | -13.56 | 1.51 | 1.007 | -2.65 | -2.08 | -10.97 | 1.895 | -3.40 | 28.25 |
+| slow_cap_low | 2.694 | 13.36 | -21.84 | -19.84 | 1.53 | 1.012 | -2.63 | -1.25 | -10.96 | 2.115 | -4.07 | 28.28 |
+| fast_cap_high | 3.404 | 13.68 | -12.90 | -17.65 | 1.27 | 1.007 | 2.96 | 2.80 | -9.14 | 2.174 | -3.60 | 29.80 |
+| fast_cap_low | 3.404 | 13.88 | -15.49 | -20.27 | 1.28 | 1.011 | 3.24 | 2.86 | -10.77 | 2.232 | -4.42 | not measured |
+
+S21, S11, S22, NF and mu are those of stage 2, with Q1's assumed couplings
+beside the block, so they lie a little under the sign-off figures of the
+README, which run without them. The bypass S21 at fast_cap_low is that of
+stage 2's sp run. The study wrote the spiral's d as 75.89 um where its trials
+ran 75.895 um, because the file takes four digits; the search now rounds
+the spiral to four digits before it snaps to the grid, so a new study writes
+what it ran.
+
+## The stretch row left unmet
+
+vce_peak is the only stretch row that every feasible trial misses. On the
+chosen design the collector swings to 2.23 V at ICP1dB (fast_cap_low). Its
+best figure on a feasible trial is 2.13 V on trial 186, estimated from the
+corrected bound and not verified, and the verified designs lie between 2.23
+and 2.24 V. The rows that moved against it from trial 132 to trial 186 are
+the supply current (3.40 to 2.84 mA at the fast corners), S21 (12.93 to
+12.71 dB at slow_cap_high), NF (1.53 to 1.62 dB), S22 (-13.56 to -11.83 dB),
+the screened hand IIP3 (-2.87 to -2.89 dBm) and ICP1dB (-10.97 to
+-12.58 dBm): the peak falls only as the current and the gain fall, as
+"Loire architecture" (section "Budgets") works out for a class-A collector
+at 1.2 V. Every design the study measured peaks 0.5 to 0.6 V above the
+1.6 V row, so no design of this topology inside the binding rows comes
+near it. The row stays open in `signoff/pending` with its figure; it is not
+marked out of reach, because that needs three recorded attempts of its own.
+
+The other stretch rows hold on the chosen design in the study, apart from
+supply_current_temperature, which reaches 4.14 mA at the fast corners at
+85 C and 1.26 V. The reference is PTAT and the Vbe/R term that would flatten
+it is not drawn in `lna_bias`, so the search can move it only through Rptat,
+the pair's ratio and the mirror ratio, which also set the current at 27 C.
+
+## Baseline
+
+`benchmarks/size_baseline.py` runs the same stages with the same trial
+budget twice, once as `loire size` does it and once with Optuna's TPE from a
+random start, without verification and with margins of 1 dB. A run with
+`--trials 60 --jobs 2` from the same starting sizing as the study, from
+03:50 to 04:55 beside the study, printed:
+
+| Search | First feasible trial | Trials to it | Runs to it | Runs, all 60 trials |
+| --- | --- | --- | --- | --- |
+| loire size | 3 | 4 | 320 | 4,320 |
+| plain TPE | none | more than 60 | more than 2,508 | 2,508 |
+
+Plain TPE found no feasible design in 60 trials, so it took more than 15
+times the trials and more than 7.8 times the runs of `loire size`. Most of
+its trials left the supply-current window (28) or failed s21 (27). An
+earlier run of the script from the same sizing, before the second and third
+fixes above, printed the same first feasible trial and the same TPE figures.

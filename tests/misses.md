@@ -20,11 +20,11 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Product spread in the two-tone measurement | "Loire architecture" (section "Package and benches") refuses a run whose two third-order products differ by more than 1 dB; the stage with the kit's model shows 2.7 to 9.5 dB, and the hand Volterra model and its power series in ngspice show the same spread | `loire/measure.py` does not apply that test, because the spread is a property of the circuit (the difference-frequency term adds to one product and subtracts from the other). It reports the lower IIP3 and prints both. |
 | ddt() in an ngspice B source | A base-emitter or base-collector charge written as a B source current ddt(q) left an error in the two-tone products that did not fall as the cube of the input at -50 and -60 dBm | `tests/cases/two_tone_stage.sp.j2` writes the charges as capacitors with a charge expression (q=), whose products then agree with the hand model within 0.1 dB. |
 | Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test still runs the cells at the centre pair only, at the stage's settings. The benches on the block take 29 s a run at a uniform 12.2 ps step and 130 ns of settling (doc/large_signal.md). |
-| Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 3.034 mA against 3.181 mA for the cells with an ideal Le, 4.6 % lower, where the case asks for 1 %. The spiral's 0.90 ohm of dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. A matching resistor in Qref's emitter, or a re-centred mirror ratio, comes with the optimiser's sizing of the bias. The case is marked xfail (strict). |
+| Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 3.007 mA against 3.193 mA for the cells with an ideal Le, 5.8 % lower, where the case asks for 1 %. The spiral's dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. `loire size` sizes the mirror ratio with the spiral in place, but it has no matching resistor in Qref's emitter to size, so the case stays. It is marked xfail (strict). |
 | Spiral model | The spiral's R splits into its dc value and the skin effect's excess at 2.14 GHz across an inductor, which is exact at dc and at the band centre only. The leads, the underpass and the 140 nm line-width shrink are left out, and the capacitance to the substrate comes from the kit's Magic rules, because the process specification gives none for TopMetal2. | To be compared with the extracted spiral when it is drawn. |
 | Stability of the block with the spiral's model | A probe of the S-parameter deck on the first sizing at typical gave a lowest mu of 0.480 at 1.56 GHz (0.059 at 1.48 GHz at slow_cap_low). The re-sized block holds mu at 1.0078 or more at every corner (doc/stability.md). The spiral's skin branch is exact only at dc and at 2.14 GHz, and above the band its resistance rises less than the square root of frequency, while more spiral loss lowers mu | The figures near 20 GHz may read high until a model whose resistance follows the square root of frequency replaces the skin branch, or the drawn spiral is measured. |
-| Hand noise match and input resistance on 24 units of Nx 1 (`tests/test_equations.py`, two cases) | On the committed Q1 the hand Zopt is 336.6 + j117.5 ohm against 339.9 + j153.1 ohm from `sp ... 1` (23 % in the imaginary part, 15 % asked), and the impedance into the base 54.1 - j19.0 ohm against 46.1 - j18.0 ohm from `.sp` (17 % in the real part, 10 % asked). On the review's 8 units of Nx 8 both hold | The two committed cases are marked xfail (strict), and the review's cases stay and catch the planted noise-match fault. Which left-out parasitic causes the miss is not isolated. The chosen sizing comes from the benches, not from these equations. |
-| Power series on 24 units of Nx 1 (`tests/test_iip3.py`, two cases) | On the committed Q1, g2 lies 9 % and g3 25 % under the exponential law (5 % and 15 % asked), and m1 9 % under the VBIC avalanche expression (5 % asked). On the review's 8 units of Nx 8 they hold | The hand IIP3 still meets the kit's two-tone runs within 0.3 dB at the three networks. The two committed cases are marked xfail (strict). |
+| Hand noise match and input resistance on Q1 in small units (`tests/test_equations.py`, two cases) | On the committed Q1 of 12 units of Nx 2 the hand Zopt is 338.4 + j117.1 ohm against 342.5 + j152.7 ohm from `.sp` (23 % in the imaginary part, 15 % asked), and the impedance into the base 54.1 - j18.9 ohm against 45.7 - j18.2 ohm from `.sp` (18 % in the real part, 10 % asked). The earlier Q1 of 24 units of Nx 1 missed by as much. On the review's 8 units of Nx 8 both hold | The two committed cases are marked xfail (strict), and the review's cases stay and catch the planted noise-match fault. Which left-out parasitic causes the miss is not isolated. The chosen sizing comes from the benches, not from these equations. |
+| Power series on Q1 in small units (`tests/test_iip3.py`, two cases) | On the committed Q1 of 12 units of Nx 2, g2 lies 9 % and g3 25 % under the exponential law (5 % and 15 % asked), and m1 9 % under the VBIC avalanche expression (5 % asked), as on the earlier 24 units of Nx 1. On the review's 8 units of Nx 8 they hold | The hand IIP3 still meets the kit's two-tone runs within 0.3 dB at the three networks. The two committed cases are marked xfail (strict). |
 | Qref of 2 units in `lna_bias` | A layout probe with Qref of 2 units failed LVS in signoff, as it does on the layout generator before this change; 3, 4, 5 and 9 units pass | The stability search may pick Q1 as 16 units of Nx 1 with Qref of 2 (it did not choose it). A sizing with Qref of 2 units cannot be laid out until the generator is mended. |
 | Lowest mu below 10 GHz at the sweep's start | At every corner the lowest mu below 10 GHz of the committed sizing lies at 50 MHz, the first point of the sweep that the stability row names | The row is judged from 50 MHz as the specification writes it; the bench does not show whether mu falls further below 50 MHz. |
 | Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | The bench lies 0.13 dB from the reference, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
@@ -34,3 +34,13 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Accuracy and settling at typical only | The reference runs and the accuracy test are at typical. The slow corners have larger resistors and a longer bias time constant, and the bench's 130 ns of settling was set 30 ns past the last excursion at typical | Not measured at the other corners. |
 | Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.7 to 92.9 dB under the block's products | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
 | Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
+| Large-signal runs that stop on other sizings (doc/sizing.md) | In the study behind the committed sizing, the two-tone run of the iip3 bench stopped with "Timestep too small" at fast_cap_low on trial 57, and that of the bypass bench on trial 132, the chosen design. The bench tolerances were chosen on the earlier sizing | Trial 57 was dropped because its iip3 row is unmeasured at that corner. On the committed sizing the bypass rows stay unmeasured at fast_cap_low, as they were before, and their pending rows say so. |
+| Compression bound as a screen | The class-A bound read ICP1dB 3.7 to 6.5 dB under the p1db bench and the peak Vce 0.35 to 0.58 V under it on the seven verified designs, because the collector current rises with the drive | `loire size` moves each corner's estimate by the mean error the verified designs showed there; until a design is verified, the ranking of the first round rests on the bound alone. |
+| Rows held only at verification | Start-up, S21 over the mismatch samples and sp and noise at the temperature and supply extremes run in stage 4 only, for the chosen designs, so a trial is ranked without them | Every verified design held them; a trial that would miss them is found only when it is chosen. |
+| Several workers and repeatability | With more than one worker a trial's parent depends on which trials have finished, so only a study with `--jobs 1` repeats trial for trial. `tests/test_optimise.py` checks repeatability on one worker | The committed study ran on six workers; its storage keeps every trial's values. |
+| Area of the top cell | The model's spiral keep-out, capacitor and resistor outlines and 15 % routing allowance are not checked against a drawn top cell, which does not exist yet; only `lna_bias` and `lna_gain` are (within 0.01 %) | The area objective ranks designs on this model. The core_area row stays pending until the block is laid out. |
+| Couplings beside each trial | Q1's couplings in stage 2 are the drawn array's of 24 units of Nx 1, doubled and scaled with the emitter count, not extracted from each trial's layout. The committed Q1 is 12 units of Nx 2 | `tests/test_couplings.py` holds the extraction of the committed array to the scaled values. |
+| dc runs at slow_cap_high, 85 C, 1.14 V | On trials 119, 121 and 181 of the study, ngspice stopped with an error in the dc run at that extreme; the run folders were removed, so the message is not kept | The trials failed stage 1 and were not chosen. The committed sizing runs there in sign-off. |
+| Kit PCells and parallel KLayout runs | Two `klayout -zz` runs at once can fail, because the kit's PCell library writes and removes temporary modules under fixed names in the temporary folder | `tests/test_area.py` gives each run its own TMPDIR; `make layout` draws the cells one after the other. |
+| Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
+| Written sizing and the trial it came from | The committed study simulated the spiral's d as 75.895 um and wrote 75.89 um, because the file takes four digits | Sign-off holds the written value. The search now rounds the spiral to four digits before it snaps to the grid. |
