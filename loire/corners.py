@@ -4,9 +4,11 @@ import concurrent.futures
 import dataclasses
 import math
 import os
+import shutil
 from pathlib import Path
 
 from . import benches, schematic, simulate, spec
+from .sizing import dump
 
 BENCHES = ("dc", "sp", "noise")
 SAMPLES = 40
@@ -32,6 +34,17 @@ def build(sizing_path, folder):
     schematic.build(out=folder, sizing_path=Path(sizing_path))
     benches.build(out=folder, sizing_path=Path(sizing_path))
     return folder
+
+
+def build_fresh(sizing, folder, header):
+    """An emptied folder holding the sizing file, under header, and its netlists and benches."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    path = folder / "sizing.toml"
+    path.write_text(dump(sizing, header))
+    return build(path, folder)
 
 
 def _run(job):

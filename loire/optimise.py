@@ -195,19 +195,10 @@ def params_of_bounds():
 
 
 @dataclasses.dataclass(frozen=True)
-class Row:
-    """A row of the limits file as the search judges it; scale turns its margin into a comparable number."""
-    name: str
-    figure: str
-    least: bool
-    bound: float
-    scale: float
-    stage: int
-
-    def margin(self, value):
-        if value is None or not math.isfinite(value):
-            return -math.inf
-        return ((value - self.bound) if self.least else (self.bound - value)) / self.scale
+class Row(corners.Target):
+    """A row of the limits file as the search judges it, and the stage that measures its figure."""
+    name: str = ""
+    stage: int = 0
 
     def shortfall(self, value):
         return max(0.0, -self.margin(value))
@@ -219,8 +210,8 @@ def _row(name, key, figure, stage, unit, limits):
 
     # dB rows by 1 dB, the others as a fraction of the limit
     scale = 1.0 if unit in ("dB", "dBm") else abs(bound)
-    return Row(f"{name}" + (f"_{key}" if "min" in entry and "max" in entry else ""), figure, key == "min", bound,
-               scale, stage)
+    return Row(figure, bound, key == "min", scale, name + (f"_{key}" if "min" in entry and "max" in entry else ""),
+               stage)
 
 
 def rows(limits=spec.LIMITS):
@@ -424,13 +415,7 @@ class Runner:
 
 def build(sizing, folder, coupling_lines):
     """Netlists and benches of a sizing in folder, with the bypass sp deck and Q1's couplings beside the block."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    path = folder / "sizing.toml"
-    path.write_text(dump(sizing, "Sizing of an optimiser trial"))
-    corners.build(path, folder)
+    folder = corners.build_fresh(sizing, folder, "Sizing of an optimiser trial")
     (folder / "benches/bypass_sp.sp").write_text(benches.render_bench("sp", sizing, byp="{vdd}"))
     for bench in ("sp", "noise", "bypass_sp"):
         bench_path = folder / "benches" / f"{bench}.sp"
@@ -903,13 +888,7 @@ def _verify_run(job):
 def verify(sizing, folder, jobs, limits=spec.LIMITS):
     """The large-signal benches at every corner, S21 over the mismatch samples and sp and noise at the
     temperature and supply extremes. Returns figures by corner and the worst of each row's figure."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    path = folder / "sizing.toml"
-    path.write_text(dump(sizing, "Sizing of an optimiser candidate"))
-    corners.build(path, folder)
+    folder = corners.build_fresh(sizing, folder, "Sizing of an optimiser candidate")
     nominal = spec.corners(limits)
     typical = next(corner for corner in nominal if corner.name == "typical")
     tasks = [(folder, bench, corner, None) for corner in nominal for bench in ("p1db", "iip3", "bypass")]

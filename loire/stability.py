@@ -183,13 +183,7 @@ def evaluate(sizing, folder, jobs=None, seeds=(None,), added="", corner_list=Non
 
     added holds netlist lines put beside the block in every bench, and edits may change the
     text of the block's netlist and of the spiral's subcircuit."""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    path = folder / "sizing.toml"
-    path.write_text(dump(sizing, "Sizing of a stability study run"))
-    corners.build(path, folder)
+    folder = corners.build_fresh(sizing, folder, "Sizing of a stability study run")
     (folder / "benches/bypass.sp").write_text(benches.render_bench("sp", sizing, byp="{vdd}"))
     for edit, built in zip(edits, (folder / "netlist/lna.spice", folder / "spice/inductor.spice")):
         if edit is not None:

@@ -23,9 +23,9 @@ PYTHON = sys.executable
 
 def test_largest_shortfall_scales_each_row_by_its_limit():
     print("optimise: shortfalls in V, dBm and mA, in both orders")
-    vce = Row("vce_peak", "vce_peak_v", False, 1.6, 1.6, 3)
-    icp = Row("icp1db", "icp1db_dbm", True, -14.0, 1.0, 3)
-    hot = Row("hot_max", "hot_ma", False, 4.0, 4.0, 1)
+    vce = Row("vce_peak_v", 1.6, False, 1.6, "vce_peak", 3)
+    icp = Row("icp1db_dbm", -14.0, True, 1.0, "icp1db", 3)
+    hot = Row("hot_ma", 4.0, False, 4.0, "hot_max", 1)
 
     # 0.16 V over 1.6 V is 0.10, against 0.30 dB
     figures = {"vce_peak_v": 1.76, "icp1db_dbm": -14.3, "hot_ma": 4.1}

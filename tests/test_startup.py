@@ -19,7 +19,7 @@ WINDOW = (spec.bound("supply_current", "min", "mA"), spec.bound("supply_current"
 
 # Listed misses: the PTAT current leaves the window at the fast corners when hot
 # (the supply_current_temperature stretch row); the wiring resistance of the
-# extracted cells keeps it at 3.96 mA at 1.14 V
+# extracted cells keeps it at 3.93 mA at 1.14 V
 HOT_FAST = {(view, name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
             for view, vdd in (("schematic", 1.14), ("schematic", 1.26), ("extracted", 1.26))}
 HOT_REASON = "supply_current_temperature stretch row: the PTAT current leaves the window when hot"

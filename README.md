@@ -54,8 +54,8 @@ all installed from PyPI as named.
 
 ## Cells
 
-`lna_bias` sets a PTAT current of VT ln(8) / Rptat in a delta-Vbe pair of
-npn13G2 units, closes the loop with an sg13_lv_pmos mirror and copies the
+`lna_bias` sets a PTAT current of VT ln(N) / Rptat in a delta-Vbe pair of
+npn13G2 units of area ratio N (7 in the committed sizing), closes the loop with an sg13_lv_pmos mirror and copies the
 current into the diode-connected Qref. A start-up path leaves the zero-current
 state. With BYP high, the mirror gate is pulled to VDD and the mirror node VB
 to ground, so the bias and Q1 draw only leakage.
@@ -255,15 +255,15 @@ below are from `make equations` in `.ci/run`, at the typical corner.
 
 | Element | Value | Set by |
 | --- | --- | --- |
-| Q1 | 24 x npn13G2 Nx 1 at 2.751 mA | sizing file and the bias equations |
+| Q1 | 12 x npn13G2 Nx 2 at 2.759 mA | sizing file and the bias equations |
 | Le | 1.000 nH | sizing file |
-| Cbe | 1.571 pF | 50 ohm at the RF port |
-| Lb | 1.665 nH | input resonance with the bond wire and pad |
+| Cbe | 1.579 pF | 50 ohm at the RF port |
+| Lb | 1.656 nH | input resonance with the bond wire and pad |
 | Cin, Rfb, Cfb | 5 pF, 2900 ohm, 4.5 pF | sizing file |
-| C1, C2 | 2.146 pF, 1.305 pF | 140 ohm at the collector, resonant with Lc |
+| C1, C2 | 2.087 pF, 1.260 pF | 140 ohm at the collector, resonant with Lc |
 | Lc | 3.9 nH | sizing file, Q of 30 |
 
-Le with the ground return gives 65.7 ohm of series real part
+Le with the ground return gives 65.5 ohm of series real part
 (gm (Le + Lground) / (Cpi + Cbe)) with this Cbe. The base-collector
 capacitance, multiplied by 1 - Av across the resistive collector load, shunts
 the base and brings it to 52.0 ohm, and Rfb/Cfb moves it to 54.1 ohm. The
@@ -282,14 +282,14 @@ the base also run on the review's Q1 of 8 units of Nx 8
 
 | Figure | Hand | Second simulation | Asked agreement |
 | --- | --- | --- | --- |
-| gm of a unit | 4.134 mS | Ic/VT = 4.432 mS | 10 % |
-| fT | 106.65 GHz (f \|h21\|) | 105.80 GHz (gm / (1 + gm re) / 2pi(Cpi + Cmu)) | 5 % |
-| Zopt of Q1 at 2140 MHz | 336.6 + j117.5 ohm | 339.9 + j153.1 ohm, a listed miss | 15 % in each part |
-| NFmin of Q1, source at the device temperature | 0.240 dB | 0.257 dB | 10 % of F - 1 |
-| Rn of Q1 | 10.49 ohm | 12.04 ohm | 15 % |
-| Impedance into the base | 54.1 - j19.0 ohm | 46.1 - j18.0 ohm, a listed miss | 10 % in each part |
-| Port impedance of the hand design | 50.0 ohm | 42.9 + j1.9 ohm, S11 of -22.0 dB | S11 below -20 dB |
-| Transducer gain | 13.35 dB | S21 13.31 dB | 0.15 dB |
+| gm of a unit | 8.286 mS | Ic/VT = 8.888 mS | 10 % |
+| fT | 107.70 GHz (f \|h21\|) | 105.85 GHz (gm / (1 + gm re) / 2pi(Cpi + Cmu)) | 5 % |
+| Zopt of Q1 at 2140 MHz | 338.4 + j117.1 ohm | 342.5 + j152.7 ohm, a listed miss | 15 % in each part |
+| NFmin of Q1, source at the device temperature | 0.242 dB | 0.259 dB | 10 % of F - 1 |
+| Rn of Q1 | 10.62 ohm | 12.17 ohm | 15 % |
+| Impedance into the base | 54.1 - j18.9 ohm | 45.7 - j18.2 ohm, a listed miss | 10 % in each part |
+| Port impedance of the hand design | 50.0 ohm | 42.5 + j1.6 ohm, S11 of -21.7 dB | S11 below -20 dB |
+| Transducer gain | 13.33 dB | S21 13.28 dB | 0.15 dB |
 | Zopt of the review's Q1 | 165.4 + j138.3 ohm | 155.2 + j153.9 ohm | 15 % in each part |
 | NFmin and Rn of the review's Q1 | 0.223 dB, 7.22 ohm | 0.221 dB, 7.80 ohm | 10 % of F - 1, 15 % |
 | Impedance into the base, review's Q1 | 55.0 - j27.5 ohm | 53.1 - j28.2 ohm | 10 % in each part |
@@ -402,15 +402,15 @@ compares them on the block at typical with second simulations (figures from
 
 | Figure | Bench | Second simulation | Asked agreement |
 | --- | --- | --- | --- |
-| NF at 2140 MHz | 1.264 dB | 1.264 dB from `sp ... 1`, whose 1.227 dB with the source at 300.15 K is referred to 290 K | 0.1 dB |
-| S21, lowest in the band and at 2140 MHz | 14.382 and 14.502 dB | 14.382 and 14.502 dB, twice the load voltage over the emf in an `.ac` run | 0.1 dB |
+| NF at 2140 MHz | 1.381 dB | 1.381 dB from `sp ... 1`, whose 1.341 dB with the source at 300.15 K is referred to 290 K | 0.1 dB |
+| S21, lowest in the band and at 2140 MHz | 13.693 and 13.788 dB | 13.693 and 13.788 dB, twice the load voltage over the emf in an `.ac` run | 0.1 dB |
 
 The same test runs the sp bench over 40 mismatch samples at typical and holds
-mu to the stability row in each (1.0087 at least), and checks the mechanism of
+mu to the stability row in each (1.0117 at least), and checks the mechanism of
 doc/stability.md by hand. From the Y-parameters of the block with ports at B
 and COL at 1.57 GHz, the least conductance that any passive collector load can
 give the base, Re y11 - (|y12 y21| + Re(y12 y21)) / (2 Re y22), is -2.92 mS for
-the first sizing (`tests/cases/sizing_review.toml`) and 2.73 mS for the
+the first sizing (`tests/cases/sizing_review.toml`) and 2.81 mS for the
 committed one.
 
 ## Large-signal benches
@@ -447,13 +447,13 @@ holds for the p1db run):
 
 | Check at typical | Bench | Reference or second calculation | Asked |
 | --- | --- | --- | --- |
-| iip3, lowest product at 2110/2120, 2130/2140, 2160/2170 MHz | 0.676, 0.672, 0.639 dBm | 0.649, 0.644, 0.643 dBm | 0.2 dB |
-| bypass IIP3 at the same pairs | 29.146, 29.072, 28.981 dBm | 29.162, 29.096, 28.999 dBm | 0.2 dB |
-| settling to 0.1 dB in the reference | 130 ns in the benches | 100 ns (high gain), 5 ns (bypass) | no shorter |
-| ICP1dB and peak Vce | -10.508 dBm, 2.1521 V | -10.642 dBm, 2.1355 V | 0.2 dB, 1 % |
-| iip3 against the hand Volterra IIP3 with the sizing's networks | 0.676, 0.672, 0.639 dBm | 0.029, 0.031, 0.039 dBm | 1 dB |
-| bypass S21, lowest in the band | -3.592 dB from `.sp` | -3.592 dB from `.ac` | 0.1 dB |
-| linear floor of the iip3 bench's deck | | 73.7, 92.9, 74.0 dB under the block's products | 20 dB |
+| iip3, lowest product at 2110/2120, 2130/2140, 2160/2170 MHz | 0.709, 0.682, 0.648 dBm | 0.697, 0.669, 0.632 dBm | 0.2 dB |
+| bypass IIP3 at the same pairs | 29.126, 29.071, 28.986 dBm | 29.142, 29.085, 29.002 dBm | 0.2 dB |
+| settling to 0.1 dB in the reference | 130 ns in the benches | 105 ns (high gain), 5 ns (bypass) | no shorter |
+| ICP1dB and peak Vce | -9.879 dBm, 2.1527 V | -10.015 dBm, 2.1355 V | 0.2 dB, 1 % |
+| iip3 against the hand Volterra IIP3 with the sizing's networks | 0.709, 0.682, 0.648 dBm | 0.032, 0.009, -0.019 dBm | 1 dB |
+| bypass S21, lowest in the band | -3.787 dB from `.sp` | -3.787 dB from `.ac` | 0.1 dB |
+| linear floor of the iip3 bench's deck | | 74.1, 86.8, 73.1 dB under the block's products | 20 dB |
 
 The figures are those printed by `pytest -s tests/test_large_signal.py`. The
 compression measurement itself is checked in `tests/test_compression.py` on a
@@ -475,32 +475,32 @@ The sign-off runs each bench at every corner as one ngspice run, which for
 the two-tone benches holds the six transients of three pairs at two inputs.
 The table gives wall seconds from `python -m loire.large_signal times`, which
 `.ci/run` prints after the sign-off run. Sign-off gives every run a core of
-its own. The runs are those of `.ci/run` on clean clones with an empty HOME:
-one on all eight cores of this machine (commit ef6ae4a), and two made at the
-same time on commit 29ef5b4, one on six cores (`taskset -c 2-7`) and one
-pinned to two cores (`taskset -c 0,1`). The two commits differ only in
-documents, comments, the reference file and the last window of the reference
-command's settling curve.
+its own. The runs are those of `.ci/run` on clean clones with an empty HOME,
+made at the same time on this machine: one on six cores (`taskset -c 2-7`)
+on commit 734371e, which shared them with other runs for part of its time,
+and one pinned to two cores (`taskset -c 0,1`) on commit 39eee01. The two
+commits differ in documents and in how a resumed sizing search re-runs a
+stopped trial.
 
-| Bench | Runs | Eight cores: longest, all runs (s) | Six cores | Two cores |
-| --- | --- | --- | --- | --- |
-| iip3 | 5 | 158, 755 | 127, 615 | 135, 658 |
-| bypass | 5 | 153, 731 | 134, 626 | 168, 769 |
-| p1db | 5 | 333, 1298 | 286, 1109 | 273, 1057 |
-| sp | 65 | 6, 182 | 7, 173 | 5, 182 |
-| dc | 65 | 2, 47 | 4, 36 | 9, 55 |
-| noise | 25 | 5, 26 | 3, 22 | 1, 15 |
+| Bench | Runs | Six cores: longest, all runs (s) | Two cores |
+| --- | --- | --- | --- |
+| iip3 | 5 | 167, 773 | 162, 744 |
+| bypass | 5 | 150, 698 | 161, 687 |
+| p1db | 5 | 206, 975 | 211, 941 |
+| sp | 65 | 8, 211 | 8, 205 |
+| dc | 65 | 7, 54 | 13, 69 |
+| noise | 25 | 3, 28 | 2, 21 |
 
 | `.ci/run` | pytest | Sign-off spec check | Whole run |
 | --- | --- | --- | --- |
-| eight cores | 14 min 55 s | 436 s | 23 min 42 s |
-| six cores | 13 min 35 s | 447 s | 22 min 41 s |
-| two cores | 22 min 48 s | 1372 s | 47 min 35 s |
+| six cores | 17 min 8 s | 490 s | 28 min 31 s |
+| two cores | 25 min 23 s | 1338 s | 50 min 54 s |
 
-All three ended green with `SIGNOFF OPEN lna`. The large-signal runs come to
-2,784 s on eight cores, 2,350 s on six and 2,484 s on two, against the
-2,400 s that "Design review of the LNA plan" (section R29) set as a target.
-The p1db runs take 1,057 to 1,298 s of it, because their step falls to a few
+Both ended green with `SIGNOFF OPEN lna`. The whole run includes the short
+sizing search of about a minute. The large-signal runs come to 2,446 s on six
+cores and 2,372 s on two, against the 2,400 s that "Design review of the LNA
+plan" (section R29) set as a target. The p1db runs take 941 to 975 s of it,
+because their step falls to a few
 picoseconds near the collector's peaks. pytest runs its ngspice decks on every core it is given
 (the start-up runs, the stage's two-tone runs and the large-signal benches at
 typical), one thread and one folder a run.
@@ -540,16 +540,16 @@ kernels. The figures below were printed by `pytest -s tests/test_iip3.py`.
 
 | Lb, Rb1 | Cin | Hand | Kit's model, -30 dBm per tone | Power series, -50 dBm |
 | --- | --- | --- | --- | --- |
-| 10 nH, 5 kohm | 1.11 pF | 3.81 dBm | 3.80 dBm | 3.81 dBm |
-| 5 nH, 3 kohm | 1.41 pF | 2.75 dBm | 2.89 dBm | 2.74 dBm |
-| 2 nH, 5 kohm | 4.14 pF | 1.51 dBm | 1.79 dBm | 1.51 dBm |
+| 10 nH, 5 kohm | 1.11 pF | 3.85 dBm | 3.82 dBm | 3.85 dBm |
+| 5 nH, 3 kohm | 1.41 pF | 2.80 dBm | 2.90 dBm | 2.79 dBm |
+| 2 nH, 5 kohm | 4.14 pF | 1.56 dBm | 1.78 dBm | 1.56 dBm |
 
 The same test runs the hand design itself on the landed cells at
 2130/2140 MHz: `lna_bias` and `lna_gain` from their schematic netlists, with
 the hand design's networks as ideal elements and the package
-(`tests/cases/two_tone_cells.sp.j2`). With Rb1 of 4 kohm, Q1 runs at 2.787 mA
-against 2.751 mA by hand, and the hand IIP3 of 1.79 dBm lies 0.32 dB under the
-cells' 2.11 dBm. Q1 is the committed 24 units of Nx 1 in every case; on the
+(`tests/cases/two_tone_cells.sp.j2`). With Rb1 of 4 kohm, Q1 runs at 2.801 mA
+against 2.759 mA by hand, and the hand IIP3 of 1.83 dBm lies 0.28 dB under the
+cells' 2.11 dBm. Q1 is the committed 12 units of Nx 2 in every case; on the
 previous 8 units of Nx 8 the three networks gave 8.60, 5.15 and 4.09 dBm by
 hand and 8.74, 5.55 and 4.33 dBm on the kit's model.
 A transient of the cells takes about two minutes, against 7 to 9 s for the
@@ -570,7 +570,7 @@ test, on the review's Q1 of 8 units of Nx 8 and on the committed one. On the
 review's, g2 and h2 follow the exponential law with the model's nf and nei
 within 5 %, and g3 lies 11 % under it, inside the 15 % that the test allows,
 and m1 meets the VBIC avalanche expression with the model's avc1, avc2, pc and
-mc within 3 %. On the committed 24 units of Nx 1, g2 lies 9 % and g3 25 % under
+mc within 3 %. On the committed 12 units of Nx 2, g2 lies 9 % and g3 25 % under
 the law, and m1 9 % under the expression, so those two cases are listed
 misses; the test does not separate the model's terms that cause it. k2 meets
 the depletion law of cjc and cjep within 1 %.
@@ -588,13 +588,13 @@ For the hand design at typical, `make equations` prints these figures.
 
 | Figure | Value |
 | --- | --- |
-| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 1.73, 1.79 and 1.87 dBm |
+| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 1.78, 1.83 and 1.91 dBm |
 | Slowest bias time constant, and the settling before the window | 37.5 ns, 375 ns |
-| Vpk at the collector, limited by the vce_peak row | 0.385 V |
-| Collector power | -2.76 dBm |
+| Vpk at the collector, limited by the vce_peak row | 0.386 V |
+| Collector power | -2.73 dBm |
 | Share of it that misses the load | 0.43 dB |
-| Highest ICP1dB at the hand gain of 13.35 dB | -15.54 dBm |
-| Peak Vce with the input at the icp1db row | 1.749 V |
+| Highest ICP1dB at the hand gain of 13.33 dB | -15.50 dBm |
+| Peak Vce with the input at the icp1db row | 1.746 V |
 
 At this gain and current the bound leaves the icp1db stretch row out of
 reach, as "Loire architecture" (section "Budgets") expects. The p1db bench
@@ -629,6 +629,24 @@ the search prints each trial's stage, area and shortfall with the best
 feasible area so far. CI runs two trials into `build/size` and checks that a
 sizing file is written; sign-off holds the committed sizing to the table.
 
+The committed sizing is trial 132 of a study of 180 trials on six workers
+(`loire size --trials 180 --jobs 6 --rounds 3 --verify 2 --screening none`),
+which took the block from 55,828 to 49,472 um2 by the area model and
+verified seven designs with the large-signal benches. doc/sizing.md gives its
+stages, front, chosen design and the stretch row it leaves unmet.
+
+`benchmarks/size_baseline.py --trials 60 --jobs 2`, run on this machine
+beside that study from the same starting sizing, printed:
+
+| Search | First feasible trial | Trials to it | Simulations to it | Simulations, all 60 trials |
+| --- | --- | --- | --- | --- |
+| loire size | 3 | 4 | 320 | 4,320 |
+| plain TPE from a random start | none | more than 60 | more than 2,508 | 2,508 |
+
+Plain TPE took more than 15 times the trials and more than 7.8 times the
+simulations of `loire size` to a first feasible design. The script is a
+benchmark and not a test, and it takes about an hour on two cores.
+
 ## Figures
 
 The figures below come from `signoff run signoff/lna.toml` on the committed
@@ -638,41 +656,42 @@ measured on its schematic.
 
 | Figure | Typical | Corners | 40 mismatch samples at typical |
 | --- | --- | --- | --- |
-| Supply current, BYP low | 3.03 mA | 2.72 to 3.43 mA | 2.81 to 3.28 mA, sigma 4.2 % |
+| Supply current, BYP low | 3.01 mA | 2.69 to 3.40 mA | 2.75 to 3.30 mA, sigma 4.8 % |
 | Bypass current, BYP high | 1.0 nA | 0.3 to 4.4 nA | |
-| S21, lowest in the band | 14.38 dB | 13.72 to 14.86 dB | 14.19 to 14.59 dB |
-| S11, highest in the band | -16.48 dB | -22.88 to -12.75 dB | |
-| S22, highest in the band | -15.61 dB | -19.92 to -11.92 dB | |
-| NF, highest in the band | 1.27 dB | 1.15 to 1.41 dB | |
-| Lowest mu, 50 MHz to 20 GHz | 1.0092 | 1.0078 to 1.0127 | |
-| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.50 to 3.68 mA | 2.25 to 4.18 mA | |
-| S21 over -20 to 85 C and 1.14 to 1.26 V | | 13.53 to 14.97 dB | |
-| NF over -20 to 85 C and 1.14 to 1.26 V | | 0.98 to 1.66 dB | |
-| IIP3, lowest of the three pairs | 0.64 dBm | -2.21 to 2.82 dBm | |
-| ICP1dB at 2140 MHz | -10.51 dBm | -11.57 to -9.79 dBm | |
-| Peak Vce at ICP1dB | 2.15 V | 1.96 to 2.23 V | |
-| S21 with BYP high, lowest in the band | -3.59 dB | -3.89 to -3.20 dB, none at fast_cap_low | |
-| IIP3 with BYP high | 28.98 dBm | 28.30 to 29.76 dBm, none at fast_cap_low | |
+| S21, lowest in the band | 13.69 dB | 13.11 to 14.06 dB | 13.49 to 13.95 dB |
+| S11, highest in the band | -16.60 dB | -23.27 to -12.75 dB | |
+| S22, highest in the band | -17.78 dB | -19.18 to -13.28 dB | |
+| NF, highest in the band | 1.38 dB | 1.26 to 1.53 dB | |
+| Lowest mu, 50 MHz to 20 GHz | 1.0127 | 1.0084 to 1.0181 | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.49 to 3.65 mA | 2.23 to 4.14 mA | |
+| S21 over -20 to 85 C and 1.14 to 1.26 V | | 12.89 to 14.18 dB | |
+| NF over -20 to 85 C and 1.14 to 1.26 V | | 1.07 to 1.80 dB | |
+| IIP3, lowest of the three pairs | 0.65 dBm | -2.08 to 2.86 dBm | |
+| ICP1dB at 2140 MHz | -9.88 dBm | -10.97 to -9.14 dBm | |
+| Peak Vce at ICP1dB | 2.15 V | 1.90 to 2.23 V | |
+| S21 with BYP high, lowest in the band | -3.79 dB | -4.07 to -3.40 dB, none at fast_cap_low | |
+| IIP3 with BYP high | 28.99 dBm | 28.25 to 29.80 dBm, none at fast_cap_low | |
 
-The supply current follows temperature, because the reference is PTAT, so the
-stretch row supply_current_temperature is missed at the fast corners at 85 C
-(4.03 mA at 1.14 V and 4.18 mA at 1.26 V). The stretch rows s22,
+These are the figures of the six-core run of "Run times" above. The supply
+current follows temperature, because the reference is PTAT, so the stretch
+row supply_current_temperature is missed at the fast corners at 85 C
+(4.00 mA at 1.14 V and 4.14 mA at 1.26 V). The stretch rows s22,
 s21_temperature, nf_temperature and icp1db are met. The collector swings to
-1.96 to 2.23 V at ICP1dB, so vce_peak is missed. At fast_cap_low the bypass
-bench gives no figure, because its two inputs' IIP3 lie 0.51 dB apart (the
-products leave the cube law at -10 dBm per tone), so both bypass rows are
-unmeasured there; the run's `.sp` printed -4.11 dB. The iip3 row holds with
-0.8 dB to spare at slow_cap_high. Sign-off computes the linearity-efficiency
-goal only from the laid-out block; from the schematic figures it is 0.32 at
-typical (1.16 mW of IIP3 over 3.64 mW from the supply). `tests/misses.md`
-lists the known weaknesses.
+1.90 to 2.23 V at ICP1dB, so vce_peak is missed; doc/sizing.md gives the
+search's analysis of that row. At fast_cap_low the bypass bench's two-tone
+run stops with "Timestep too small" at the ground return, so both bypass
+rows are unmeasured there; the run's `.sp` printed -4.29 dB before it. The
+iip3 row holds with 0.9 dB to spare at slow_cap_high. Sign-off computes the
+linearity-efficiency goal only from the laid-out block; from the schematic
+figures it is 0.32 at typical (1.16 mW of IIP3 over 3.61 mW from the
+supply). `tests/misses.md` lists the known weaknesses.
 
 The cells are laid out and extracted with wiring resistance (parasitics "rc").
 
 | Cell | Area | Wiring |
 | --- | --- | --- |
-| `lna_bias` | 2076 um2 | 241 fF, 253 resistors |
-| `lna_gain` | 1240 um2 | 116 fF, 13 resistors |
+| `lna_bias` | 2396 um2 | 247 fF, 309 resistors |
+| `lna_gain` | 851 um2 | 84 fF, 14 resistors |
 
 Q1 lies in two rows with the bases to the middle. Each row's emitters are
 stacked from Metal2 to TopMetal2 over the emitter strips alone, and the rows
@@ -689,6 +708,7 @@ table compares this with the earlier emitter plate over the whole array.
 | 24 x Nx 1, emitter plate over the array | 71.6 fF | 41.9 fF | 0.8 fF |
 | 8 x Nx 8, rows joined at one end | 26.1 fF | 24.4 fF | 1.1 fF |
 | 24 x Nx 1, rows joined at one end | 15.6 fF | 15.0 fF | 0.4 fF |
+| 12 x Nx 2 (committed), rows joined at one end | 12.4 fF | 12.3 fF | 0.4 fF |
 
 On the extracted cells of the previous sizing (Rb1 of 2.5 kohm), the wiring
 resistance lowered the typical current from 3.19 mA to 3.03 mA. Most of the

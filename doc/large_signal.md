@@ -21,7 +21,9 @@ the post script's log.
 This page shows where the time of a run goes, why the benches use the step,
 settling and tolerances they do, and how close that puts them to the
 reference runs. The runs were made on this machine, one ngspice thread each,
-and the CPU times are those of ngspice.
+and the CPU times are those of ngspice. The studies ran on the sizing of the
+stability study, before `loire size` wrote the committed one (doc/sizing.md);
+the sign-off figures at the end are those of the committed sizing.
 
 ## Where the time of a two-tone run goes
 
@@ -171,25 +173,26 @@ block meets icp1db by letting the swing past vce_peak.
 
 ## Sign-off figures
 
-`signoff run signoff/lna.toml` on this machine (build/signoff/lna/spec) gave
-these figures on the block's schematic. The bypass columns are empty at
-fast_cap_low, where the measurement refused the run (below).
+`signoff run signoff/lna.toml` in the six-core `.ci/run` of commit 734371e
+(build/signoff/lna/spec) gave these figures on the block's schematic with the
+committed sizing. The bypass columns are empty at fast_cap_low, where the
+bypass run stopped (below).
 
 | Corner | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) | Bypass S21 (dB) | Bypass IIP3 (dBm) |
 | --- | --- | --- | --- | --- | --- |
-| typical | 0.639 | -10.508 | 2.152 | -3.592 | 28.981 |
-| slow_cap_high | -2.205 | -10.787 | 1.956 | -3.202 | 28.343 |
-| slow_cap_low | -1.427 | -11.432 | 2.137 | -3.888 | 28.298 |
-| fast_cap_high | 2.822 | -9.793 | 2.166 | -3.397 | 29.761 |
-| fast_cap_low | 2.613 | -11.568 | 2.227 | | |
+| typical | 0.648 | -9.879 | 2.153 | -3.787 | 28.986 |
+| slow_cap_high | -2.084 | -10.968 | 1.895 | -3.395 | 28.254 |
+| slow_cap_low | -1.253 | -10.959 | 2.115 | -4.071 | 28.283 |
+| fast_cap_high | 2.798 | -9.136 | 2.174 | -3.596 | 29.796 |
+| fast_cap_low | 2.860 | -10.767 | 2.232 | | |
 
-The iip3 row holds at every corner, with 0.8 dB to spare at slow_cap_high,
-where Q1 runs at the lowest current. The products of every pair fell by 29.3
-to 29.8 dB for the 10 dB step in high-gain mode.
+The iip3 row holds at every corner, with 0.9 dB to spare at slow_cap_high,
+where Q1 runs at the lowest current.
 
-At fast_cap_low with BYP high, the 2110/2120 MHz pair reads 29.63 dBm at
--10 dBm and 30.14 dBm at -20 dBm per tone. A scratch probe of that corner,
-not one of the project's commands, read 30.09 and 30.12 dBm at -20 and
--30 dBm, and 28.36 dBm at -5 dBm, so the switch's products leave the cube law
-at -10 dBm, and the run is refused by the 0.5 dB rule of R23. A step of 100 ns / 2^14 gives the same figures. The S21 of the
-same run, printed before the transients, is -4.11 dB.
+At fast_cap_low with BYP high, the two-tone transient stops with "Timestep too
+small" at the ground return's branch 0.14 ps into the run, so the bypass
+bench prints no IIP3 there; its `.sp`, run before the transients, printed
+-4.29 dB. On the sizing of the stability study the same corner ran, and the
+measurement refused it because the 2110/2120 MHz pair read 29.63 dBm at
+-10 dBm and 30.14 dBm at -20 dBm per tone, 0.51 dB apart, where the switch's
+products leave the cube law. Both bypass rows stay unmeasured at that corner.

@@ -197,14 +197,14 @@ what it ran.
 vce_peak is the only stretch row that every feasible trial misses. On the
 chosen design the collector swings to 2.23 V at ICP1dB (fast_cap_low). Its
 best figure on a feasible trial is 2.13 V on trial 186, estimated from the
-corrected bound and not verified, and the verified designs lie between 2.23
-and 2.24 V. The rows that moved against it from trial 132 to trial 186 are
+corrected bound and not verified, and the verified designs lie between 2.226
+and 2.234 V. The rows that moved against it from trial 132 to trial 186 are
 the supply current (3.40 to 2.84 mA at the fast corners), S21 (12.93 to
 12.71 dB at slow_cap_high), NF (1.53 to 1.62 dB), S22 (-13.56 to -11.83 dB),
 the screened hand IIP3 (-2.87 to -2.89 dBm) and ICP1dB (-10.97 to
 -12.58 dBm): the peak falls only as the current and the gain fall, as
 "Loire architecture" (section "Budgets") works out for a class-A collector
-at 1.2 V. Every design the study measured peaks 0.5 to 0.6 V above the
+at 1.2 V. Every design the study measured peaks about 0.63 V above the
 1.6 V row, so no design of this topology inside the binding rows comes
 near it. The row stays open in `signoff/pending` with its figure; it is not
 marked out of reach, because that needs three recorded attempts of its own.

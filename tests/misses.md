@@ -4,10 +4,10 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 
 | Case | What was seen | Where it stands |
 | --- | --- | --- |
-| supply_current_temperature (stretch row) | 4.03 mA at 1.14 V and 4.18 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. |
-| Mismatch sigma against the plan's budget | 4.2 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 24; 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.81 to 3.28 mA). The figure on the laid-out block comes with its layout. |
+| supply_current_temperature (stretch row) | 4.00 mA at 1.14 V and 4.14 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. The Vbe/R term that would flatten it is not drawn, so `loire size` cannot size it (doc/sizing.md). |
+| Mismatch sigma against the plan's budget | 4.8 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 12 of Nx 2; 4.2 % with Q1 as 24 units of Nx 1 and 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.75 to 3.30 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `benches/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
-| Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.24 mA at 1.14 V and 4.40 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells, and 4.11 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.96 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
+| Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.26 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing, and 4.08 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.93 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
