@@ -210,8 +210,11 @@ def _row(name, key, figure, stage, unit, limits):
 
     # dB rows by 1 dB, the others as a fraction of the limit
     scale = 1.0 if unit in ("dB", "dBm") else abs(bound)
-    return Row(figure, bound, key == "min", scale, name + (f"_{key}" if "min" in entry and "max" in entry else ""),
-               stage)
+
+    # Keep the least and the greatest figure of a two-sided row apart
+    if "min" in entry and "max" in entry:
+        name, figure = f"{name}_{key}", f"{figure}_{'low' if key == 'min' else 'high'}"
+    return Row(figure, bound, key == "min", scale, name, stage)
 
 
 def rows(limits=spec.LIMITS):

@@ -51,6 +51,20 @@ def test_rows_scale_by_the_limit_file():
     assert scales["icp1db"] == scales["s22"] == scales["bypass_loss"] == 1.0
 
 
+def test_two_sided_rows_judge_their_own_end():
+    print("optimise: the temperature row's highest current counts against its 4 mA, its lowest against 2 mA")
+    _, stretch = optimise.rows()
+    figures = {"hot_cold_current_ma_low": 2.23, "hot_cold_current_ma_high": 4.14}
+    assert optimise.largest_shortfall(figures, stretch) == pytest.approx((0.035, "supply_current_temperature_max"))
+    figures = {"hot_cold_current_ma_low": 1.9, "hot_cold_current_ma_high": 3.9}
+    assert optimise.largest_shortfall(figures, stretch) == pytest.approx((0.05, "supply_current_temperature_min"))
+
+    # A trial's dc stage records both ends of the supply current and its binding rows judge each
+    record = optimise.evaluate(load(SIZING), None, {}, runner=CountingRunner(4.01))
+    assert record.failed_row == "supply_current_max"
+    assert record.figures["supply_current_ma_low"] == record.figures["supply_current_ma_high"] == 4.01
+
+
 def test_choice_within_tolerance_of_the_best_shortfall():
     print("optimise: smallest design within 0.1 of the front's best shortfall")
     points = [(1000.0, 0.20), (800.0, 0.29), (600.0, 0.31), (1200.0, 0.25), (700.0, 0.30 + 1e-9), (900.0, 0.35)]

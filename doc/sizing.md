@@ -126,7 +126,10 @@ command ran once more with one more fix: a verification run that gives no
 figure drops the design only when it holds a binding row (the iip3 bench, S21
 over the samples or the start-up transient). That run added no trial and
 verified nothing new, and it chose trial 132 in place of trial 175, whose
-area is 1 um2 larger.
+area is 1 um2 larger. A last run, again without trials, followed a fix that
+keeps the two ends of a two-sided row apart, so that the
+supply_current_temperature row's shortfall counts in the ranking; the choice
+stayed, and that run wrote the report quoted here.
 
 | Stage | Trials that reached it | Runs |
 | --- | --- | --- |
@@ -192,28 +195,33 @@ ran 75.895 um, because the file takes four digits; the search now rounds
 the spiral to four digits before it snaps to the grid, so a new study writes
 what it ran.
 
-## The stretch row left unmet
+## The stretch rows left unmet
 
-vce_peak is the only stretch row that every feasible trial misses. On the
+vce_peak is the stretch row that every feasible trial misses by most. On the
 chosen design the collector swings to 2.23 V at ICP1dB (fast_cap_low). Its
 best figure on a feasible trial is 2.13 V on trial 186, estimated from the
 corrected bound and not verified, and the verified designs lie between 2.226
 and 2.234 V. The rows that moved against it from trial 132 to trial 186 are
-the supply current (3.40 to 2.84 mA at the fast corners), S21 (12.93 to
+the supply current (2.69 to 2.24 mA at the slow corners), S21 (12.93 to
 12.71 dB at slow_cap_high), NF (1.53 to 1.62 dB), S22 (-13.56 to -11.83 dB),
-the screened hand IIP3 (-2.87 to -2.89 dBm) and ICP1dB (-10.97 to
--12.58 dBm): the peak falls only as the current and the gain fall, as
+the IIP3 (-2.08 dBm measured on trial 132, -2.89 dBm screened by hand on
+trial 186), the lowest current at -20 C (2.23 to 1.85 mA) and ICP1dB
+(-10.97 to -12.58 dBm): the peak falls only as the current and the gain fall,
+as
 "Loire architecture" (section "Budgets") works out for a class-A collector
 at 1.2 V. Every design the study measured peaks about 0.63 V above the
 1.6 V row, so no design of this topology inside the binding rows comes
 near it. The row stays open in `signoff/pending` with its figure; it is not
 marked out of reach, because that needs three recorded attempts of its own.
 
-The other stretch rows hold on the chosen design in the study, apart from
-supply_current_temperature, which reaches 4.14 mA at the fast corners at
-85 C and 1.26 V. The reference is PTAT and the Vbe/R term that would flatten
-it is not drawn in `lna_bias`, so the search can move it only through Rptat,
-the pair's ratio and the mirror ratio, which also set the current at 27 C.
+supply_current_temperature is the other stretch row left unmet: the chosen
+design reaches 4.14 mA at the fast corners at 85 C and 1.26 V. Its best high
+end on a feasible trial is 3.45 mA, on the same trial 186, whose low end then
+falls to 1.85 mA at -20 C, under the row's 2.0 mA, with the same rows moving
+against it as above. The reference is PTAT and the Vbe/R term that would
+flatten it is not drawn in `lna_bias`, so the search can move it only
+through Rptat, the pair's ratio and the mirror ratio, which also set the
+current at 27 C. The other stretch rows hold on the chosen design.
 
 ## Baseline
 
