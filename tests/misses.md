@@ -44,3 +44,4 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Kit PCells and parallel KLayout runs | Two `klayout -zz` runs at once can fail, because the kit's PCell library writes and removes temporary modules under fixed names in the temporary folder | `tests/test_area.py` gives each run its own TMPDIR; `make layout` draws the cells one after the other. |
 | Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
 | Written sizing and the trial it came from | The committed study simulated the spiral's d as 75.895 um and wrote 75.89 um, because the file takes four digits | Sign-off holds the written value. The search now rounds the spiral to four digits before it snaps to the grid. |
+| Two CI runs at once on one machine | The run of `.ci/run` pinned to two cores on commit ba50b54 failed its bias_resistor_x3 fault: the fault's `make netlist layout` stopped in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the six-core run on the same machine was drawing layouts at the same time and both use the kit's fixed temporary names in /tmp. The six-core run on the same commit was green | `make layout` leaves klayout the default temporary folder. Giving it a folder under build/ would keep runs apart; that change has not been made or run yet. |
