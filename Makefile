@@ -34,11 +34,18 @@ netlist: setup
 	$(PYTHON) -m loire netlist
 
 # Draw the layouts
+# Each run gets its own TMPDIR under build/tmp, because the kit's PCell library
+# writes its preprocessed modules under fixed names there. The GDS is written
+# beside it and moved into place, so two builds at once never share a file.
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
+	scratch=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
 	for cell in $(LAYOUT_CELLS); do \
-	  KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r loire/layout/$$cell.py -rd out=build/gds/$$cell.gds || exit 1; \
-	done
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r loire/layout/$$cell.py -rd out=$$scratch/$$cell.gds \
+	    && mv -f $$scratch/$$cell.gds build/gds/$$cell.gds && echo "layout: $$cell -> build/gds/$$cell.gds" \
+	    || { rm -rf $$scratch; exit 1; }; \
+	done; \
+	rm -rf $$scratch
 
 # Main job: views from the sizing file, then the dc bench at typical
 run: netlist layout

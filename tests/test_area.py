@@ -2,7 +2,6 @@
 
 import math
 import os
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,11 +9,11 @@ import pytest
 
 from conftest import CASES, ROOT
 from loire import area
+from loire import klayout as kit_klayout
 from loire.equations import cmim_side_um
 from loire.sizing import SizingError, dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
-KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout")
 CELLS = ("lna_bias", "lna_gain")
 
 # Agreement asked of the model with the drawn bounding box
@@ -33,15 +32,8 @@ CHANGES = {
 }
 
 
-def klayout(*arguments, scratch=None):
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
-
-    # Give each run its own temporary folder. The kit's PCell library writes and deletes
-    # preprocessed modules under fixed names there, so two runs sharing one folder can fail.
-    if scratch is not None:
-        scratch.mkdir(exist_ok=True)
-        environment["TMPDIR"] = str(scratch)
-    done = subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, env=environment, cwd=ROOT)
+def klayout(*arguments):
+    done = kit_klayout.run(*arguments)
     assert done.returncode == 0, done.stdout + done.stderr
     return done.stdout
 
@@ -63,8 +55,7 @@ def drawn(tmp_path_factory):
     def draw(job):
         case, cell = job
         out = folder / f"{case}_{cell}.gds"
-        klayout("-r", f"loire/layout/{cell}.py", "-rd", f"out={out}", "-rd", f"sizing={paths[case]}",
-                scratch=folder / f"{case}_{cell}.tmp")
+        klayout("-r", f"loire/layout/{cell}.py", "-rd", f"out={out}", "-rd", f"sizing={paths[case]}")
         print(f"area: drew {cell} for {case}")
         return out
 

@@ -1,23 +1,20 @@
 """Generated layouts follow the sizing file."""
 
 import json
-import os
-import subprocess
 from collections import Counter
 
 import pytest
 
 from conftest import ROOT
+from loire import klayout as kit_klayout
 from loire import schematic
 from loire.sizing import dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
-KLAYOUT_PATH = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout")
 
 
 def klayout(*arguments):
-    environment = dict(os.environ, KLAYOUT_PATH=KLAYOUT_PATH)
-    return subprocess.run(["klayout", "-zz", *arguments], capture_output=True, text=True, env=environment, cwd=ROOT)
+    return kit_klayout.run(*arguments)
 
 
 def draw(cell, sizing, out):

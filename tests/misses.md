@@ -41,7 +41,5 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Area of the top cell | The model's spiral keep-out, capacitor and resistor outlines and 15 % routing allowance are not checked against a drawn top cell, which does not exist yet; only `lna_bias` and `lna_gain` are (within 0.01 %) | The area objective ranks designs on this model. The core_area row stays pending until the block is laid out. |
 | Couplings beside each trial | Q1's couplings in stage 2 are the drawn array's of 24 units of Nx 1, doubled and scaled with the emitter count, not extracted from each trial's layout. The committed Q1 is 12 units of Nx 2 | `tests/test_couplings.py` holds the extraction of the committed array to the scaled values. |
 | dc runs at slow_cap_high, 85 C, 1.14 V | On trials 119, 121 and 181 of the study, ngspice stopped with an error in the dc run at that extreme; the run folders were removed, so the message is not kept | The trials failed stage 1 and were not chosen. The committed sizing runs there in sign-off. |
-| Kit PCells and parallel KLayout runs | Two `klayout -zz` runs at once can fail, because the kit's PCell library writes and removes temporary modules under fixed names in the temporary folder | `tests/test_area.py` gives each run its own TMPDIR; `make layout` draws the cells one after the other. |
 | Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
 | Written sizing and the trial it came from | The committed study simulated the spiral's d as 75.895 um and wrote 75.89 um, because the file takes four digits | Sign-off holds the written value. The search now rounds the spiral to four digits before it snaps to the grid. |
-| Two CI runs at once on one machine | The run of `.ci/run` pinned to two cores on commit ba50b54 failed its bias_resistor_x3 fault: the fault's `make netlist layout` stopped in the kit's PCell library with "No such file or directory: '/tmp/bondpad_code_pre.py'", because the six-core run on the same machine was drawing layouts at the same time and both use the kit's fixed temporary names in /tmp. The six-core run on the same commit was green | `make layout` leaves klayout the default temporary folder. Giving it a folder under build/ would keep runs apart; that change has not been made or run yet. |
