@@ -11,7 +11,11 @@ against the landed extraction, while R19 to R22 rest on the reviewer's
 arithmetic and runs, which were read and not rerun. R23 came from a study of
 the two-tone bench on the stabilised design. R24 to R30 came from the
 review of the block with the kit's devices and from a reviewer of the plan
-as it changed then. This table keeps each finding with
+as it changed then. A fourth review, after the sizing search landed, added
+R31 to R35 on the stretch rows, the ranking of the search, the extraction
+guard band and the CI budget; R31 rests on a probe in a scratch copy, and
+R32 to R35 on a reviewer's short runs and arithmetic, of which the centred
+reference of R32 was rerun at two corners. This table keeps each finding with
 its failing case, the fix that was taken, and the test or sign-off run that
 covers it. A finding whose test comes with a part that is not built yet names
 that part, which stays open in ``signoff/pending`` until it lands.
@@ -417,3 +421,64 @@ that part, which stays open in ``signoff/pending`` until it lands.
        ``designs/lna/screening.toml``. ``tests/test_optimise.py`` updates the
        margins with errors of unequal size in both orders and checks that one
        corner's error leaves the others' margins as they were.
+   * - R31
+     - The stage rectifies under drive: the supply current rises from 2.97
+       to 3.73 mA at typical and the collector troughs at 0.09 V at ICP1dB,
+       so compression is voltage-limited and the peak Vce reaches 1.90 to
+       2.23 V at every corner against the 1.6 V stretch row. Returning Lc to
+       a node 100 ohm below the supply brings the peak to 1.58 V but takes
+       the slow corner's IIP3 to -6.62 dBm, under the binding -3 dBm.
+     - high
+     - The plan's budget describes the rectifying stage. The vce_peak row is
+       settled by three recorded attempts, among them a dc-stabilised
+       emitter, and stands as out of reach with its trade-off if none holds
+       the binding rows.
+     - The stretch-row issue, with its study command and attempts table.
+       Until then ``loire:stretch:vce_peak`` stays on the
+       pending list with its best figure.
+   * - R32
+     - With the sum of scaled stretch shortfalls and a 0.1 tolerance, trial
+       132 (vce_peak 0.395, hot current 0.036) still beats trial 186
+       (vce_peak 0.331, cold current 0.075), so the hot-current row is never
+       ranked. Lengthening Rptat from 8.2 to 8.55 um at the same area meets
+       it at every corner and extreme.
+     - high
+     - The second objective is the sum of the scaled shortfalls, the choice
+       never takes a design that misses a stretch row which the front's best
+       design meets, and the search starts from a centred reference.
+     - The stretch-row issue, with a test of the choice between trial 132's
+       figures and a design that meets the row, in both orders.
+   * - R33
+     - A guard band measured from sign-off's schematic would count Q1's
+       couplings twice, because the search's stage 2 already adds them (S21
+       12.93 dB there against 13.11 dB in sign-off at slow_cap_high), and at
+       fast_cap_high it would loosen S11.
+     - medium
+     - The schematic-to-extraction shift is measured from the search's own
+       coupled schematic, a shift that helps a row is not taken as a
+       loosening, and every sizing is provisional until the block is first
+       extracted.
+     - The issue that lays out and extracts the top cell, which carries the
+       guard band as an item.
+   * - R34
+     - The CI table's rows added to 48.3 minutes against a total of 44.5, and
+       with the extracted block's transients the sign-off run alone comes to
+       about 26.4 minutes on two cores, so the budget left no room.
+     - medium
+     - The table is taken from the run's own times, the sign-off budget is 27
+       minutes with the extracted block, and pytest comes to 12 minutes on
+       two cores, for 34 minutes in all now.
+     - The README's times of ``.ci/run`` on clean clones pinned to two cores
+       and on eight, with the profile of the two-core run before and after
+       the change that cut pytest.
+   * - R35
+     - With RL set for a 1.6 V peak at the fast corner (3.40 mA), the slow
+       corner's collector power is 0.2 V x I_slow^2 / I_fast, so the gain at
+       an ICP1dB of -14 dBm is at most about 10.9 dB, and 12 dB needs 4.66 mA
+       at the fast corner, above the binding 4.0 mA. A current-limited stage
+       reaches ICP1dB near -15.4 dBm at today's current.
+     - medium
+     - The budget uses the corner spread, and a vce_peak attempt is committed
+       only if it ranks better by the stretch ranking than the committed
+       sizing.
+     - The stretch-row issue's attempts table.
