@@ -1,14 +1,15 @@
-"""Large-signal benches of the block at typical against the reference runs and second calculations."""
+"""Large-signal benches of the block in the sign-off run against the reference runs and second calculations."""
 
 import concurrent.futures
 import math
 import os
+from pathlib import Path
 
 import jinja2
 import pytest
 
 from conftest import CASES, ROOT
-from loire import benches, compression, equations, large_signal, measure, simulate, spec
+from loire import benches, compression, equations, large_signal, measure, signoff_run, simulate, spec
 from loire.sizing import load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -42,38 +43,51 @@ def floor_circuit(hand):
     return circuit(hand, hand.network, hand.bias, "linear")
 
 
+# The comparisons with the sign-off run's own benches run after signoff run, as
+# pytest -m signoff_run; the default run leaves them out
+after_signoff = pytest.mark.signoff_run
+
+# Rows whose netlist column tells which netlist each bench ran on
+ROWS = {"iip3": "iip3", "bypass": "bypass_iip3", "p1db": "icp1db"}
+
+
 @pytest.fixture(scope="module")
-def runs(hand, tmp_path_factory):
-    """The committed iip3, bypass and p1db benches at typical, the linear floor deck and the bypass AC deck."""
+def signoff(request):
+    folder = Path(request.config.getoption("--signoff-run"))
+    print(f"large-signal: sign-off run in {folder}")
+    return folder, signoff_run.values(folder)
+
+
+def bench_run(signoff, bench, corner="typical"):
+    return signoff_run.run_folder(signoff[0], bench, corner, ROWS[bench], signoff[1])
+
+
+@pytest.fixture(scope="module")
+def second(hand, tmp_path_factory):
+    """The linear floor deck at the sign-off grid and the AC run of the bypass bench's circuit, at typical."""
     folder = tmp_path_factory.mktemp("large_signal")
     corner = spec.corner("typical")
     sizing = load(SIZING)
-    jobs = {name: (ROOT / f"benches/{name}.sp", folder / name) for name in ("iip3", "bypass", "p1db")}
 
     # Floor deck: the sign-off grid and tolerances on the linear stage
     floor = folder / "floor.sp"
     floor.write_text(benches.block_two_tone("linear floor of the iip3 bench", floor_circuit(hand),
                                             benches.IIP3_PIN_DBM, "* Rendered by tests/test_large_signal.py"))
-    jobs["floor"] = (floor, folder / "floor")
 
     # AC run of the bypass bench's circuit
     ac = folder / "bypass_ac.sp"
     ac.write_text(render("lna_ac.sp.j2", package=benches.package(sizing, benches.BYPASS), points=benches.BAND_POINTS,
                          centre=(benches.BAND_POINTS - 1) // 2))
-    jobs["bypass_ac"] = (ac, folder / "bypass_ac")
 
     def start(name):
-        bench, where = jobs[name]
-        print(f"large-signal: {name} at typical in {where}", flush=True)
+        print(f"large-signal: {name} at typical in {folder / name}", flush=True)
         if name == "floor":
-            return simulate.run(simulate.deck("floor", corner, [], bench), where)
-        return simulate.block(bench, corner, where)
+            return simulate.run(simulate.deck("floor", corner, [], floor), folder / name)
+        return simulate.block(ac, corner, folder / name)
 
-    # The longest runs go first, each in its own folder with one ngspice thread
-    order = ["bypass", "iip3", "p1db", "floor", "bypass_ac"]
-    with concurrent.futures.ThreadPoolExecutor(min(3, len(os.sched_getaffinity(0)))) as pool:
-        figures = dict(zip(order, pool.map(start, order)))
-    return {name: where for name, (_, where) in jobs.items()}, figures
+    with concurrent.futures.ThreadPoolExecutor(min(2, len(os.sched_getaffinity(0)))) as pool:
+        figures = dict(zip(("floor", "bypass_ac"), pool.map(start, ("floor", "bypass_ac"))))
+    return folder, figures
 
 
 @pytest.fixture(scope="module")
@@ -85,17 +99,21 @@ def pair_key(entry):
     return (entry["low_mhz"] * 1e6, entry["high_mhz"] * 1e6)
 
 
-def measured(runs, name):
-    return {(result.low, result.high): result for result in measure.iip3_folders(runs[0][name], None, OUTPUT)}
+def measured(folder):
+    return {(result.low, result.high): result for result in measure.iip3_folders(folder, None, OUTPUT)}
 
 
+@after_signoff
 @pytest.mark.parametrize("mode", ["iip3", "bypass"])
-def test_each_pair_within_0_2_db_of_the_reference_run(runs, reference, mode):
-    results = measured(runs, mode)
+def test_each_pair_within_0_2_db_of_the_reference_run(signoff, reference, mode):
+    results = {}
     for entry in reference[mode]:
+        corner = entry.get("corner", "typical")
+        if corner not in results:
+            results[corner] = measured(bench_run(signoff, mode, corner))
         expected = min(entry["below_dbm"], entry["above_dbm"])
-        found = results[pair_key(entry)].iip3_dbm
-        print(f"large-signal: {mode} {entry['low_mhz']}/{entry['high_mhz']} MHz: bench {found:.3f} dBm, "
+        found = results[corner][pair_key(entry)].iip3_dbm
+        print(f"large-signal: {mode} at {corner}, {entry['low_mhz']}/{entry['high_mhz']} MHz: bench {found:.3f} dBm, "
               f"reference {expected:.3f} dBm")
         assert abs(found - expected) <= ACCURACY_DB
 
@@ -114,8 +132,9 @@ def test_reference_ran_ten_hand_time_constants_at_2_16_points(reference, hand):
     assert reference["settle_ns"] == pytest.approx(10 * tau * 1e9, rel=1e-3)
 
 
-def test_block_iip3_against_the_hand_volterra_figure(runs, hand):
-    results = measured(runs, "iip3")
+@after_signoff
+def test_block_iip3_against_the_hand_volterra_figure(signoff, hand):
+    results = measured(bench_run(signoff, "iip3"))
     for low, high in benches.PAIRS:
         figure = min(equations.hand_iip3(hand.q1, hand.junction, hand.network, hand.package, hand.bias, low, high))
         found = results[(low, high)].iip3_dbm
@@ -123,23 +142,25 @@ def test_block_iip3_against_the_hand_volterra_figure(runs, hand):
         assert abs(found - figure) <= HAND_DB
 
 
-def test_floor_of_the_deck_lies_20_db_under_the_block_products(runs):
-    folders = runs[0]
-    results = measure.iip3_folders(folders["iip3"], folders["floor"], OUTPUT)
+@after_signoff
+def test_floor_of_the_deck_lies_20_db_under_the_block_products(signoff, second):
+    results = measure.iip3_folders(bench_run(signoff, "iip3"), second[0] / "floor", OUTPUT)
     for result in results:
         print(f"large-signal: floor of {result.low / 1e6:.0f}/{result.high / 1e6:.0f} MHz at {result.floor_dbc:.1f} dB")
     assert all(result.floor_dbc <= -measure.FLOOR_MARGIN_DB for result in results)
 
 
-def test_bypass_s21_against_an_ac_run(runs):
-    figures = runs[1]
-    bench, ac = figures["bypass"]["s21_min_db"], figures["bypass_ac"]["gain_min_db"]
-    print(f"large-signal: bypass S21 {bench:.3f} dB from .sp, {ac:.3f} dB from .ac")
+@after_signoff
+def test_bypass_s21_against_an_ac_run(signoff, second):
+    bench_run(signoff, "bypass")
+    bench, ac = signoff[1][("bypass_loss", "typical")][0], second[1]["bypass_ac"]["gain_min_db"]
+    print(f"large-signal: bypass S21 {bench:.3f} dB from .sp in the sign-off run, {ac:.3f} dB from .ac")
     assert abs(bench - ac) <= BYPASS_AC_DB
 
 
-def test_p1db_within_reach_of_the_reference_run(runs, reference):
-    result = compression.compression(compression.read_points(runs[0]["p1db"]))
+@after_signoff
+def test_p1db_within_reach_of_the_reference_run(signoff, reference):
+    result = compression.compression(compression.read_points(bench_run(signoff, "p1db")))
     expected = reference["p1db"]
     print(f"large-signal: ICP1dB {result.icp1db_dbm:.3f} dBm against {expected['icp1db_dbm']:.3f} dBm, peak Vce "
           f"{result.vce_peak_v:.4f} V against {expected['vce_peak_v']:.4f} V")

@@ -2,12 +2,13 @@
 
 import itertools
 import math
+from pathlib import Path
 
 import jinja2
 import pytest
 
 from conftest import CASES, ROOT
-from loire import benches, corners, measure, simulate, spec
+from loire import benches, corners, measure, signoff_run, simulate, spec
 from loire.sizing import load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -82,19 +83,20 @@ def test_s21_against_voltage_gain(chosen):
     assert bench["centre_value"] == pytest.approx(gain["gain_centre_db"], abs=TOLERANCE_DB)
 
 
-def test_mismatch_samples_stay_stable(chosen):
-    # The stability row holds over the mismatch samples too; S21 over them is the mc_s21 row of sign-off
-    folder, _ = chosen
-    seeds = tuple(range(1, corners.SAMPLES + 1))
-    results = corners.run(folder, [spec.corner("typical")], seeds=seeds, names=("sp",))
-    failed = [f"sample {seed}: {figures['error']}" for (_, seed), figures in results.items() if "error" in figures]
-    assert not failed, failed
-    lowest, seed = min((figures["mu_min"], seed) for (_, seed), figures in results.items())
-    below = min(figures["mu_below_10ghz"] for figures in results.values())
-    gains = [figures["s21_min_db"] for figures in results.values()]
-    print(f"rf: {len(results)} samples at typical: lowest mu {lowest:.4f} (sample {seed}), below 10 GHz "
-          f"{below:.4f}, S21 {min(gains):.2f} to {max(gains):.2f} dB")
-    assert len(results) == corners.SAMPLES
+@pytest.mark.signoff_run
+def test_mismatch_samples_stay_stable(request):
+    # The stability row holds over the mismatch samples that sign-off runs for the mc_s21 row
+    folder = Path(request.config.getoption("--signoff-run"))
+    figures = signoff_run.values(folder)
+    samples = {}
+    for seed in range(1, corners.SAMPLES + 1):
+        where = f"typical sample {seed}"
+        samples[seed] = signoff_run.printed(signoff_run.run_folder(folder, "sp", where, "mc_s21", figures))
+    lowest, seed = min((printed["mu_min"], seed) for seed, printed in samples.items())
+    below = min(printed["mu_below_10ghz"] for printed in samples.values())
+    gains = [printed["s21_min_db"] for printed in samples.values()]
+    print(f"rf: {len(samples)} samples at typical in the sign-off run: lowest mu {lowest:.4f} (sample {seed}), "
+          f"below 10 GHz {below:.4f}, S21 {min(gains):.2f} to {max(gains):.2f} dB")
     assert lowest >= spec.bound("stability", "min", None)
 
 

@@ -200,11 +200,16 @@ def _params(study):
     return [trial.params for trial in sorted(study.trials, key=lambda trial: trial.number)]
 
 
+# Trials of the repeatability studies: the enqueued start, then moves from parents
+# that the sampler draws, so each study shows the seed deciding at least three times
+REPEATED_TRIALS = 4
+
+
 def test_same_seed_gives_the_same_trials(tmp_path):
-    print("optimise: two studies of seed 1 and one of seed 2 on the stand-in")
-    first = stand_in.run(f"sqlite:///{tmp_path / 'first.db'}", tmp_path / "first", 12)
-    second = stand_in.run(f"sqlite:///{tmp_path / 'second.db'}", tmp_path / "second", 12)
-    other = stand_in.run(f"sqlite:///{tmp_path / 'other.db'}", tmp_path / "other", 12, seed=2)
+    print(f"optimise: two studies of seed 1 and one of seed 2 on the stand-in, {REPEATED_TRIALS} trials each")
+    first = stand_in.run(f"sqlite:///{tmp_path / 'first.db'}", tmp_path / "first", REPEATED_TRIALS)
+    second = stand_in.run(f"sqlite:///{tmp_path / 'second.db'}", tmp_path / "second", REPEATED_TRIALS)
+    other = stand_in.run(f"sqlite:///{tmp_path / 'other.db'}", tmp_path / "other", REPEATED_TRIALS, seed=2)
     assert _params(first) == _params(second)
     assert _params(first)[1:] != _params(other)[1:]
     assert any(optimise._feasible(trial) for trial in first.trials)

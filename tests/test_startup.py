@@ -1,9 +1,10 @@
-"""Bias start-up at every corner, on the schematic and the extracted netlists."""
+"""Bias start-up at every corner, on the netlist that sign-off judges the block on."""
 
 import concurrent.futures
 import dataclasses
 import os
 import subprocess
+import tomllib
 
 import pytest
 
@@ -17,11 +18,20 @@ EXTREMES = [(-20, 1.14), (-20, 1.26), (85, 1.14), (85, 1.26)]
 CASES = [(corner.name, grid) for corner in spec.corners() for grid in (None, *EXTREMES)]
 WINDOW = (spec.bound("supply_current", "min", "mA"), spec.bound("supply_current", "max", "mA"))
 
+
+def signed_off_view():
+    """The netlist that sign-off runs the block's benches on: the schematic until the top cell has a layout."""
+    config = tomllib.loads((ROOT / "signoff/lna.toml").read_text())
+    top = next(cell for cell in config["cell"] if cell["name"] == "lna")
+    return "schematic" if top.get("layout") == "" else "extracted"
+
+
+VIEW = signed_off_view()
+
 # Listed misses: the PTAT current leaves the window at the fast corners when hot
-# (the supply_current_temperature stretch row); the wiring resistance of the
-# extracted cells keeps it at 3.93 mA at 1.14 V
-HOT_FAST = {(view, name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
-            for view, vdd in (("schematic", 1.14), ("schematic", 1.26), ("extracted", 1.26))}
+# (the supply_current_temperature stretch row); the extracted cells hold 1.14 V
+HOT_FAST = {(name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
+            for vdd in ((1.14, 1.26) if VIEW == "schematic" else (1.26,))}
 HOT_REASON = "supply_current_temperature stretch row: the PTAT current leaves the window when hot"
 
 
@@ -42,43 +52,39 @@ def extracted_netlists():
     return [ROOT / f"build/extracted/{cell}.spice" for cell in CELLS]
 
 
-VIEWS = ("schematic", "extracted")
-
-
 @pytest.fixture(scope="module")
-def startup_runs(schematic_netlists, extracted_netlists, tmp_path_factory):
-    """Every start-up run of both views, one ngspice thread and one folder each, on every core."""
+def startup_runs(request, tmp_path_factory):
+    """Every start-up run on the signed-off netlist, one ngspice thread and one folder each, on every core."""
     folder = tmp_path_factory.mktemp("startup_runs")
-    netlists = {"schematic": schematic_netlists, "extracted": extracted_netlists}
-    cases = [(view, name, grid) for view in VIEWS for name, grid in CASES]
+    netlists = request.getfixturevalue(f"{VIEW}_netlists")
+    print(f"start-up: {len(CASES)} cases on the {VIEW} netlists", flush=True)
 
     def start(case):
-        view, name, grid = case
+        name, grid = case
         corner = spec.corner(name)
         if grid:
             corner = dataclasses.replace(corner, temp=grid[0], vdd=grid[1])
-        tag = f"{view}_{name}" + (f"_{grid[0]}_{grid[1]}" if grid else "")
+        tag = name + (f"_{grid[0]}_{grid[1]}" if grid else "")
         try:
-            figures = simulate.run(simulate.deck("start-up", corner, netlists[view], DECK), folder / tag)
+            figures = simulate.run(simulate.deck("start-up", corner, netlists, DECK), folder / tag)
         except simulate.SimulationError as error:
             figures = error
-        print(f"start-up: {view} {name} {grid or ''}: {figures}", flush=True)
+        print(f"start-up: {name} {grid or ''}: {figures}", flush=True)
         return figures
 
     with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
-        return dict(zip(cases, pool.map(start, cases)))
+        return dict(zip(CASES, pool.map(start, CASES)))
 
 
-@pytest.mark.parametrize("view, name, grid", [
-    pytest.param(view, name, grid, id=f"{name}-{grid}-{view}" if grid else f"{name}-{view}",
-                 marks=[pytest.mark.xfail(strict=True, reason=HOT_REASON)]
-                 if (view, name, grid) in HOT_FAST else [])
-    for view in VIEWS for name, grid in CASES])
-def test_bias_starts_and_restarts(name, grid, view, startup_runs):
-    figures = startup_runs[(view, name, grid)]
+@pytest.mark.parametrize("name, grid", [
+    pytest.param(name, grid, id=f"{name}-{grid}" if grid else name,
+                 marks=[pytest.mark.xfail(strict=True, reason=HOT_REASON)] if (name, grid) in HOT_FAST else [])
+    for name, grid in CASES])
+def test_bias_starts_and_restarts(name, grid, startup_runs):
+    figures = startup_runs[(name, grid)]
     if isinstance(figures, Exception):
         raise figures
-    print(f"{view} {name} {grid or ''}: {figures}")
+    print(f"{name} {grid or ''}: {figures}")
 
     problems = failures(figures)
     assert not problems, problems
