@@ -33,10 +33,11 @@ def receiver_budget(arguments):
 def hand_equations(arguments):
     corner = spec.corner(arguments.corner, arguments.limits)
     chosen = sizing.load(arguments.sizing)
-    hand = equations.hand_design(chosen, corner, ROOT / f"build/sim/equations/{corner.name}", arguments.limits)
-    print(equations.report(hand), end="")
+    match = sizing.load_hand(arguments.hand)
+    sized = equations.sized_design(chosen, corner, ROOT / f"build/sim/equations/{corner.name}", arguments.limits)
+    print(equations.report(sized), end="")
     print()
-    print(equations.sizing_iip3_report(hand, equations.sizing_network(chosen)), end="")
+    print(equations.report(equations.starting_point(sized, match)), end="")
 
 
 def size(arguments):
@@ -81,6 +82,7 @@ def main(argv=None):
     command = commands.add_parser("equations", help="print the hand design of Q1 and its networks at the band centre")
     command.add_argument("--corner", default="typical", help="corner of the limits file (default: %(default)s)")
     command.add_argument("--sizing", default=sizing.SIZING, help="sizing file (default: %(default)s)")
+    command.add_argument("--hand", default=sizing.HAND, help="hand design's first choices (default: %(default)s)")
     command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
     command.set_defaults(run=hand_equations)
     commands.add_parser("dc", help="run the dc bench at the typical corner on the schematic netlists").set_defaults(run=dc)

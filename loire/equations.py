@@ -353,6 +353,7 @@ class HandDesign:
     r_collector: float
     vce_peak: float
     icp1db: float
+    starting: bool = False
 
 
 def divider(q1, network, package, r_collector):
@@ -439,14 +440,15 @@ def design(q1, match, package):
     return dataclasses.replace(network, cbe=cbe, lb=lb)
 
 
-def hand_design(sizing, corner, folder, limits=LIMITS):
-    """Hand design of Q1 and its networks at the corner, from the kit's model at the bias current."""
+def sized_design(sizing, corner, folder, limits=LIMITS):
+    """The block as sized at the corner: Q1 and its bias from the kit's model at the bias current, and the
+    sizing's own networks."""
     package = Package.of(corner)
     current = q1_current(sizing, corner.temp)
     unit, junction = unit_junction(corner, sizing.q1.nx, current / sizing.q1.units, corner.vdd, package.f_centre,
                                    Path(folder) / "q1")
     q1 = unit.array(sizing.q1.units)
-    network = design(q1, sizing.match, package)
+    network = sizing_network(sizing)
 
     # Qref at the current density of Q1, its collector about one Vbe up
     reference = unit_device(corner, sizing.qref.nx, current * sizing.qref.nx / (sizing.q1.units * sizing.q1.nx),
@@ -454,9 +456,20 @@ def hand_design(sizing, corner, folder, limits=LIMITS):
     bias = Bias(rb1=rppd_ohms(sizing.rb1.w_um, sizing.rb1.l_um),
                 rbal=rppd_ohms(sizing.rbal.w_um, sizing.rbal.l_um) * sizing.rbal.segments,
                 cdec=cmim_farads(sizing.cdec.w_um, sizing.cdec.l_um), qref=reference.array(sizing.qref.units))
-    return HandDesign(corner.name, unit, q1, junction.array(sizing.q1.units), package, network, bias,
-                      sizing.match["r_collector_ohm"], spec.bound("vce_peak", "max", "V", limits),
-                      spec.bound("icp1db", "min", "dBm", limits))
+    presented = 1 / output_admittance(network, package, package.f_centre).real
+    return HandDesign(corner.name, unit, q1, junction.array(sizing.q1.units), package, network, bias, presented,
+                      spec.bound("vce_peak", "max", "V", limits), spec.bound("icp1db", "min", "dBm", limits))
+
+
+def starting_point(sized, match):
+    """The hand design's own networks, solved from its first choices on the Q1 and bias of a sized design."""
+    return dataclasses.replace(sized, network=design(sized.q1, match, sized.package),
+                               r_collector=match["r_collector_ohm"], starting=True)
+
+
+def hand_design(sizing, match, corner, folder, limits=LIMITS):
+    """Hand design of Q1 and its networks at the corner, from the first choices in match."""
+    return starting_point(sized_design(sizing, corner, folder, limits), match)
 
 
 def sizing_network(sizing):
@@ -479,48 +492,51 @@ def _iip3_lines(q1, junction, network, package, bias):
     return lines
 
 
-def sizing_iip3_report(hand, network):
-    """Hand IIP3 of Q1 with the sizing's own networks in place of the hand design's."""
-    lines = [f"Hand IIP3 with the sizing's networks (Le {network.le * 1e9:.3f} nH, Cbe {network.cbe * 1e12:.3f} pF, "
-             f"Cin {network.cin * 1e12:.3f} pF, Rfb {network.rfb:.0f} ohm, Lb {network.lb * 1e9:.3f} nH):"]
-    lines += _iip3_lines(hand.q1, hand.junction, network, hand.package, hand.bias)
-    tau = bias_time_constant(hand.q1, network, hand.package, hand.bias)
-    lines.append(f"  Slowest bias time constant {tau * 1e9:.1f} ns")
-    return "\n".join(lines) + "\n"
-
-
 def report(hand):
-    """The hand design and its predicted figures as text."""
+    """A design and its predicted figures as text: the block as sized, or the hand design's starting point."""
     unit, q1, network, package = hand.unit, hand.q1, hand.network, hand.package
     centre = package.f_centre
     noise = noise_match(q1, centre)
     gains = [(frequency, transducer_gain_db(q1, network, package, frequency))
              for frequency in (package.f_low, centre, package.f_high)]
     worst = lowest(gains)
+    port = port_impedance(q1, network, package, centre)
+    collector = f"{hand.r_collector:.0f} ohm at the collector"
+    if hand.starting:
+        chosen = "hand design file"
+        reasons = {"Le": chosen, "Cbe": f"input port real part of {package.load:g} ohm",
+                   "Lb": "input resonance with the bond wire and pad", "Cin": chosen, "Rfb": chosen, "Cfb": chosen,
+                   "C1": f"{collector}, resonant with Lc", "C2": f"{collector}, resonant with Lc", "Lc": chosen}
+        lines = [f"Hand design's starting point at {centre / 1e6:.0f} MHz, {hand.corner} corner: its first choices "
+                 f"on the same Q1 and bias", ""]
+    else:
+        reasons = {name: "sizing file" for name in ("Cbe", "Lb", "Cin", "Rfb", "Cfb", "Lc")}
+        reasons.update(Le="spiral of the sizing file", C1=f"sizing file, {collector}", C2=f"sizing file, {collector}")
+        lines = [f"Block as sized at {centre / 1e6:.0f} MHz, {hand.corner} corner ({unit.temp:g} C, Vce {unit.vce:g} V)",
+                 "", f"npn13G2 Nx {unit.nx} at {unit.ic * 1e6:.1f} uA, from the kit's model:",
+                 f"  gm {unit.gm * 1e3:.2f} mS, Cpi {unit.cpi * 1e15:.1f} fF, Cmu {unit.cmu * 1e15:.1f} fF, "
+                 f"Ccs {unit.ccs * 1e15:.1f} fF, rb {unit.rb:.2f} ohm, re {unit.re:.2f} ohm, beta {unit.beta:.0f}, "
+                 f"fT {unit.ft / 1e9:.1f} GHz", ""]
     rows = [
         ("Q1", f"{q1.units} x npn13G2 Nx {q1.nx}", "sizing file"),
         ("Ic", f"{q1.ic * 1e3:.3f} mA", "VT ln(N) / Rptat through the mirror ratio and Q1 over Qref"),
-        ("Le", f"{network.le * 1e9:.3f} nH", "sizing file"),
-        ("Cbe", f"{network.cbe * 1e12:.3f} pF", f"input port real part of {package.load:g} ohm"),
-        ("Lb", f"{network.lb * 1e9:.3f} nH", "input resonance with the bond wire and pad"),
-        ("Cin", f"{network.cin * 1e12:.3f} pF", "sizing file"),
-        ("Rfb", f"{network.rfb:.0f} ohm", "sizing file"),
-        ("Cfb", f"{network.cfb * 1e12:.3f} pF", "sizing file"),
-        ("C1", f"{network.c1 * 1e12:.3f} pF", f"{hand.r_collector:g} ohm at the collector, resonant with Lc"),
-        ("C2", f"{network.c2 * 1e12:.3f} pF", f"{hand.r_collector:g} ohm at the collector, resonant with Lc"),
-        ("Lc", f"{network.lc * 1e9:.3f} nH", f"sizing file, Q of {package.q_offchip:g}"),
+        ("Le", f"{network.le * 1e9:.3f} nH", reasons["Le"]),
+        ("Cbe", f"{network.cbe * 1e12:.3f} pF", reasons["Cbe"]),
+        ("Lb", f"{network.lb * 1e9:.3f} nH", reasons["Lb"]),
+        ("Cin", f"{network.cin * 1e12:.3f} pF", reasons["Cin"]),
+        ("Rfb", f"{network.rfb:.0f} ohm", reasons["Rfb"]),
+        ("Cfb", f"{network.cfb * 1e12:.3f} pF", reasons["Cfb"]),
+        ("C1", f"{network.c1 * 1e12:.3f} pF", reasons["C1"]),
+        ("C2", f"{network.c2 * 1e12:.3f} pF", reasons["C2"]),
+        ("Lc", f"{network.lc * 1e9:.3f} nH", f"{reasons['Lc']}, Q of {package.q_offchip:g}"),
     ]
-    lines = [f"Hand design at {centre / 1e6:.0f} MHz, {hand.corner} corner ({unit.temp:g} C, Vce {unit.vce:g} V)", "",
-             f"npn13G2 Nx {unit.nx} at {unit.ic * 1e6:.1f} uA, from the kit's model:",
-             f"  gm {unit.gm * 1e3:.2f} mS, Cpi {unit.cpi * 1e15:.1f} fF, Cmu {unit.cmu * 1e15:.1f} fF, "
-             f"Ccs {unit.ccs * 1e15:.1f} fF, rb {unit.rb:.2f} ohm, re {unit.re:.2f} ohm, beta {unit.beta:.0f}, "
-             f"fT {unit.ft / 1e9:.1f} GHz", ""]
     width = max(len(value) for _, value, _ in rows)
     lines += [f"{name:<5}{value:<{width + 2}}{reason}" for name, value, reason in rows]
     lines += ["", "Predicted at the band centre:",
               f"  Zopt of Q1                      {noise.zopt.real:.1f} {'+-'[noise.zopt.imag < 0]} "
               f"j{abs(noise.zopt.imag):.1f} ohm",
               f"  NFmin of Q1, source at 290 K    {noise.nfmin_db:.3f} dB",
+              f"  Impedance at the RF port        {port.real:.1f} {'+-'[port.imag < 0]} j{abs(port.imag):.1f} ohm",
               f"  Degeneration real part          {degeneration_resistance(q1, network, package):.1f} ohm",
               f"  Base resistance without Rfb/Cfb {base_impedance(q1, network, package, centre, False).real:.1f} ohm",
               f"  Base resistance with Rfb/Cfb    {base_impedance(q1, network, package, centre).real:.1f} ohm",

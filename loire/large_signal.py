@@ -2,7 +2,6 @@
 
 import argparse
 import concurrent.futures
-import dataclasses
 import hashlib
 import math
 import os
@@ -46,9 +45,8 @@ def fingerprint(root=ROOT):
 
 
 def hand(sizing, folder, corner_name="typical"):
-    """Hand design at the corner with the block's own networks in place of the match's."""
-    design = equations.hand_design(sizing, spec.corner(corner_name), Path(folder))
-    return dataclasses.replace(design, network=equations.sizing_network(sizing))
+    """Hand figures of the block as sized at the corner."""
+    return equations.sized_design(sizing, spec.corner(corner_name), Path(folder))
 
 
 def time_constant(design):

@@ -12,7 +12,7 @@ import numpy
 import optuna
 
 from . import ROOT, benches, compression, corners, couplings, equations, measure, schematic, simulate, spec, spiral, tomlfile
-from .sizing import SIZING, SizingError, dump, load
+from .sizing import HAND, SIZING, SizingError, dump, load, load_hand
 
 OUT = ROOT / "build/size"
 STUDY = "lna"
@@ -593,11 +593,12 @@ def evaluate(sizing, folder, margins, limits=spec.LIMITS, s21_guard=0.0, runner=
 # Starting points
 
 
-def hand_start(base, limits=spec.LIMITS):
-    """The hand design of loire equations at typical as a sizing: its networks, and the spiral's outer
-    turns of the base stretched or shrunk to its Le. The bias, Rstab, Cstab and Mbyp are the base's."""
+def hand_start(base, match, limits=spec.LIMITS):
+    """The hand design of loire equations at typical as a sizing: its networks from the first choices in
+    match, and the spiral's outer turns of the base stretched or shrunk to its Le. The bias, Rstab, Cstab
+    and Mbyp are the base's."""
     corner = spec.corner("typical", limits)
-    network = equations.hand_design(base, corner, OUT / "hand_start", limits).network
+    network = equations.hand_design(base, match, corner, OUT / "hand_start", limits).network
     coil = base.spiral
 
     # Solve the inner diameter for Le by bisection on the modified Wheeler inductance
@@ -1195,10 +1196,11 @@ def choose(study, limits=spec.LIMITS):
 
 
 def run_study(trials, jobs, seed=SEED, url=None, out=OUT, verified=VERIFIED, rounds=2, kind="local", starts=True,
-              base_path=SIZING, limits=spec.LIMITS, screening=SCREENING):
+              base_path=SIZING, limits=spec.LIMITS, screening=SCREENING, hand=HAND):
     """Run a study to its trial count in rounds, verifying the chosen designs after each round.
 
-    screening names the errors inherited from the study that wrote the base sizing, or is None."""
+    screening names the errors inherited from the study that wrote the base sizing, or is None, and
+    hand the hand design's first choices, from which the first trial starts."""
     out = Path(out).resolve()
     default = url is None
     url = url or f"sqlite:///{out / 'study.db'}"
@@ -1207,7 +1209,7 @@ def run_study(trials, jobs, seed=SEED, url=None, out=OUT, verified=VERIFIED, rou
     inherited = read_screening(screening, limits) if screening is not None else None
     out.mkdir(parents=True, exist_ok=True)
     storage_of(url)
-    first = [hand_start(base, limits), params_of(base)] if starts else []
+    first = [hand_start(base, load_hand(hand), limits), params_of(base)] if starts else []
     study = open_study(url, STUDY, Path(base_path).read_text(), kind, seed, first, default, inherited)
 
     # Run the rounds; a resumed study takes up where its trials stopped

@@ -5,6 +5,7 @@ from pathlib import Path
 from . import ROOT, tomlfile
 
 SIZING = ROOT / "designs/lna/sizing.toml"
+HAND = ROOT / "designs/lna/hand.toml"
 
 COUNT, SIZE, NX, VALUE = "count", "size", "nx", "value"
 
@@ -20,12 +21,16 @@ SCHEMA = {
     "cdec": {"w_um": SIZE, "l_um": SIZE},
     "q1": {"units": COUNT, "nx": NX},
     "rb1": {"w_um": SIZE, "l_um": SIZE},
-    "match": {"le_nh": VALUE, "lc_nh": VALUE, "cin_pf": VALUE, "rfb_ohm": VALUE, "cfb_pf": VALUE, "r_collector_ohm": VALUE},
     "spiral": {"w_um": SIZE, "s_um": SIZE, "d_um": SIZE, "turns": COUNT},
     "capacitors": {"cin_pf": VALUE, "cbe_pf": VALUE, "cfb_pf": VALUE, "c1_pf": VALUE, "c2_pf": VALUE, "cstab_pf": VALUE},
     "resistors": {"rfb_ohm": VALUE, "rstab_ohm": VALUE, "rg_ohm": VALUE, "w_um": SIZE},
     "bypass": {"w_um": SIZE, "l_um": SIZE, "fingers": COUNT},
     "offchip": {"lb_nh": VALUE, "lc_nh": VALUE},
+}
+
+# First choices of the hand design, from which it solves Cbe, Lb, C1 and C2
+HAND_SCHEMA = {
+    "match": {"le_nh": VALUE, "lc_nh": VALUE, "cin_pf": VALUE, "rfb_ohm": VALUE, "cfb_pf": VALUE, "r_collector_ohm": VALUE},
 }
 
 # npn13G2 takes Nx from 1 to 10
@@ -43,6 +48,14 @@ def load(path):
     found = tomlfile.sections(path, table, SCHEMA, _value, SizingError, "sizing")
     sizing = {(section, key): value for section, values in found.items() for key, value in values.items()}
     return Sizing(sizing)
+
+
+def load_hand(path=HAND):
+    """Read and check the hand design's choices, as a table of the [match] keys."""
+    path = Path(path)
+    table = tomlfile.read(path, SizingError, "hand design file")
+    found = tomlfile.sections(path, table, HAND_SCHEMA, _value, SizingError, "hand design")
+    return _Section(found["match"])
 
 
 def _value(path, name, value, kind):

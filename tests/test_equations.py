@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES, ROOT
 from loire import equations, simulate, spec
 from loire.equations import BOLTZMANN, CHARGE, Device, EquationsError, Network
-from loire.sizing import load
+from loire.sizing import HAND, load, load_hand
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 
@@ -220,10 +220,17 @@ def test_current_out_of_reach_fails(tmp_path):
         equations.unit_device(spec.corner("typical"), 1, 1.0, 1.2, 2.14e9, tmp_path / "run")
 
 
-def test_sizing_without_match_key_fails(tmp_path):
-    text = SIZING.read_text().replace("r_collector_ohm = 140\n", "")
-    (tmp_path / "sizing.toml").write_text(text)
-    with pytest.raises(Exception, match=r"match\.r_collector_ohm is missing"):
+def test_hand_file_without_match_key_fails(tmp_path):
+    text = HAND.read_text().replace("r_collector_ohm = 140\n", "")
+    (tmp_path / "hand.toml").write_text(text)
+    with pytest.raises(Exception, match=r"hand\.toml: match\.r_collector_ohm is missing"):
+        load_hand(tmp_path / "hand.toml")
+
+
+def test_sizing_with_the_hand_designs_section_fails(tmp_path):
+    # The hand design's choices live in their own file; the sizing file holds the block only
+    (tmp_path / "sizing.toml").write_text(SIZING.read_text() + "\n" + HAND.read_text())
+    with pytest.raises(Exception, match=r"\[match\] is not a sizing section"):
         load(tmp_path / "sizing.toml")
 
 
@@ -244,7 +251,7 @@ BOTH = [pytest.param("committed", marks=pytest.mark.xfail(strict=True, reason=SM
 def hand(request, tmp_path_factory):
     folder = tmp_path_factory.mktemp("equations")
     sizing = SIZINGS[getattr(request, "param", "committed")]
-    return equations.hand_design(load(sizing), spec.corner("typical"), folder / "device")
+    return equations.hand_design(load(sizing), load_hand(), spec.corner("typical"), folder / "device")
 
 
 @pytest.fixture(scope="module")
@@ -331,8 +338,13 @@ def test_command_prints_the_hand_design(capsys):
 
     assert main(["equations"]) == 0
     printed = capsys.readouterr().out
-    for name in ("Q1", "Ic", "Le", "Cbe", "Lb", "Rfb", "Cfb", "C1", "C2", "Lc", "Zopt", "NFmin", "Transducer gain"):
-        assert f"\n{name} " in printed or f"  {name} " in printed, name
+    sized, _, starting = printed.partition("Hand design's starting point")
+    assert sized.startswith("Block as sized") and starting
+    for part in (sized, starting):
+        for name in ("Q1", "Ic", "Le", "Cbe", "Lb", "Rfb", "Cfb", "C1", "C2", "Lc", "Zopt", "NFmin",
+                     "Impedance at the RF port", "Transducer gain", "Hand IIP3"):
+            assert f"\n{name} " in part or f"  {name} " in part or f"\n{name}," in part, name
+    assert "spiral of the sizing file" in sized and "hand design file" in starting
 
 
 def test_command_fails_on_unknown_corner(capsys):

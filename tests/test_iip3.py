@@ -12,7 +12,7 @@ from scipy import optimize
 from conftest import CASES, ROOT
 from loire import benches, equations, measure, simulate, spec
 from loire.equations import Bias, Device, EquationsError, Network
-from loire.sizing import load
+from loire.sizing import load, load_hand
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 
@@ -47,7 +47,8 @@ BOTH = [pytest.param("committed", marks=pytest.mark.xfail(strict=True, reason=SM
 @pytest.fixture(scope="module")
 def hand(request, tmp_path_factory):
     sizing = SIZINGS[getattr(request, "param", "committed")]
-    return equations.hand_design(load(sizing), spec.corner("typical"), tmp_path_factory.mktemp("iip3") / "device")
+    return equations.hand_design(load(sizing), load_hand(), spec.corner("typical"),
+                                 tmp_path_factory.mktemp("iip3") / "device")
 
 
 def emitter_ratio(sizing):

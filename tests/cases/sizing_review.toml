@@ -63,17 +63,6 @@ nx = 8
 w_um = 1.0
 l_um = 15.2
 
-# Networks of the hand design at the band centre (loire equations). Le, Lc,
-# Cin, the feedback and the resistance the divider presents at the collector
-# are chosen here; Cbe, Lb, C1 and C2 follow from them.
-[match]
-le_nh = 1.0
-lc_nh = 3.9
-cin_pf = 5.0
-rfb_ohm = 2900
-cfb_pf = 4.5
-r_collector_ohm = 140
-
 # RF devices of the block. Capacitors are square cap_cmim, and resistors rppd
 # of width w_um.
 [spiral]

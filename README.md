@@ -143,7 +143,7 @@ dc and 2.21 ohm at 2.14 GHz.
 | `make budget` | the receiver budget (`loire budget`), printed |
 | `make size` | the sizing search (`loire size`), which writes `designs/lna/sizing.toml` and `designs/lna/screening.toml`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
 | `benchmarks/size_baseline.py` | `loire size` and plain TPE from a random start with the same benches and trial budget, and the trials and simulations each took to its first feasible design |
-| `make equations` | the hand design of Q1 and its networks at the typical corner (`loire equations`), with its IIP3 and compression bound, printed |
+| `make equations` | the hand figures of the block as sized and then of the hand design's starting point at the typical corner (`loire equations`), with their IIP3 and compression bound, printed |
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
 | `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
@@ -155,8 +155,10 @@ dc and 2.21 ohm at 2.14 GHz.
 
 The sizing file is written by `loire size` (see "Sizing search" below), and
 its first lines name the command, the seed, the trial count and the study.
-The hand design of `loire equations` solves its own Cbe, Lb, C1 and C2 from
-the choices of the `[match]` section instead.
+The hand design's first choices are not part of it. They are kept in the
+hand-written `designs/lna/hand.toml`, from which `loire equations` solves the
+hand design's own Cbe, Lb, C1 and C2 and `loire size` starts its first trial.
+Nothing of the block is built from that file.
 Capacitors are given in pF and resistors in ohm, and `loire netlist` draws
 them as square cap_cmim and as rppd of the given width from the kit's typical
 area, perimeter, sheet and contact values. It refuses a capacitor above the
@@ -227,9 +229,10 @@ the paper's -12 dBm ICP1dB, where the paper states less than 0.3 dB, and
 ## Hand equations
 
 `make equations` (or `.venv/bin/loire equations --corner NAME`) prints the hand
-design of Q1 and its networks at the band centre. It is the starting point of
-the optimiser, so its equations are compared with second simulations on the
-kit's models.
+figures of Q1 and its networks at the band centre, first for the block as
+sized and then for the hand design's starting point. The starting point is
+the first trial of the optimiser, so its equations are compared with second
+simulations on the kit's models.
 
 The small-signal parameters of one npn13G2 unit come from the kit's model, not
 from typed-in constants. `benches/npn_unit.sp` finds the base voltage that gives
@@ -249,26 +252,42 @@ The equations are these.
 | Output | C1 and C2 present the chosen collector resistance and resonate the collector with Lc through its bond wire |
 | Gain | 4 x 50 ohm x Re(Yout) \|vc/vs\|^2 with vc = Av vb, because the output network is lossless apart from the load |
 
-The `[match]` section of the sizing file chooses Le, Lc, Cin, Rfb, Cfb and
-the collector resistance, and Cbe, Lb, C1 and C2 follow from them. The values
-below are from `make equations` in `.ci/run`, at the typical corner.
+The block as sized takes Q1 and its bias, Le from the spiral's geometry and
+every network from the sizing file. The hand design's starting point keeps Q1
+and the bias, takes Le, Lc, Cin, Rfb, Cfb and the resistance that the divider
+presents at the collector from `designs/lna/hand.toml`, and solves Cbe, Lb, C1
+and C2 from them. The values below were printed by `make equations` on the
+committed sizing, at the typical corner.
 
-| Element | Value | Set by |
+| Element | Block as sized | Hand design's starting point | Set by, in the starting point |
+| --- | --- | --- | --- |
+| Q1 | 12 x npn13G2 Nx 2 at 2.759 mA | the same | sizing file and the bias equations |
+| Le | 0.649 nH (spiral) | 1.000 nH | hand design file |
+| Cbe | 0.388 pF | 1.579 pF | 50 ohm at the RF port |
+| Lb | 1.366 nH | 1.656 nH | input resonance with the bond wire and pad |
+| Cin | 6.691 pF | 5 pF | hand design file |
+| Rfb, Cfb | 1109 ohm, 2.161 pF | 2900 ohm, 4.5 pF | hand design file |
+| C1, C2 | 0.821 pF, 0.056 pF | 2.087 pF, 1.260 pF | 140 ohm at the collector, resonant with Lc |
+| Lc | 6.263 nH | 3.9 nH | hand design file, Q of 30 |
+
+| Figure at 2140 MHz | Block as sized | Hand design's starting point |
 | --- | --- | --- |
-| Q1 | 12 x npn13G2 Nx 2 at 2.759 mA | sizing file and the bias equations |
-| Le | 1.000 nH | sizing file |
-| Cbe | 1.579 pF | 50 ohm at the RF port |
-| Lb | 1.656 nH | input resonance with the bond wire and pad |
-| Cin, Rfb, Cfb | 5 pF, 2900 ohm, 4.5 pF | sizing file |
-| C1, C2 | 2.087 pF, 1.260 pF | 140 ohm at the collector, resonant with Lc |
-| Lc | 3.9 nH | sizing file, Q of 30 |
+| Zopt of Q1 | 338.4 + j117.1 ohm | the same |
+| NFmin of Q1, source at 290 K | 0.251 dB | the same |
+| Impedance at the RF port | 70.2 + j16.3 ohm | 50.0 ohm |
+| Degeneration real part | 155.6 ohm | 65.5 ohm |
+| Base resistance without and with Rfb/Cfb | 73.1 and 71.9 ohm | 52.0 and 54.1 ohm |
+| Resistance the divider presents at the collector | 182 ohm | 140 ohm |
+| Transducer gain, and its lowest in the band | 15.60 and 15.52 dB | 13.33 and 13.23 dB |
 
-Le with the ground return gives 65.5 ohm of series real part
-(gm (Le + Lground) / (Cpi + Cbe)) with this Cbe. The base-collector
+In the starting point, Le with the ground return gives 65.5 ohm of series real
+part (gm (Le + Lground) / (Cpi + Cbe)) with its Cbe. The base-collector
 capacitance, multiplied by 1 - Av across the resistive collector load, shunts
-the base and brings it to 52.0 ohm, and Rfb/Cfb moves it to 54.1 ohm. The
-`[match]` section is the hand design's own; the RF devices of the block come
-from the stability study instead (doc/stability.md).
+the base and brings it to 52.0 ohm, and Rfb/Cfb moves it to 54.1 ohm. The hand
+model holds the spiral as an ideal inductor and leaves out Rstab, Cstab and
+Mbyp, so the figures of the block as sized are not those of its benches: the
+sp bench reads S21 of 13.69 dB at typical (see "S-parameter and noise
+benches"), against 15.52 dB here.
 
 `tests/test_equations.py` compares each equation with a second simulation at
 the typical corner. The noise match is compared with ngspice's two-port noise
@@ -526,10 +545,10 @@ nonlinear sources drive it:
 The second-order vbe and vcb at the difference frequency and at twice the tone
 mix back with the first-order ones. The difference-frequency term is where Rb1
 and the mirror node enter, and the term at twice the tone is where the Lb/Le
-split enters. `make equations` prints the hand IIP3 of the hand design at the
-three tone pairs, and again with the sizing file's own networks (Le from the
-spiral's geometry), which `tests/test_large_signal.py` compares with the
-block.
+split enters. `make equations` prints the hand IIP3 at the three tone pairs
+for the block as sized (Le from the spiral's geometry), which
+`tests/test_large_signal.py` compares with the block, and then for the hand
+design's starting point.
 
 `tests/test_iip3.py` compares the hand IIP3 with two-tone runs of the stage
 with the kit's npn13G2 (`tests/cases/two_tone_stage.sp.j2`, with an ideal
@@ -584,21 +603,25 @@ the peak Vce at the icp1db row. The test checks it against the figures of
 the LNA plan" (0.399 V and -2.45 dBm at 2.85 mA and 140 ohm, and 1.825 V at
 15 dB of gain and 3.2 mA).
 
-For the hand design at typical, `make equations` prints these figures.
+At typical, `make equations` printed these figures on the committed sizing.
+The block as sized presents 182 ohm at the collector, so its Vpk is also held
+by the vce_peak row.
 
-| Figure | Value |
-| --- | --- |
-| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 1.78, 1.83 and 1.91 dBm |
-| Slowest bias time constant, and the settling before the window | 37.5 ns, 375 ns |
-| Vpk at the collector, limited by the vce_peak row | 0.386 V |
-| Collector power | -2.73 dBm |
-| Share of it that misses the load | 0.43 dB |
-| Highest ICP1dB at the hand gain of 13.33 dB | -15.50 dBm |
-| Peak Vce with the input at the icp1db row | 1.746 V |
+| Figure | Block as sized | Hand design's starting point |
+| --- | --- | --- |
+| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 0.03, 0.01 and -0.02 dBm | 1.78, 1.83 and 1.91 dBm |
+| Slowest bias time constant, and the settling before the window | 26.5 ns, 265 ns | 37.5 ns, 375 ns |
+| Vpk at the collector, limited by the vce_peak row | 0.400 V | 0.386 V |
+| Collector power | -2.58 dBm | -2.73 dBm |
+| Share of it that misses the load | 0.86 dB | 0.43 dB |
+| Highest ICP1dB at the hand gain | -18.04 dBm at 15.60 dB | -15.50 dBm at 13.33 dB |
+| Peak Vce with the input at the icp1db row | 2.214 V | 1.746 V |
 
-At this gain and current the bound leaves the icp1db stretch row out of
+At these gains and currents the bound leaves the icp1db stretch row out of
 reach, as "Loire architecture" (section "Budgets") expects. The p1db bench
-will measure it.
+reads -9.88 dBm at typical on the block (see "Figures"), because the
+collector's current rises with the drive instead of clipping at the bias
+current, as the bound assumes.
 
 ## Sizing search
 
