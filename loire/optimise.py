@@ -301,6 +301,21 @@ def ranked(points, tolerance=SHORTFALL_TOLERANCE):
     return near + rest
 
 
+def screened_iip3(hand, margins):
+    """The hand IIP3 of each corner less that corner's screening margin."""
+    return {name: value - margins.get(name, FIRST_MARGIN_DB) for name, value in hand.items()}
+
+
+def iip3_deficit(hand, margins, limits=spec.LIMITS):
+    """How far the screened hand IIP3 of the worst corner lies under the iip3 row, at or below zero when every
+    corner holds it; None unless hand holds every corner."""
+    names = {corner.name for corner in spec.corners(limits)}
+    if set(hand) != names:
+        return None
+    bound = spec.bound("iip3", "min", "dBm", limits)
+    return max(bound - value for value in screened_iip3(hand, margins).values())
+
+
 def updated_margins(margins, errors, guard=MARGIN_GUARD_DB):
     """Each corner's screening margin: the largest hand-minus-measured IIP3 error seen there, plus guard.
 
@@ -540,7 +555,7 @@ def hand_figures(sizing, corner, folder, current, gain_db, limits=spec.LIMITS):
 
 def stage_hand(sizing, run, record, binding, limits, margins, folder):
     """Hand IIP3 at every corner, less each corner's screening margin, and the compression estimate."""
-    screened, icp, vce = [], [], []
+    icp, vce = [], []
     for corner in spec.corners(limits):
         hand = hand_figures(sizing, corner, Path(folder) / "hand" / corner.name, record.q1_current[corner.name],
                             record.gain_db[corner.name], limits)
@@ -548,27 +563,17 @@ def stage_hand(sizing, run, record, binding, limits, margins, folder):
         record.corners.setdefault(corner.name, {}).update(
             hand_iip3_dbm=hand["iip3_dbm"], estimated_icp1db_dbm=hand["icp1db_dbm"],
             estimated_vce_peak_v=hand["vce_peak_v"])
-        screened.append(hand["iip3_dbm"] - margins.get(corner.name, FIRST_MARGIN_DB))
         icp.append(hand["icp1db_dbm"])
         vce.append(hand["vce_peak_v"])
     record.figures.update(icp1db_dbm=min(icp), vce_peak_v=max(vce))
-    return _holds(record, binding, 3, {"iip3": screened})
-
-
-def refused(sizing):
-    """Why the netlister refuses a sizing, or nothing."""
-    try:
-        schematic.geometry(sizing)
-    except (SizingError, ValueError) as error:
-        return str(error)
-    return ""
+    return _holds(record, binding, 3, {"iip3": list(screened_iip3(record.hand_iip3, margins).values())})
 
 
 def evaluate(sizing, folder, margins, limits=spec.LIMITS, s21_guard=0.0, runner=None):
     """Run the stages in order and stop at the first that fails; the record holds what was found."""
     binding, _ = rows(limits)
     record = Record()
-    reason = refused(sizing)
+    reason = schematic.refused(sizing)
     if reason:
         record.failed_row, record.note = "netlister", reason
         return record
@@ -739,7 +744,7 @@ def objective(trial, folder, limits, evaluator=None):
     sizing = sizing_of(params, base)
     margins = study.user_attrs.get("margins", {})
     guard = study.user_attrs.get("s21_guard", 0.0)
-    reason = refused(sizing)
+    reason = schematic.refused(sizing)
     if reason:
         record = Record(failed_row="netlister", note=reason)
     else:
@@ -781,6 +786,9 @@ def objective(trial, folder, limits, evaluator=None):
 
 def _worker(arguments):
     url, name, kind, seed, count, folder, limits = arguments
+
+    # Read the limits once for every trial of this worker
+    limits = spec.read(limits)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.load_study(study_name=name, storage=storage_of(url), sampler=sampler(kind, seed))
     study.optimize(lambda trial: objective(trial, folder, limits), n_trials=count, catch=(Exception,))
@@ -970,12 +978,8 @@ def screened(trial, margins, limits=spec.LIMITS):
     """Whether a trial passes the dc and small-signal stages and the hand IIP3 at today's margins."""
     if trial.user_attrs.get("passed", 0) < 2:
         return False
-    hand = trial.user_attrs.get("hand_iip3", {})
-    names = [corner.name for corner in spec.corners(limits)]
-    if set(hand) != set(names):
-        return False
-    bound = spec.bound("iip3", "min", "dBm", limits)
-    return all(hand[name] - margins.get(name, FIRST_MARGIN_DB) >= bound for name in names)
+    deficit = iip3_deficit(trial.user_attrs.get("hand_iip3", {}), margins, limits)
+    return deficit is not None and deficit <= 0
 
 
 def candidates(study, limits=spec.LIMITS):
@@ -1004,15 +1008,13 @@ def nearest_misses(study, verified, limits=spec.LIMITS):
     While no trial passes the screen, no measurement can correct its margins, so these are verified
     in its place."""
     margins = study.user_attrs.get("margins", {})
-    bound = spec.bound("iip3", "min", "dBm", limits)
-    names = [corner.name for corner in spec.corners(limits)]
     found = []
     for trial in study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)):
-        hand = trial.user_attrs.get("hand_iip3", {})
-        if trial.user_attrs.get("passed", 0) < 2 or set(hand) != set(names) or str(trial.number) in verified \
-                or not inside(trial.params):
+        if trial.user_attrs.get("passed", 0) < 2 or str(trial.number) in verified or not inside(trial.params):
             continue
-        deficit = max(bound - (hand[name] - margins.get(name, FIRST_MARGIN_DB)) for name in names)
+        deficit = iip3_deficit(trial.user_attrs.get("hand_iip3", {}), margins, limits)
+        if deficit is None:
+            continue
         found.append((deficit, trial.user_attrs["area_um2"], trial.number, trial))
     return [entry[-1] for entry in sorted(found, key=lambda entry: entry[:3])]
 
@@ -1205,6 +1207,7 @@ def run_study(trials, jobs, seed=SEED, url=None, out=OUT, verified=VERIFIED, rou
     default = url is None
     url = url or f"sqlite:///{out / 'study.db'}"
     base = load(base_path)
+    limits = spec.read(limits)
     rows(limits)
     inherited = read_screening(screening, limits) if screening is not None else None
     out.mkdir(parents=True, exist_ok=True)

@@ -62,6 +62,15 @@ def geometry(sizing):
     return {**sides, **lengths}
 
 
+def refused(sizing):
+    """Why the netlister refuses a sizing, or nothing."""
+    try:
+        geometry(sizing)
+    except (SizingError, ValueError) as error:
+        return str(error)
+    return ""
+
+
 def render(cell, sizing):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)

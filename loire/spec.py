@@ -42,7 +42,28 @@ class Corner:
         return "\n".join(lines) + "\n"
 
 
+class Limits:
+    """A limits file read once; every function here takes it in place of the file's path."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.table = tomlfile.read(self.path, SpecError, "limits file")
+
+    def __str__(self):
+        return str(self.path)
+
+    def __fspath__(self):
+        return str(self.path)
+
+
+def read(path=LIMITS):
+    """The limits file as a Limits, read now unless it is one already."""
+    return path if isinstance(path, Limits) else Limits(path)
+
+
 def load(path=LIMITS):
+    if isinstance(path, Limits):
+        return path.table
     return tomlfile.read(path, SpecError, "limits file")
 
 

@@ -206,15 +206,6 @@ def _changed(base, changes):
         raise StudyError(str(error)) from None
 
 
-def _refused(sizing):
-    """Why the netlister refuses a sizing, or nothing."""
-    try:
-        schematic.geometry(sizing)
-    except (SizingError, ValueError) as error:
-        return str(error)
-    return ""
-
-
 def search(starts, trials, seed, folder, jobs=None, sigma=0.12, targets=TARGETS, report=print):
     """A seeded local search: each trial moves one to three values of the best point so far.
 
@@ -231,7 +222,7 @@ def search(starts, trials, seed, folder, jobs=None, sigma=0.12, targets=TARGETS,
             raise StudyError("no starting point could be simulated")
         else:
             origin, candidate = f"trial {best[2]}", _mutate(best[1], generator, sigma)
-        reason = _refused(candidate)
+        reason = schematic.refused(candidate)
         if reason:
             records.append({"trial": trial, "from": origin, "margin": "", "worst": "refused", "corner": reason})
             report(f"search: trial {trial} from {origin} refused: {reason}")

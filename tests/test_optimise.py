@@ -119,6 +119,59 @@ def test_screen_applies_each_corners_margin():
     assert not optimise.screened(Trial, {})
 
 
+def test_iip3_deficit_is_that_of_the_worst_screened_corner():
+    print("optimise: the hand IIP3 less each corner's margin against the -3 dBm row, in both orders")
+    names = [corner.name for corner in spec.corners()]
+    hand = {name: -1.5 for name in names}
+    hand.update({names[1]: -1.9, names[3]: -2.3})
+    for order in (names, names[::-1]):
+        ordered = {name: hand[name] for name in order}
+
+        # -2.3 - 1.0 lies 0.3 dB under the row, -1.9 - 1.2 only 0.1 dB; with 1.6 the other way round
+        assert optimise.iip3_deficit(ordered, {names[1]: 1.2}) == pytest.approx(0.3)
+        assert optimise.iip3_deficit(ordered, {names[1]: 1.6}) == pytest.approx(0.5)
+        assert optimise.screened_iip3(ordered, {names[1]: 1.2})[names[1]] == pytest.approx(-3.1)
+
+    # Just inside and just past the row at one corner
+    assert optimise.iip3_deficit({**hand, names[1]: -1.999, names[3]: -1.5}, {}) == pytest.approx(-0.001)
+    assert optimise.iip3_deficit({**hand, names[1]: -2.001, names[3]: -1.5}, {}) == pytest.approx(0.001)
+
+    # Without a figure at every corner there is no deficit
+    assert optimise.iip3_deficit({name: -1.5 for name in names[1:]}, {}) is None
+    assert optimise.iip3_deficit({}, {}) is None
+
+
+class FakeTrial:
+    def __init__(self, number, hand, passed=3):
+        self.number = number
+        self.params = optimise.params_of(load(SIZING))
+        self.user_attrs = {"passed": passed, "hand_iip3": hand, "area_um2": 1000.0}
+
+
+class FakeStudy:
+    def __init__(self, trials, margins):
+        self.trials = trials
+        self.user_attrs = {"margins": margins}
+
+    def get_trials(self, deepcopy=True, states=None):
+        return self.trials
+
+
+def test_nearest_misses_take_the_least_deficit_first():
+    names = [corner.name for corner in spec.corners()]
+
+    def hand(worst):
+        return {**{name: -1.0 for name in names}, names[2]: worst}
+
+    trials = [FakeTrial(0, hand(-2.5)), FakeTrial(1, hand(-2.2)), FakeTrial(2, hand(-2.9)),
+              FakeTrial(3, hand(-1.0), passed=1), FakeTrial(4, {name: -1.0 for name in names[1:]})]
+    for order in (trials, trials[::-1]):
+        found = [trial.number for trial in optimise.nearest_misses(FakeStudy(order, {names[2]: 0.5}), {})]
+        print(f"optimise: nearest misses {found}")
+        assert found == [1, 0, 2]
+    assert [trial.number for trial in optimise.nearest_misses(FakeStudy(trials, {}), {"1": {}})] == [0, 2]
+
+
 # Stages
 
 
@@ -292,6 +345,39 @@ def test_no_sizing_is_written_without_a_feasible_trial(tmp_path):
     with pytest.raises(OptimiseError, match="no trial holds"):
         optimise.write_sizing(study, optimise.choose(study), tmp_path / "sizing.toml", "test")
     assert not (tmp_path / "sizing.toml").exists()
+
+
+def test_limits_are_read_once_per_worker(tmp_path, monkeypatch):
+    print("optimise: a worker of four trials reads the limits file once")
+    from loire import tomlfile
+
+    reads = []
+    real = tomlfile.read
+
+    def counted(path, error, what):
+        if what == "limits file":
+            reads.append(path)
+        return real(path, error, what)
+
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    stand_in.run(url, tmp_path / "work", 1)
+    seen = []
+    trial_objective = optimise.objective
+
+    def objective(trial, folder, limits, evaluator=None):
+        seen.append(limits)
+        return trial_objective(trial, folder, limits, stand_in.evaluate)
+
+    monkeypatch.setattr(tomlfile, "read", counted)
+    monkeypatch.setattr(optimise, "objective", objective)
+    optimise._worker((url, optimise.STUDY, "local", 1, 4, tmp_path / "work", spec.LIMITS))
+    assert len(reads) == 1 and len(seen) == 4
+    assert all(limits is seen[0] and isinstance(limits, spec.Limits) for limits in seen)
+
+    # A file already read is taken as it is, and a garbled one is refused by its name
+    assert spec.read(seen[0]) is seen[0] and len(reads) == 1
+    with pytest.raises(spec.SpecError, match="limits_garbled.toml: garbled TOML"):
+        spec.read(CASES / "limits_garbled.toml")
 
 
 def test_screening_file_round_trip(tmp_path):
