@@ -100,25 +100,27 @@ def runs(hand, tmp_path_factory):
     corner = spec.corner("typical")
     jobs, found = [], {}
 
-    def add(key, tag, title, text, pin_dbm, tau, pairs, operating, netlists=()):
+    def add(key, tag, title, text, pin_dbm, tau, pairs, operating, netlists=(), **grid):
         bench = folder / f"{tag}.sp"
         bench.write_text(benches.two_tone_deck(title, text, pin_dbm, benches.SETTLING * tau, pairs=pairs,
-                                                operating=operating))
+                                                operating=operating, **grid))
         jobs.append((simulate.deck(title, corner, list(netlists), bench), folder / tag))
         found[key] = folder / tag
 
     # The hand design on the landed cells, with the stage's linear model as its
-    # floor, at the centre pair only, because each transient of the cells takes
-    # about two minutes; it goes first so that the stage runs share the other
+    # floor, at the centre pair only. The cells run at the block benches' grid
+    # and tolerances, which read 0.03 dB from the stage's settings there in a
+    # fifth of the time; it goes first so that the stage runs share the other
     # cores
     for path in CELLS:
         if not path.is_file():
             raise simulate.SimulationError(f"{path} is missing: run make netlist first")
     tau = equations.bias_time_constant(hand.q1, hand.network, hand.package, hand.bias)
     text = circuit(hand, hand.network, hand.bias, "kit", "two_tone_cells.sp.j2")
-    add(("cells",), "cells", "hand design on the cells", text, -30.0, tau, [PAIR], CELLS_OPERATING, CELLS)
+    grid = dict(options=benches.BLOCK_OPTIONS, points=benches.BLOCK_POINTS)
+    add(("cells",), "cells", "hand design on the cells", text, -30.0, tau, [PAIR], CELLS_OPERATING, CELLS, **grid)
     text = circuit(hand, hand.network, hand.bias, "linear")
-    add(("cells_floor",), "cells_floor", "hand design, linear", text, -30.0, tau, [PAIR], OPERATING)
+    add(("cells_floor",), "cells_floor", "hand design, linear", text, -30.0, tau, [PAIR], OPERATING, **grid)
 
     for lb, rb1 in NETWORKS:
         network, bias = network_for(hand, lb), bias_for(hand, rb1)

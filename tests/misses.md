@@ -19,7 +19,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Self-heating in the hand IIP3 | A probe with selft=0 on Q1 lowered the kit's two-tone IIP3 of the stage by 0.2 to 0.3 dB at the three tested networks; the thermal time constant of an Nx 8 unit is about 5 ns, so the device heats and cools at the 10 MHz difference frequency | The hand IIP3 leaves self-heating out and stays within 1 dB of the kit's reading. |
 | Product spread in the two-tone measurement | "Loire architecture" (section "Package and benches") refuses a run whose two third-order products differ by more than 1 dB; the stage with the kit's model shows 2.7 to 9.5 dB, and the hand Volterra model and its power series in ngspice show the same spread | `loire/measure.py` does not apply that test, because the spread is a property of the circuit (the difference-frequency term adds to one product and subtracts from the other). It reports the lower IIP3 and prints both. |
 | ddt() in an ngspice B source | A base-emitter or base-collector charge written as a B source current ddt(q) left an error in the two-tone products that did not fall as the cube of the input at -50 and -60 dBm | `tests/cases/two_tone_stage.sp.j2` writes the charges as capacitors with a charge expression (q=), whose products then agree with the hand model within 0.1 dB. |
-| Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` (380 ns at 3.05 ps steps) took about 120 s in `tests/test_iip3.py`, and the six of the three tone pairs 722 s in one run, against 7 to 9 s for the stage with an ideal current into Qref | The test still runs the cells at the centre pair only, at the stage's settings. The benches on the block take 29 s a run at a uniform 12.2 ps step and 130 ns of settling (doc/large_signal.md). |
+| Two-tone run time on the cells | One two-tone transient of `lna_bias` and `lna_gain` at the stage's settings (2^15 points a window, abstol 1e-15, ten bias time constants of settling) took about 200 s of CPU in `tests/test_iip3.py`, against 7 to 17 s for the stage with an ideal current into Qref | The test runs the cells at the centre pair only, at the block benches' grid and tolerances (2^13 points, abstol 1e-12, trtol 50) with ten time constants of settling: 81 s of CPU for both inputs against 396 s at the stage's settings, and 2.133 against 2.106 dBm, in one run of each on this machine. |
 | Block current against the landed cells (`tests/test_dc.py`, one case) | At typical the block draws 3.007 mA against 3.193 mA for the cells with an ideal Le, 5.8 % lower, where the case asks for 1 %. The spiral's dc resistance lies in Q1's emitter, and Qref's emitter has nothing to match it. | The supply_current rows hold on the schematic. `loire size` sizes the mirror ratio with the spiral in place, but it has no matching resistor in Qref's emitter to size, so the case stays. It is marked xfail (strict). |
 | Spiral model | The spiral's R splits into its dc value and the skin effect's excess at 2.14 GHz across an inductor, which is exact at dc and at the band centre only. The leads, the underpass and the 140 nm line-width shrink are left out, and the capacitance to the substrate comes from the kit's Magic rules, because the process specification gives none for TopMetal2. | To be compared with the extracted spiral when it is drawn. |
 | Stability of the block with the spiral's model | A probe of the S-parameter deck on the first sizing at typical gave a lowest mu of 0.480 at 1.56 GHz (0.059 at 1.48 GHz at slow_cap_low). The re-sized block holds mu at 1.0078 or more at every corner (doc/stability.md). The spiral's skin branch is exact only at dc and at 2.14 GHz, and above the band its resistance rises less than the square root of frequency, while more spiral loss lowers mu | The figures near 20 GHz may read high until a model whose resistance follows the square root of frequency replaces the skin branch, or the drawn spiral is measured. |
