@@ -77,7 +77,7 @@ that part, which stays open in ``signoff/pending`` until it lands.
        stage on the kit's npn13G2 within 1 dB at Lb 10 nH with Rb1 5 kohm,
        5 nH with 3 kohm and 2 nH with 5 kohm (8.60, 5.15 and 4.09 dBm by hand
        against 8.74, 5.55 and 4.33 dBm). ``tests/test_large_signal.py``
-       holds the block's iip3 bench at typical within 1 dB of the hand IIP3
+       holds the sign-off run's iip3 bench at typical within 1 dB of the hand IIP3
        with the sizing's networks at each pair. The nf and iip3 rows run at
        every corner in ``signoff run`` on the block's schematic.
    * - R5
@@ -103,7 +103,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
        architecture" (section "Package and benches") asks. ``tests/test_measure.py`` covers each refusal
        and a behavioural cubic, and ``tests/test_iip3.py`` the stage. On the
        block, ``tests/test_large_signal.py`` runs the floor deck at the
-       bench's grid and tolerances at typical, and the iip3 and bypass benches
+       bench's grid and tolerances at typical after the sign-off run and sets
+       it against that run's iip3 bench, and the iip3 and bypass benches
        run at every corner in ``signoff run``.
    * - R7
      - Magic sees the spiral as one wire, so Q1's emitter merges with GND and
@@ -143,7 +144,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
        low, and the current after each must settle inside the supply_current
        window.
      - ``tests/test_startup.py`` at every corner, at 27 C and at -20 and 85 C
-       with 1.14 and 1.26 V, on the schematic and the extracted netlists. The
+       with 1.14 and 1.26 V, on the netlist that sign-off runs the block on
+       (its schematic until the top cell is laid out). The
        deck takes 2 ns steps, because 5 ns stopped with a time step too small
        at slow_cap_low and 85 C.
    * - R11
@@ -362,8 +364,8 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - doc/large_signal.md, from ``python -m loire.large_signal timing``:
        device evaluation takes three quarters of a run, and the benches cut
        time points (a uniform 12.2 ps step and 130 ns of settling, 29 s a
-       run). ``tests/test_large_signal.py`` holds each pair within 0.2 dB of
-       the reference runs.
+       run). ``tests/test_large_signal.py`` holds each pair of the sign-off
+       run within 0.2 dB of the reference runs.
    * - R26
      - Halving Q1 to 4 units of Nx 8 with every other value kept leaves mu
        below 1 at the slow corners, where the spiral's loss is highest.

@@ -31,7 +31,15 @@ On a fresh machine, from the repository's root:
 | `make run` | Sets up the Python environment, renders the xschem schematics and the KLayout layouts of both cells from the sizing file, and runs the dc bench at the typical corner, printing its figures. |
 | `make test` | Sets up the Python environment, builds every netlist and layout from source, runs pytest and then `signoff run signoff/lna.toml` whole. |
 
-`make test` is what CI runs (`.ci/run`), after `make budget`.
+`make test` is what CI runs (`.ci/run`), after `make budget` and after
+drawing the layouts twice at once, which shows that two builds on one machine
+keep apart. Every `klayout -zz` call of the project gets a temporary folder of
+its own under `build/tmp`, because the kit's PCell library writes its
+preprocessed modules under fixed names in the temporary folder. After the
+sign-off run, CI runs `pytest -m signoff_run`, which holds the sign-off run's
+own benches to the reference runs and second simulations (see "Large-signal
+benches"). The default pytest run leaves those tests out, because they need a
+finished sign-off run in `build/signoff/lna` (`--signoff-run` names another).
 
 ## Tools
 
@@ -181,7 +189,9 @@ Every bench starts from an operating point, which can be the conducting state
 of a bias loop that would never leave zero current. `tests/test_startup.py`
 therefore ramps VDD from 0 V with BYP low, holds BYP high for 10 us and
 releases it, at every corner at 27 C and at -20 and 85 C with 1.14 and 1.26 V,
-on the schematic and the extracted netlists. After the ramp and after bypass
+on the netlist that sign-off runs the block's benches on. That is the
+schematic while the top cell has no layout, and the extracted cells once it
+has one; the test reads which from `signoff/lna.toml`. After the ramp and after bypass
 the current must equal the operating point's within 1 % and lie inside the
 supply_current window. A planted copy of `lna_bias` without the start-up
 switch stays at zero current after bypass, and the test catches it.
@@ -424,8 +434,9 @@ compares them on the block at typical with second simulations (figures from
 | NF at 2140 MHz | 1.381 dB | 1.381 dB from `sp ... 1`, whose 1.341 dB with the source at 300.15 K is referred to 290 K | 0.1 dB |
 | S21, lowest in the band and at 2140 MHz | 13.693 and 13.788 dB | 13.693 and 13.788 dB, twice the load voltage over the emf in an `.ac` run | 0.1 dB |
 
-The same test runs the sp bench over 40 mismatch samples at typical and holds
-mu to the stability row in each (1.0117 at least), and checks the mechanism of
+After the sign-off run, the same test reads mu from each of the sign-off
+run's 40 sp runs over the mismatch samples at typical (the runs of the mc_s21
+row) and holds it to the stability row (1.0117 at least). It also checks the mechanism of
 doc/stability.md by hand. From the Y-parameters of the block with ports at B
 and COL at 1.57 GHz, the least conductance that any passive collector load can
 give the base, Re y11 - (|y12 y21| + Re(y12 y21)) / (2 Re y22), is -2.92 mS for
@@ -457,8 +468,9 @@ highest of v(col_pad) - v(xlna.e) over a window, interpolated the same way.
 doc/large_signal.md gives the study behind these settings: where the time of
 a run goes, the settling, and the step studies of both kinds of run.
 
-`tests/test_large_signal.py` runs the three committed benches at typical and
-compares them with the reference runs of
+After the sign-off run, `pytest -m signoff_run` reads the runs that sign-off
+made of the three benches (`build/signoff/lna/spec/BENCH/CORNER`) and
+`tests/test_large_signal.py` compares them with the reference runs of
 `tests/cases/large_signal_reference.toml`, which
 `python -m loire.large_signal reference` writes (2^16 points a window and
 270 ns, ten hand time constants, of settling for the two-tone runs, and 90 ns
@@ -474,7 +486,10 @@ holds for the p1db run):
 | bypass S21, lowest in the band | -3.787 dB from `.sp` | -3.787 dB from `.ac` | 0.1 dB |
 | linear floor of the iip3 bench's deck | | 74.1, 86.8, 73.1 dB under the block's products | 20 dB |
 
-The figures are those printed by `pytest -s tests/test_large_signal.py`. The
+The figures are those printed by `pytest -s -m signoff_run` after the
+sign-off run. The comparison refuses a sign-off run whose row was measured on
+another netlist than the reference's schematic, a missing run folder, and a
+missing or garbled `values.csv`. The
 compression measurement itself is checked in `tests/test_compression.py` on a
 behavioural cubic y = x - a3 x^3 in ngspice, whose ICP1dB lies 9.64 dB under
 its IIP3 in closed form (read within 0.01 dB), on cubics placed 0.3 dB either
