@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from loire import ROOT, optimise  # noqa: E402
+from loire import ROOT, search  # noqa: E402
 
 
 def study(kind, starts, trials, jobs, seed, folder):
@@ -15,10 +15,10 @@ def study(kind, starts, trials, jobs, seed, folder):
         raise SystemExit(f"size_baseline: {folder} exists; remove it to start a new run")
     print(f"size_baseline: {kind} sampler, {'from the hand design and the base sizing' if starts else 'from a random start'}, "
           f"{trials} trials on {jobs} workers", flush=True)
-    result, _ = optimise.run_study(trials, jobs, seed, None, folder, verified=0, rounds=1, kind=kind, starts=starts,
+    result, _ = search.study.run_study(trials, jobs, seed, None, folder, verified=0, rounds=1, kind=kind, starts=starts,
                                    screening=None)
-    number, count, runs = optimise.first_feasible(result)
-    total = sum(optimise.stage_counts(result)[1].values())
+    number, count, runs = search.study.first_feasible(result)
+    total = sum(search.study.stage_counts(result)[1].values())
     return number, count, runs, total
 
 

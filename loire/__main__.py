@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import ROOT, benches, budget, equations, optimise, schematic, simulate, sizing, spec
+from . import ROOT, benches, budget, equations, schematic, search, simulate, sizing, spec
 from .budget import BudgetError
 from .sizing import SizingError
 from .spec import SpecError
@@ -42,19 +42,19 @@ def hand_equations(arguments):
 
 def size(arguments):
     if arguments.trials < 1 or arguments.jobs < 1 or arguments.verify < 0 or arguments.rounds < 1:
-        raise optimise.OptimiseError("--trials, --jobs and --rounds must be at least 1 and --verify at least 0")
-    study, chosen = optimise.run_study(arguments.trials, arguments.jobs, arguments.seed, arguments.storage,
+        raise search.SearchError("--trials, --jobs and --rounds must be at least 1 and --verify at least 0")
+    study, chosen = search.study.run_study(arguments.trials, arguments.jobs, arguments.seed, arguments.storage,
                                        arguments.work, arguments.verify, arguments.rounds, arguments.sampler,
                                        arguments.starts, arguments.sizing, arguments.limits,
                                        None if str(arguments.screening) == "none" else arguments.screening)
-    text = optimise.report(study, chosen, arguments.limits)
+    text = search.study.report(study, chosen, arguments.limits)
     report = Path(arguments.work) / "report.md"
     report.write_text(text)
     print(text, end="")
     print(f"size: report written to {report}")
     command = " ".join(["loire size", *(argv_of(arguments))])
-    path = optimise.write_sizing(study, chosen, arguments.out, command)
-    screening = optimise.write_screening(study, Path(arguments.out).with_name("screening.toml"), command)
+    path = search.study.write_sizing(study, chosen, arguments.out, command)
+    screening = search.margins.write_screening(study, Path(arguments.out).with_name("screening.toml"), command)
     print(f"size: trial {chosen.number} written to {path}, and the errors its verified runs saw to {screening}")
 
 
@@ -102,7 +102,7 @@ def main(argv=None):
     command.add_argument("--work", type=Path, default=ROOT / "build/size", help="work folder (default: %(default)s)")
     command.add_argument("--sizing", type=Path, default=sizing.SIZING, help="base sizing (default: %(default)s)")
     command.add_argument("--out", type=Path, default=sizing.SIZING, help="sizing file written (default: %(default)s)")
-    command.add_argument("--screening", type=Path, default=optimise.SCREENING,
+    command.add_argument("--screening", type=Path, default=search.margins.SCREENING,
                          help="errors seen by the study that wrote the base sizing, or none (default: %(default)s)")
     command.add_argument("--limits", default=spec.LIMITS, help="LNA limits file (default: %(default)s)")
     command.set_defaults(run=size)

@@ -9,52 +9,14 @@ import numpy
 from scipy import optimize
 
 from . import ROOT, simulate, spec, spiral
+from .devices import cmim_farads, rppd_ohms
 from .spec import LIMITS
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# rppd in the kit's model at the typical corner: sheet resistance, width
-# offset and contact resistance of each end
-RPPD_SHEET_OHMS = 260.0
-RPPD_WIDTH_OFFSET_UM = 0.006
-RPPD_CONTACT_OHM_UM = 35.0
-
-
-# cap_cmim in the kit's model at the typical corner: area and perimeter capacitance
-CMIM_F_PER_UM2 = 1.5e-15
-CMIM_F_PER_UM = 40e-18
-
-
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
-
-
-def rppd_ohms(w_um, l_um):
-    return RPPD_SHEET_OHMS * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) + 2 * RPPD_CONTACT_OHM_UM / w_um
-
-
-def cmim_farads(w_um, l_um):
-    return CMIM_F_PER_UM2 * w_um * l_um + CMIM_F_PER_UM * 2 * (w_um + l_um)
-
-
-# Drawing grid of the kit, in um
-GRID_UM = 0.005
-
-
-def on_grid(value_um):
-    return round(round(value_um / GRID_UM) * GRID_UM, 3)
-
-
-def cmim_side_um(farads):
-    """Side of the square cap_cmim of this capacitance, on the drawing grid."""
-    perimeter = 4 * CMIM_F_PER_UM
-    return on_grid((-perimeter + math.sqrt(perimeter ** 2 + 4 * CMIM_F_PER_UM2 * farads)) / (2 * CMIM_F_PER_UM2))
-
-
-def rppd_length_um(ohms, w_um):
-    """Length of the rppd of this resistance at width w_um, on the drawing grid."""
-    return on_grid((ohms - 2 * RPPD_CONTACT_OHM_UM / w_um) * (w_um + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHMS)
 
 
 def ptat_current(sizing, temp_c=27.0):

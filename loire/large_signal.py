@@ -10,7 +10,7 @@ import resource
 import sys
 from pathlib import Path
 
-from . import ROOT, benches, compression, equations, measure, simulate, spec
+from . import ROOT, benches, compression, devices, equations, measure, simulate, spec
 from .sizing import SIZING, load
 
 REFERENCE = ROOT / "tests/cases/large_signal_reference.toml"
@@ -198,7 +198,7 @@ def variants(sizing):
     ideal = (".subckt lna_bias VDD GND BYP VB\n"
              f"iref VDD VB dc {reference_current:.6g}\n"
              f"XQR VB ref_base GND GND npn13G2 Nx={sizing.qref.nx} m={sizing.qref.units}\n"
-             f"rbal VB ref_base {equations.rppd_ohms(sizing.rbal.w_um, sizing.rbal.l_um) * sizing.rbal.segments:.6g}\n"
+             f"rbal VB ref_base {devices.rppd_ohms(sizing.rbal.w_um, sizing.rbal.l_um) * sizing.rbal.segments:.6g}\n"
              f"XCDEC VB GND cap_cmim w={sizing.cdec.w_um}u l={sizing.cdec.l_um}u m=1\n.ends\n")
     startup = ("XMSU", "XQS", "XMSW", "XMCL")
     return {

@@ -9,13 +9,8 @@ from pathlib import Path
 import jinja2
 
 from . import ROOT, spiral
-from .equations import cmim_side_um, rppd_length_um
+from .devices import CMIM_MAX_PF, CMIM_MIN_SIDE_UM, RPPD_MIN_UM, cmim_side_um, rppd_length_um
 from .sizing import SIZING, SizingError, load
-
-# Limits of the kit's cap_cmim and rppd PCells (sg13g2_tech.json)
-CMIM_MAX_PF = 8.0
-CMIM_MIN_SIDE_UM = 1.14
-RPPD_MIN_UM = 0.5
 
 # Cells in netlisting order, each after the cells it instantiates
 CELLS = {

@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from . import ROOT, tomlfile
+from .devices import NPN_NX_RANGE
 
 SIZING = ROOT / "designs/lna/sizing.toml"
 HAND = ROOT / "designs/lna/hand.toml"
@@ -33,10 +34,6 @@ HAND_SCHEMA = {
     "match": {"le_nh": VALUE, "lc_nh": VALUE, "cin_pf": VALUE, "rfb_ohm": VALUE, "cfb_pf": VALUE, "r_collector_ohm": VALUE},
 }
 
-# npn13G2 takes Nx from 1 to 10
-NX_RANGE = (1, 10)
-
-
 class SizingError(ValueError):
     pass
 
@@ -64,8 +61,9 @@ def _value(path, name, value, kind):
         raise SizingError(f"{path}: {name} = {value} must be above zero")
     if kind in (COUNT, NX) and not isinstance(value, int):
         raise SizingError(f"{path}: {name} = {value} must be a whole number")
-    if kind == NX and not NX_RANGE[0] <= value <= NX_RANGE[1]:
-        raise SizingError(f"{path}: {name} = {value} is outside the npn13G2 range {NX_RANGE[0]} to {NX_RANGE[1]}")
+    if kind == NX and not NPN_NX_RANGE[0] <= value <= NPN_NX_RANGE[1]:
+        raise SizingError(f"{path}: {name} = {value} is outside the npn13G2 range {NPN_NX_RANGE[0]} to "
+                          f"{NPN_NX_RANGE[1]}")
     return value
 
 

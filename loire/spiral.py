@@ -8,6 +8,7 @@ from collections.abc import Mapping
 from pathlib import Path
 
 from . import ROOT
+from .devices import RPPD_CORNER_STEP_OHMS, RPPD_SHEET_OHMS, inductor_minimum_d_um, inductor_snapped_d_um
 
 MU0 = 4e-7 * math.pi
 
@@ -42,23 +43,12 @@ TOPMETAL2_THICKNESS = 3.0e-6
 TOPMETAL2_AREA_CAPACITANCE = 3.233e-6
 TOPMETAL2_FRINGE_CAPACITANCE = 31.175e-12
 
-# rsh_rppd of the kit's res corners, typical and the step to either extreme.
-# The kit has no corner of its own for TopMetal2, so the rppd corner stands in.
-RPPD_TYPICAL = 260.0
-RPPD_STEP = 26.0
-
 # Band centre of the LNA specification (2110 to 2170 MHz)
 BAND_CENTRE = 2.14e9
 
 # The skin effect's excess resistance sits across an inductor of this many
 # times its reactance at the band centre, so the bias sees the dc resistance
 SKIN_REACTANCE = 10.0
-
-# Grid and rounding guard of the kit's PCell technology parameters, and the
-# step the inductor PCell hands to its minimum-diameter rule, in um
-PCELL_GRID_UM = 0.005
-PCELL_EPSILON = 0.001
-PCELL_STEP_UM = 0.01
 
 # Defaults of the kit's inductor symbol, used by the subcircuit when a value is absent
 SYMBOL_DEFAULTS = (("w", 10e-6), ("s", 10e-6), ("d", 222e-6), ("nr_r", 2))
@@ -74,35 +64,10 @@ class SpiralError(ValueError):
 
 # Kit's minimum inner diameter
 
-# The kit's inductor PCell snaps w, s and d to its grid and widens a d below
-# inductor_minD without a word; here a smaller d is an error. Transcribed from
-# libs.tech/klayout/python/sg13g2_pycell_lib/ihp/utility_functions.py
-# (inductor_minD) as inductors_code.py calls it for inductor2_code.py.
-
-
-def _grid_fix(value):
-    return math.floor(value / PCELL_GRID_UM + PCELL_EPSILON) * PCELL_GRID_UM
-
-
-def _minimum_d_um(w, s, nr_r):
-    w_um = _grid_fix(w * 1e6 / 2) * 2
-    s_um = _grid_fix(s * 1e6)
-    root = 1 + math.sqrt(2)
-    cross = _grid_fix(w_um / math.sqrt(2) + s_um / 2) + _grid_fix(s_um * 0.4143)
-    if nr_r == 1:
-        return _grid_fix((s_um + 2 * w_um) * root / 2 + PCELL_STEP_UM * 2) * 2
-    if nr_r == 2:
-        return _grid_fix((cross + 0.02 + w_um) * 2 * root + PCELL_STEP_UM)
-    return _grid_fix((cross * 2 + 2 * s_um + 4 * w_um) * root)
-
 
 def minimum_inner_diameter(w, s, nr_r):
     """Smallest d the kit's inductor PCell draws for w, s and nr_r, in m."""
-    return _minimum_d_um(w, s, nr_r) * 1e-6
-
-
-def _snapped_d_um(d):
-    return _grid_fix(d * 1e6 / 2) * 2
+    return inductor_minimum_d_um(w * 1e6, s * 1e6, nr_r) * 1e-6
 
 
 # Geometry
@@ -138,8 +103,9 @@ class Spiral:
             raise SpiralError(f"nr_r = {self.nr_r:g} must be a whole number of turns, 1 or more")
         object.__setattr__(self, "nr_r", int(self.nr_r))
 
-        smallest = _minimum_d_um(self.w, self.s, self.nr_r)
-        if _snapped_d_um(self.d) < smallest:
+        # The PCell widens a d below its minimum without a word; here it is an error
+        smallest = inductor_minimum_d_um(self.w * 1e6, self.s * 1e6, self.nr_r)
+        if inductor_snapped_d_um(self.d * 1e6) < smallest:
             raise SpiralError(f"d = {self.d * 1e6:.6g} um is below the kit's minimum inner diameter "
                               f"{smallest:.6g} um for w = {self.w * 1e6:g} um, s = {self.s * 1e6:g} um "
                               f"and {self.nr_r} turns")
@@ -187,10 +153,11 @@ def inductance(spiral):
 # Series resistance
 
 
-def sheet_resistance(rsh_rppd=RPPD_TYPICAL, temp_c=REFERENCE_C):
+def sheet_resistance(rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
     """TopMetal2 sheet resistance at the res corner of rsh_rppd and at temp_c, in ohm."""
+    # The kit has no res corner of its own for TopMetal2, so rsh_rppd stands in
     spread = TOPMETAL2_SHEET_WORST - TOPMETAL2_SHEET
-    corner = TOPMETAL2_SHEET + (rsh_rppd - RPPD_TYPICAL) / RPPD_STEP * spread
+    corner = TOPMETAL2_SHEET + (rsh_rppd - RPPD_SHEET_OHMS) / RPPD_CORNER_STEP_OHMS * spread
     return corner * (1 + TOPMETAL2_TC1 * (temp_c - REFERENCE_C))
 
 
@@ -204,7 +171,7 @@ def skin_factor(sheet, frequency):
     return ratio / (1 - math.exp(-ratio))
 
 
-def series_resistance(spiral, frequency=BAND_CENTRE, rsh_rppd=RPPD_TYPICAL, temp_c=REFERENCE_C):
+def series_resistance(spiral, frequency=BAND_CENTRE, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
     sheet = sheet_resistance(rsh_rppd, temp_c)
     return sheet * spiral.length / spiral.w * skin_factor(sheet, frequency)
 
@@ -257,7 +224,7 @@ class Model:
         return 1 / (1j * omega * self.c_port + 1 / self.series_impedance(frequency))
 
 
-def model(spiral, rsh_rppd=RPPD_TYPICAL, temp_c=REFERENCE_C):
+def model(spiral, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
     sheet = sheet_resistance(rsh_rppd, temp_c)
     return Model(inductance(spiral), series_resistance(spiral, BAND_CENTRE, rsh_rppd, temp_c), port_capacitance(spiral),
                  sheet * spiral.length / spiral.w)
@@ -293,7 +260,7 @@ def subcircuit():
 .param length = {{8 * (sqrt(2) - 1) * (nr_r * (d + w) + nr_r * (nr_r - 1) * (w + s))}}
 
 * Sheet resistance at the res corner and at the circuit temperature
-.param sheet = {{{TOPMETAL2_SHEET:.12g} + (rsh_rppd - {RPPD_TYPICAL:.12g}) / {RPPD_STEP:.12g} * {spread:.12g}}}
+.param sheet = {{{TOPMETAL2_SHEET:.12g} + (rsh_rppd - {RPPD_SHEET_OHMS:.12g}) / {RPPD_CORNER_STEP_OHMS:.12g} * {spread:.12g}}}
 .func sheet_at(celsius) {{sheet * (1 + {TOPMETAL2_TC1:.12g} * (celsius - {REFERENCE_C:.12g}))}}
 
 * Skin effect: t / delta = sqrt(pi f mu0 t / sheet)

@@ -5,13 +5,13 @@ import time
 
 import optuna
 
-from loire import optimise, spec
-from loire.sizing import SIZING
+from loire import search, spec
+from loire.sizing import SIZING, load
 
 
 def evaluate(sizing, folder, margins, limits, guard):
     """Figures made up from the sizing: the current follows Rptat, S21 the spiral, and Cin above 7.5 pF fails s21."""
-    record = optimise.Record()
+    record = search.stages.Record()
     current = 24.6 / sizing.rptat.l_um
     record.figures.update(supply_current_ma=current, mc_supply_current_ma=current, hot_cold_current_ma_low=current,
                           hot_cold_current_ma_high=1.2 * current, bypass_current_ua=0.01)
@@ -37,10 +37,10 @@ def slowly(*arguments):
 def run(url, folder, trials, seed=1, evaluator=evaluate, fresh=True, inherited=None):
     """A study of trials more trials on the stand-in, from the committed sizing and one start."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    base = optimise.load(SIZING)
-    study = optimise.open_study(url, optimise.STUDY, SIZING.read_text(), "local", seed, [optimise.params_of(base)],
-                                fresh, inherited)
-    study.optimize(lambda trial: optimise.objective(trial, folder, spec.LIMITS, evaluator), n_trials=trials)
+    base = load(SIZING)
+    study = search.study.open_study(url, search.study.STUDY, SIZING.read_text(), "local", seed,
+                                    [search.space.params_of(base)], fresh, inherited)
+    study.optimize(lambda trial: search.study.objective(trial, folder, spec.LIMITS, evaluator), n_trials=trials)
     return study
 
 

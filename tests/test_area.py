@@ -10,7 +10,7 @@ import pytest
 from conftest import CASES, ROOT
 from loire import area
 from loire import klayout as kit_klayout
-from loire.equations import cmim_side_um
+from loire.devices import cmim_side_um
 from loire.sizing import SizingError, dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"

@@ -9,7 +9,7 @@ import pytest
 from conftest import CASES, ROOT
 from loire import couplings, simulate
 from loire.couplings import CouplingError
-from loire.optimise import EMITTERS_DRAWN
+from loire.search.stages import EMITTERS_DRAWN
 from loire.sizing import load
 
 

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from conftest import CASES, ROOT
-from loire import equations, schematic, simulate, spec
+from loire import devices, equations, schematic, simulate, spec
 from loire.sizing import load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -51,7 +51,7 @@ def test_block_draws_the_current_of_the_landed_cells(figures, cells):
 
 def test_rppd_hand_value():
     # 1 um by 10 um: 260 * 10 / 1.006 + 70 ohm
-    assert equations.rppd_ohms(1.0, 10.0) == pytest.approx(2654.5, abs=0.1)
+    assert devices.rppd_ohms(1.0, 10.0) == pytest.approx(2654.5, abs=0.1)
 
 
 def test_thermal_voltage_at_27_c():

@@ -11,8 +11,9 @@ import pytest
 
 import stand_in
 from conftest import CASES, ROOT
-from loire import optimise, spec
-from loire.optimise import OptimiseError, Record, Row
+from loire import search, spec
+from loire.search import SearchError
+from loire.search.stages import Record, Row
 from loire.sizing import SIZING, load
 
 PYTHON = sys.executable
@@ -29,21 +30,21 @@ def test_largest_shortfall_scales_each_row_by_its_limit():
 
     # 0.16 V over 1.6 V is 0.10, against 0.30 dB
     figures = {"vce_peak_v": 1.76, "icp1db_dbm": -14.3, "hot_ma": 4.1}
-    assert optimise.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.3, "icp1db"))
-    assert optimise.largest_shortfall(figures, (hot, icp, vce)) == pytest.approx((0.3, "icp1db"))
+    assert search.stages.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.3, "icp1db"))
+    assert search.stages.largest_shortfall(figures, (hot, icp, vce)) == pytest.approx((0.3, "icp1db"))
 
     # 0.64 V over 1.6 V is 0.40, against the same 0.30 dB
     figures["vce_peak_v"] = 2.24
-    assert optimise.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.4, "vce_peak"))
-    assert optimise.largest_shortfall(figures, (icp, hot, vce)) == pytest.approx((0.4, "vce_peak"))
+    assert search.stages.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.4, "vce_peak"))
+    assert search.stages.largest_shortfall(figures, (icp, hot, vce)) == pytest.approx((0.4, "vce_peak"))
 
     # A met row and a missing figure give no shortfall
-    assert optimise.largest_shortfall({"vce_peak_v": 1.5}, (vce, icp)) == (0.0, "vce_peak")
-    assert optimise.largest_shortfall({}, (vce, icp)) == (0.0, "")
+    assert search.stages.largest_shortfall({"vce_peak_v": 1.5}, (vce, icp)) == (0.0, "vce_peak")
+    assert search.stages.largest_shortfall({}, (vce, icp)) == (0.0, "")
 
 
 def test_rows_scale_by_the_limit_file():
-    binding, stretch = optimise.rows()
+    binding, stretch = search.stages.rows()
     scales = {row.name: row.scale for row in (*binding, *stretch)}
     print(f"optimise: scales {scales}")
     assert scales["vce_peak"] == spec.bound("vce_peak", "max", "V")
@@ -53,14 +54,14 @@ def test_rows_scale_by_the_limit_file():
 
 def test_two_sided_rows_judge_their_own_end():
     print("optimise: the temperature row's highest current counts against its 4 mA, its lowest against 2 mA")
-    _, stretch = optimise.rows()
+    _, stretch = search.stages.rows()
     figures = {"hot_cold_current_ma_low": 2.23, "hot_cold_current_ma_high": 4.14}
-    assert optimise.largest_shortfall(figures, stretch) == pytest.approx((0.035, "supply_current_temperature_max"))
+    assert search.stages.largest_shortfall(figures, stretch) == pytest.approx((0.035, "supply_current_temperature_max"))
     figures = {"hot_cold_current_ma_low": 1.9, "hot_cold_current_ma_high": 3.9}
-    assert optimise.largest_shortfall(figures, stretch) == pytest.approx((0.05, "supply_current_temperature_min"))
+    assert search.stages.largest_shortfall(figures, stretch) == pytest.approx((0.05, "supply_current_temperature_min"))
 
     # A trial's dc stage records both ends of the supply current and its binding rows judge each
-    record = optimise.evaluate(load(SIZING), None, {}, runner=CountingRunner(4.01))
+    record = search.stages.evaluate(load(SIZING), None, {}, runner=CountingRunner(4.01))
     assert record.failed_row == "supply_current_max"
     assert record.figures["supply_current_ma_low"] == record.figures["supply_current_ma_high"] == 4.01
 
@@ -68,7 +69,7 @@ def test_two_sided_rows_judge_their_own_end():
 def test_choice_within_tolerance_of_the_best_shortfall():
     print("optimise: smallest design within 0.1 of the front's best shortfall")
     points = [(1000.0, 0.20), (800.0, 0.29), (600.0, 0.31), (1200.0, 0.25), (700.0, 0.30 + 1e-9), (900.0, 0.35)]
-    order = optimise.ranked(points)
+    order = search.study.ranked(points)
 
     # 800 is the smallest within 0.30; 600 and 700 lie just past it, and 1200 within but larger
     assert order[0] == 1
@@ -77,19 +78,19 @@ def test_choice_within_tolerance_of_the_best_shortfall():
 
     # The same points listed in the other order choose the same design
     reversed_points = points[::-1]
-    assert reversed_points[optimise.ranked(reversed_points)[0]] == (800.0, 0.29)
+    assert reversed_points[search.study.ranked(reversed_points)[0]] == (800.0, 0.29)
 
 
 def test_choice_takes_the_larger_design_when_the_smaller_is_past_the_tolerance():
     points = [(600.0, 0.45), (900.0, 0.30)]
-    assert optimise.ranked(points)[0] == 1
-    assert optimise.ranked(points[::-1])[0] == 0
-    assert optimise.ranked([]) == []
+    assert search.study.ranked(points)[0] == 1
+    assert search.study.ranked(points[::-1])[0] == 0
+    assert search.study.ranked([]) == []
 
 
 def test_pareto_front_drops_beaten_points():
     points = [(1.0, 3.0), (2.0, 2.0), (2.5, 2.5), (3.0, 1.0), (3.0, 1.0)]
-    assert optimise.pareto_front(points) == [0, 1, 3, 4]
+    assert search.study.pareto_front(points) == [0, 1, 3, 4]
 
 
 # Margins
@@ -99,24 +100,24 @@ def test_margin_update_takes_the_largest_error_plus_guard():
     print("optimise: margins from hand-minus-measured errors")
     margins = {"typical": 1.0, "slow_cap_low": 1.0, "fast_cap_high": 1.0}
     for errors in ([0.4, 1.7], [1.7, 0.4]):
-        new = optimise.updated_margins(margins, {"slow_cap_low": errors})
+        new = search.margins.updated_margins(margins, {"slow_cap_low": errors})
         assert new["slow_cap_low"] == pytest.approx(2.0)
         assert new["typical"] == new["fast_cap_high"] == 1.0
 
     # A hand figure below the measured one loosens the screen
-    assert optimise.updated_margins(margins, {"typical": [-0.6, -0.2]})["typical"] == pytest.approx(0.1)
-    assert optimise.updated_margins(margins, {"typical": []}) == margins
+    assert search.margins.updated_margins(margins, {"typical": [-0.6, -0.2]})["typical"] == pytest.approx(0.1)
+    assert search.margins.updated_margins(margins, {"typical": []}) == margins
 
 
 def test_screen_applies_each_corners_margin():
     class Trial:
         user_attrs = {"passed": 3, "hand_iip3": {corner.name: -1.5 for corner in spec.corners()}}
 
-    assert optimise.screened(Trial, {})  # -1.5 - 1.0 >= -3
-    assert not optimise.screened(Trial, {"slow_cap_low": 1.6})
-    assert optimise.screened(Trial, {"slow_cap_low": 1.5})
+    assert search.margins.screened(Trial, {})  # -1.5 - 1.0 >= -3
+    assert not search.margins.screened(Trial, {"slow_cap_low": 1.6})
+    assert search.margins.screened(Trial, {"slow_cap_low": 1.5})
     Trial.user_attrs = {"passed": 1, "hand_iip3": {}}
-    assert not optimise.screened(Trial, {})
+    assert not search.margins.screened(Trial, {})
 
 
 def test_iip3_deficit_is_that_of_the_worst_screened_corner():
@@ -128,23 +129,23 @@ def test_iip3_deficit_is_that_of_the_worst_screened_corner():
         ordered = {name: hand[name] for name in order}
 
         # -2.3 - 1.0 lies 0.3 dB under the row, -1.9 - 1.2 only 0.1 dB; with 1.6 the other way round
-        assert optimise.iip3_deficit(ordered, {names[1]: 1.2}) == pytest.approx(0.3)
-        assert optimise.iip3_deficit(ordered, {names[1]: 1.6}) == pytest.approx(0.5)
-        assert optimise.screened_iip3(ordered, {names[1]: 1.2})[names[1]] == pytest.approx(-3.1)
+        assert search.margins.iip3_deficit(ordered, {names[1]: 1.2}) == pytest.approx(0.3)
+        assert search.margins.iip3_deficit(ordered, {names[1]: 1.6}) == pytest.approx(0.5)
+        assert search.margins.screened_iip3(ordered, {names[1]: 1.2})[names[1]] == pytest.approx(-3.1)
 
     # Just inside and just past the row at one corner
-    assert optimise.iip3_deficit({**hand, names[1]: -1.999, names[3]: -1.5}, {}) == pytest.approx(-0.001)
-    assert optimise.iip3_deficit({**hand, names[1]: -2.001, names[3]: -1.5}, {}) == pytest.approx(0.001)
+    assert search.margins.iip3_deficit({**hand, names[1]: -1.999, names[3]: -1.5}, {}) == pytest.approx(-0.001)
+    assert search.margins.iip3_deficit({**hand, names[1]: -2.001, names[3]: -1.5}, {}) == pytest.approx(0.001)
 
     # Without a figure at every corner there is no deficit
-    assert optimise.iip3_deficit({name: -1.5 for name in names[1:]}, {}) is None
-    assert optimise.iip3_deficit({}, {}) is None
+    assert search.margins.iip3_deficit({name: -1.5 for name in names[1:]}, {}) is None
+    assert search.margins.iip3_deficit({}, {}) is None
 
 
 class FakeTrial:
     def __init__(self, number, hand, passed=3):
         self.number = number
-        self.params = optimise.params_of(load(SIZING))
+        self.params = search.space.params_of(load(SIZING))
         self.user_attrs = {"passed": passed, "hand_iip3": hand, "area_um2": 1000.0}
 
 
@@ -166,10 +167,10 @@ def test_nearest_misses_take_the_least_deficit_first():
     trials = [FakeTrial(0, hand(-2.5)), FakeTrial(1, hand(-2.2)), FakeTrial(2, hand(-2.9)),
               FakeTrial(3, hand(-1.0), passed=1), FakeTrial(4, {name: -1.0 for name in names[1:]})]
     for order in (trials, trials[::-1]):
-        found = [trial.number for trial in optimise.nearest_misses(FakeStudy(order, {names[2]: 0.5}), {})]
+        found = [trial.number for trial in search.study.nearest_misses(FakeStudy(order, {names[2]: 0.5}), {})]
         print(f"optimise: nearest misses {found}")
         assert found == [1, 0, 2]
-    assert [trial.number for trial in optimise.nearest_misses(FakeStudy(trials, {}), {"1": {}})] == [0, 2]
+    assert [trial.number for trial in search.study.nearest_misses(FakeStudy(trials, {}), {"1": {}})] == [0, 2]
 
 
 # Stages
@@ -191,7 +192,7 @@ class CountingRunner:
 def test_trial_that_fails_stage_one_runs_no_stage_two():
     print("optimise: a 5 mA current stops the trial in stage 1")
     runner = CountingRunner(5.0)
-    record = optimise.evaluate(load(SIZING), None, {}, runner=runner)
+    record = search.stages.evaluate(load(SIZING), None, {}, runner=runner)
     print(f"optimise: {record.simulations}")
     assert record.passed == 0 and record.failed_row == "supply_current_max"
     assert record.simulations[1] >= 1 and record.simulations[2] == 0 and record.simulations[3] == 0
@@ -199,17 +200,17 @@ def test_trial_that_fails_stage_one_runs_no_stage_two():
 
 def test_trial_that_fails_stage_two_runs_no_hand_stage():
     runner = CountingRunner(3.0)
-    record = optimise.evaluate(load(SIZING), None, {}, runner=runner)
+    record = search.stages.evaluate(load(SIZING), None, {}, runner=runner)
     print(f"optimise: {record.simulations}, failed {record.failed_row}")
     corners = len(spec.corners())
     assert record.passed == 1 and record.failed_row == "s21"
-    assert record.simulations[1] == corners * 5 + optimise.samples()
+    assert record.simulations[1] == corners * 5 + search.stages.samples()
     assert record.simulations[2] == 3 * corners and not record.hand_iip3
 
 
 def test_trial_record_holds_bypass_figures():
     print("optimise: the small-signal stage records the bypass loss of every corner")
-    record = optimise.evaluate(load(SIZING), None, {}, runner=CountingRunner(3.0))
+    record = search.stages.evaluate(load(SIZING), None, {}, runner=CountingRunner(3.0))
     assert record.figures["bypass_s21_min_db"] == 9.0 and record.figures["bypass_current_ua"] == 0.01
     assert all(values["bypass_s21_min_db"] == 9.0 for values in record.corners.values())
     assert len(record.corners) == len(spec.corners())
@@ -217,7 +218,7 @@ def test_trial_record_holds_bypass_figures():
 
 def test_refused_sizing_runs_nothing():
     runner = CountingRunner(3.0)
-    record = optimise.evaluate(load(SIZING).changed({("capacitors", "cin_pf"): 20.0}), None, {}, runner=runner)
+    record = search.stages.evaluate(load(SIZING).changed({("capacitors", "cin_pf"): 20.0}), None, {}, runner=runner)
     assert record.failed_row == "netlister" and "cap_cmim" in record.note
     assert sum(runner.count.values()) == 0
 
@@ -227,7 +228,7 @@ def test_refused_sizing_runs_nothing():
 
 def test_committed_sizing_is_a_point_of_the_search():
     base = load(SIZING)
-    rebuilt = optimise.sizing_of(optimise.params_of(base), base)
+    rebuilt = search.space.sizing_of(search.space.params_of(base), base)
     changed = {key: (base[key], rebuilt[key]) for key in base._values if base[key] != rebuilt[key]}
     print(f"optimise: values that follow others and differ: {changed}")
     assert set(changed) <= {("rbal", "l_um")}
@@ -236,14 +237,14 @@ def test_committed_sizing_is_a_point_of_the_search():
 
 def test_qref_follows_q1_at_one_current_density():
     base = load(SIZING)
-    params = optimise.params_of(base)
+    params = search.space.params_of(base)
     for groups, nx in ((3, 8), (5, 2), (6, 1)):
-        sizing = optimise.sizing_of({**params, "q1.groups": groups, "q1.nx": nx}, base)
-        assert sizing.q1.units * sizing.q1.nx == optimise.MIRROR_AREA * sizing.qref.units * sizing.qref.nx
-    with pytest.raises(OptimiseError, match="current density"):
-        optimise.params_of(base.changed({("qref", "units"): 4}))
-    with pytest.raises(OptimiseError, match="bounds"):
-        optimise.params_of(base.changed({("offchip", "lb_nh"): 40.0}))
+        sizing = search.space.sizing_of({**params, "q1.groups": groups, "q1.nx": nx}, base)
+        assert sizing.q1.units * sizing.q1.nx == search.space.MIRROR_AREA * sizing.qref.units * sizing.qref.nx
+    with pytest.raises(SearchError, match="current density"):
+        search.space.params_of(base.changed({("qref", "units"): 4}))
+    with pytest.raises(SearchError, match="bounds"):
+        search.space.params_of(base.changed({("offchip", "lb_nh"): 40.0}))
 
 
 # Study machinery on the stand-in
@@ -265,7 +266,7 @@ def test_same_seed_gives_the_same_trials(tmp_path):
     other = stand_in.run(f"sqlite:///{tmp_path / 'other.db'}", tmp_path / "other", REPEATED_TRIALS, seed=2)
     assert _params(first) == _params(second)
     assert _params(first)[1:] != _params(other)[1:]
-    assert any(optimise._feasible(trial) for trial in first.trials)
+    assert any(search.study._feasible(trial) for trial in first.trials)
 
 
 def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
@@ -277,7 +278,7 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
         for _ in range(600):
             time.sleep(0.1)
             try:
-                if optimise.finished(optuna.load_study(study_name=optimise.STUDY, storage=url)) >= 3:
+                if search.study.finished(optuna.load_study(study_name=search.study.STUDY, storage=url)) >= 3:
                     break
             except KeyError:
                 continue
@@ -286,7 +287,7 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
     finally:
         process.send_signal(signal.SIGKILL)
         process.wait()
-    study = optuna.load_study(study_name=optimise.STUDY, storage=url)
+    study = optuna.load_study(study_name=search.study.STUDY, storage=url)
     before = {trial.number: trial.params for trial in study.get_trials(states=(optuna.trial.TrialState.COMPLETE,))}
     running = study.get_trials(states=(optuna.trial.TrialState.RUNNING,))
     print(f"optimise: killed with {len(before)} finished and {len(running)} running")
@@ -299,7 +300,7 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
             ((trial.number, trial.params) for trial in complete) if number in before} == before
     # A trial stopped while drawing its values is not enqueued again
     for trial in running:
-        if set(trial.params) == set(optimise.BY_NAME):
+        if set(trial.params) == set(search.space.BY_NAME):
             assert any(other.params == trial.params for other in complete if other.number > trial.number)
         assert resumed.trials[trial.number].state == optuna.trial.TrialState.FAIL
 
@@ -307,7 +308,7 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
 def test_study_of_another_seed_is_refused(tmp_path):
     url = f"sqlite:///{tmp_path / 'study.db'}"
     stand_in.run(url, tmp_path / "work", 2)
-    with pytest.raises(OptimiseError, match="seed"):
+    with pytest.raises(SearchError, match="seed"):
         stand_in.run(url, tmp_path / "work", 2, seed=5)
 
 
@@ -342,8 +343,8 @@ def test_command_refuses_bad_inputs(tmp_path, arguments, reason):
 def test_no_sizing_is_written_without_a_feasible_trial(tmp_path):
     study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 1,
                          evaluator=lambda *arguments: Record(failed_row="supply_current_max"))
-    with pytest.raises(OptimiseError, match="no trial holds"):
-        optimise.write_sizing(study, optimise.choose(study), tmp_path / "sizing.toml", "test")
+    with pytest.raises(SearchError, match="no trial holds"):
+        search.study.write_sizing(study, search.study.choose(study), tmp_path / "sizing.toml", "test")
     assert not (tmp_path / "sizing.toml").exists()
 
 
@@ -362,15 +363,15 @@ def test_limits_are_read_once_per_worker(tmp_path, monkeypatch):
     url = f"sqlite:///{tmp_path / 'study.db'}"
     stand_in.run(url, tmp_path / "work", 1)
     seen = []
-    trial_objective = optimise.objective
+    trial_objective = search.study.objective
 
     def objective(trial, folder, limits, evaluator=None):
         seen.append(limits)
         return trial_objective(trial, folder, limits, stand_in.evaluate)
 
     monkeypatch.setattr(tomlfile, "read", counted)
-    monkeypatch.setattr(optimise, "objective", objective)
-    optimise._worker((url, optimise.STUDY, "local", 1, 4, tmp_path / "work", spec.LIMITS))
+    monkeypatch.setattr(search.study, "objective", objective)
+    search.study._worker((url, search.study.STUDY, "local", 1, 4, tmp_path / "work", spec.LIMITS))
     assert len(reads) == 1 and len(seen) == 4
     assert all(limits is seen[0] and isinstance(limits, spec.Limits) for limits in seen)
 
@@ -384,9 +385,9 @@ def test_screening_file_round_trip(tmp_path):
     study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 1)
     study.set_user_attr("verified", {"0": {"hand_errors": {"typical": 0.4, "slow_cap_low": -0.2}}})
     study.set_user_attr("corrections", {"icp1db_dbm": {"typical": [5.5]}, "vce_peak_v": {"typical": [0.45]}})
-    path = optimise.write_screening(study, tmp_path / "screening.toml", "test")
+    path = search.margins.write_screening(study, tmp_path / "screening.toml", "test")
     print(path.read_text())
-    found = optimise.read_screening(path)
+    found = search.margins.read_screening(path)
     assert found["iip3_error_db"] == {"typical": [0.4], "slow_cap_low": [-0.2]}
     assert found["icp1db_correction_db"] == {"typical": [5.5]} and found["vce_peak_correction_v"] == {"typical": [0.45]}
 
@@ -400,18 +401,18 @@ def test_corrected_compression_takes_each_corners_mean():
                  "slow_cap_low": {"estimated_icp1db_dbm": -15.0, "estimated_vce_peak_v": 1.6}}
     corrections = {"icp1db_dbm": {"typical": [5.0, 6.0], "slow_cap_low": [3.0]},
                    "vce_peak_v": {"typical": [0.4]}}
-    found = optimise.corrected(by_corner, corrections)
+    found = search.margins.corrected(by_corner, corrections)
     assert found["icp1db_dbm"] == pytest.approx(-12.0) and found["vce_peak_v"] == pytest.approx(2.1)
     by_corner["slow_cap_low"]["estimated_vce_peak_v"] = 2.3
-    assert optimise.corrected(by_corner, corrections)["vce_peak_v"] == pytest.approx(2.3)
+    assert search.margins.corrected(by_corner, corrections)["vce_peak_v"] == pytest.approx(2.3)
 
 
 def test_startup_problems_at_the_tolerance():
     settled = {"settled_ma": 3.0, "bypass_ma": 0.001}
-    assert not optimise.startup_problems({**settled, "powerup_ma": 3.0 * 1.009, "restart_ma": 3.0 * 0.991})
-    assert optimise.startup_problems({**settled, "powerup_ma": 3.0 * 1.011, "restart_ma": 3.0})
-    assert optimise.startup_problems({**settled, "powerup_ma": 3.0, "restart_ma": 0.0})
-    assert optimise.startup_problems({"settled_ma": 3.0, "bypass_ma": 0.004, "powerup_ma": 3.0, "restart_ma": 3.0})
+    assert not search.stages.startup_problems({**settled, "powerup_ma": 3.0 * 1.009, "restart_ma": 3.0 * 0.991})
+    assert search.stages.startup_problems({**settled, "powerup_ma": 3.0 * 1.011, "restart_ma": 3.0})
+    assert search.stages.startup_problems({**settled, "powerup_ma": 3.0, "restart_ma": 0.0})
+    assert search.stages.startup_problems({"settled_ma": 3.0, "bypass_ma": 0.004, "powerup_ma": 3.0, "restart_ma": 3.0})
 
 
 def test_verification_drops_a_design_only_for_a_binding_row():
@@ -419,12 +420,12 @@ def test_verification_drops_a_design_only_for_a_binding_row():
     stretch_only = ["bypass at fast_cap_low: SimulationError: Timestep too small",
                     "sp at fast_cap_low_85C_1.26V: SimulationError: no figure",
                     "p1db at typical: MeasureError: the gain never compresses"]
-    assert optimise.judge_verified(worst, stretch_only) == (True, [])
+    assert search.stages.judge_verified(worst, stretch_only) == (True, [])
     for error in ("iip3 at fast_cap_low: SimulationError: Timestep too small", "sp at typical sample 7: no figure",
                   "startup at slow_cap_low_85C_1.14V: restart_ma = 0 mA is not the .op current 2.9 mA"):
-        passed, missed = optimise.judge_verified(worst, [*stretch_only, error])
+        passed, missed = search.stages.judge_verified(worst, [*stretch_only, error])
         assert not passed and missed == [error]
 
     # A binding figure just past its row, and one not measured
-    assert optimise.judge_verified({**worst, "iip3_min_dbm": -3.001}, []) == (False, ["iip3 -3.001"])
-    assert optimise.judge_verified({"iip3_min_dbm": -2.0}, []) == (False, ["mc_s21 not measured"])
+    assert search.stages.judge_verified({**worst, "iip3_min_dbm": -3.001}, []) == (False, ["iip3 -3.001"])
+    assert search.stages.judge_verified({"iip3_min_dbm": -2.0}, []) == (False, ["mc_s21 not measured"])

@@ -6,7 +6,8 @@ from collections import Counter
 import pytest
 
 from conftest import ROOT
-from loire import equations, schematic
+from loire import schematic
+from loire.devices import cmim_farads, rppd_ohms
 from loire.sizing import dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -126,12 +127,12 @@ def check_block(block, sizing):
     assert {name: (nodes, model) for name, (nodes, model, _) in block.items()} == BLOCK
     for name, key in CAPACITORS.items():
         parameters = block[name][2]
-        farads = equations.cmim_farads(micro(parameters["w"]), micro(parameters["l"]))
+        farads = cmim_farads(micro(parameters["w"]), micro(parameters["l"]))
         assert farads == pytest.approx(sizing.capacitors[key] * 1e-12, rel=0.005), name
     for name, key in RESISTORS.items():
         parameters = block[name][2]
         assert micro(parameters["w"]) == sizing.resistors.w_um
-        assert equations.rppd_ohms(micro(parameters["w"]), micro(parameters["l"])) == pytest.approx(
+        assert rppd_ohms(micro(parameters["w"]), micro(parameters["l"])) == pytest.approx(
             sizing.resistors[key], rel=0.005), name
     spiral = block["XLE"][2]
     assert [micro(spiral[key]) for key in ("w", "s", "d")] == [sizing.spiral.w_um, sizing.spiral.s_um, sizing.spiral.d_um]

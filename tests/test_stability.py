@@ -5,7 +5,7 @@ import math
 import pytest
 
 from conftest import CASES, ROOT
-from loire import corners, schematic, stability
+from loire import corners, devices, schematic, stability
 from loire.corners import Target
 from loire.sizing import SizingError, dump, load
 
@@ -110,7 +110,7 @@ def test_netlister_refuses_sizes_past_the_kit(changes, message):
 def test_netlister_takes_sizes_just_inside_the_kit():
     sizes = schematic.geometry(load(SIZING).changed({("capacitors", "cin_pf"): 8.0, ("resistors", "w_um"): 1.0,
                                                      ("resistors", "rstab_ohm"): 200.0}))
-    assert sizes["rstab"] >= schematic.RPPD_MIN_UM
+    assert sizes["rstab"] >= devices.RPPD_MIN_UM
 
 
 def test_mechanism_edits():

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT
 from loire import schematic, simulate, spec
-from loire.optimise import startup_problems
+from loire.search.stages import startup_problems
 
 DECK = ROOT / "benches/startup.sp"
 CELLS = ["lna_bias", "lna_gain"]

@@ -12,12 +12,12 @@ ROOT = Path(__file__).resolve().parents[2]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
 LIBRARY = "SG13_dev"
 DBU = 0.001
-GRID = 0.005
 
 # KLayout's Python does not see the repository unless told
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from loire.devices import GRID_UM  # noqa: E402
 from loire.sizing import load  # noqa: E402
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -57,7 +57,7 @@ def um(value):
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    return round(value / GRID_UM) * GRID_UM
 
 
 class Box:
@@ -188,8 +188,8 @@ class Drawing:
         if box.width * box.height >= area:
             return box
         if box.height >= box.width:
-            return box.grown(0, (area / box.width - box.height) / 2 + GRID)
-        return box.grown((area / box.height - box.width) / 2 + GRID, 0)
+            return box.grown(0, (area / box.width - box.height) / 2 + GRID_UM)
+        return box.grown((area / box.height - box.width) / 2 + GRID_UM, 0)
 
     @staticmethod
     def _array(box, margin_x, margin_y, size, space, wide_space):

@@ -149,11 +149,11 @@ dc and 2.21 ohm at 2.14 GHz.
 | Command | Output |
 | --- | --- |
 | `make budget` | the receiver budget (`loire budget`), printed |
-| `make size` | the sizing search (`loire size`), which writes `designs/lna/sizing.toml` and `designs/lna/screening.toml`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
+| `make size` | the sizing search (`loire size`, from the modules of `loire/search`), which writes `designs/lna/sizing.toml` and `designs/lna/screening.toml`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
 | `benchmarks/size_baseline.py` | `loire size` and plain TPE from a random start with the same benches and trial budget, and the trials and simulations each took to its first feasible design |
 | `make equations` | the hand figures of the block as sized and then of the hand design's starting point at the typical corner (`loire equations`), with their IIP3 and compression bound, printed |
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
-| `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
+| `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates` and the kit's device rules of `loire/devices.py`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
 | `python -m loire.couplings NETLIST` | the B-E, COL-E and B-COL couplings of an extracted `lna_gain` such as `build/extracted/lna_gain.spice`, printed as name = value in fF |
 | `python -m loire.stability COMMAND` | the stability study of doc/stability.md: `corners` runs dc, sp and noise of a sizing file at every corner (or `--samples 40`, with `--couplings` and `--bond`), `attempts` and `mechanism` print its tables, and `search --seed 1 --trials 200 --stretch` repeats the search that found the sizing |

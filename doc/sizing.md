@@ -9,6 +9,15 @@ design of `loire equations` and from the sizing it was given, and moves from
 the designs it has found, because Optuna's TPE from a random start found no
 feasible point in 250 trials over the RF networks at five corners.
 
+The search is the package `loire/search`, in four modules.
+
+| Module | Holds |
+| --- | --- |
+| `space.py` | the searched values and their bounds, the sizing of a trial, and the starting points |
+| `stages.py` | the rows as the search judges them, the stages of a trial, and the verification of a chosen design |
+| `margins.py` | the screening margins of the hand IIP3, the compression corrections, and the screening file |
+| `study.py` | the sampler, the Optuna study with its workers and rounds, the choice, the report, and the writing of the sizing file |
+
 ## Variables
 
 Every trial sets the values below. Floats are searched on a log scale and
@@ -31,7 +40,9 @@ rounded to four digits, and the spiral's geometry to the kit's 5 nm grid.
 
 The netlister refuses a trial whose spiral is under the kit's smallest inner
 diameter, or whose capacitor or resistor is outside the cap_cmim and rppd
-PCells, and such a trial costs no simulation. Qref of 2 units is left out
+PCells, and such a trial costs no simulation. These rules are the kit's
+device rules of `loire/devices.py`, which the netlister, the area model and the
+hand equations use, and from which the layouts take the drawing grid. Qref of 2 units is left out
 because `lna_bias` fails LVS with it (`tests/misses.md`). The start-up
 devices, the rest of the power-down switches, the mirror's geometry and the
 resistor width keep the values of the sizing the search starts from.
