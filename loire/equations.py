@@ -402,11 +402,11 @@ def design(q1, match, package):
     return dataclasses.replace(network, cbe=cbe, lb=lb)
 
 
-def sized_design(sizing, corner, folder, limits=LIMITS):
-    """The block as sized at the corner: Q1 and its bias from the kit's model at the bias current, and the
-    sizing's own networks."""
+def sized_design(sizing, corner, folder, limits=LIMITS, current=None):
+    """The block as sized at the corner: Q1 and its bias from the kit's model at the bias current (or at
+    current, in A), and the sizing's own networks."""
     package = Package.of(corner)
-    current = q1_current(sizing, corner.temp)
+    current = q1_current(sizing, corner.temp) if current is None else current
     unit, junction = unit_junction(corner, sizing.q1.nx, current / sizing.q1.units, corner.vdd, package.f_centre,
                                    Path(folder) / "q1")
     q1 = unit.array(sizing.q1.units)

@@ -6,7 +6,7 @@ import multiprocessing
 import shutil
 from pathlib import Path
 
-from .. import ROOT, benches, compression, corners, couplings, devices, equations, measure, schematic, simulate, spec
+from .. import ROOT, benches, compression, corners, couplings, equations, measure, schematic, simulate, spec
 from . import SearchError
 from .margins import screened_iip3, worst
 
@@ -224,20 +224,9 @@ def hand_figures(sizing, corner, folder, current, gain_db, limits=spec.LIMITS):
 
     The compression estimate is the class-A bound P = Vpk Ipk / 2, with Vpk = Ic RL at the
     collector and the loss to the load taken off."""
-    package = equations.Package.of(corner)
-    units, nx = sizing.q1.units, sizing.q1.nx
-    unit, junction = equations.unit_junction(corner, nx, current / units, corner.vdd, package.f_centre,
-                                             Path(folder) / "q1")
-    q1 = unit.array(units)
-    network = equations.sizing_network(sizing)
-    qref_current = current * sizing.qref.nx / (units * nx)
-    reference = equations.unit_device(corner, sizing.qref.nx, qref_current, unit.vbe, package.f_centre,
-                                      Path(folder) / "qref")
-    bias = equations.Bias(rb1=devices.rppd_ohms(sizing.rb1.w_um, sizing.rb1.l_um),
-                          rbal=devices.rppd_ohms(sizing.rbal.w_um, sizing.rbal.l_um) * sizing.rbal.segments,
-                          cdec=devices.cmim_farads(sizing.cdec.w_um, sizing.cdec.l_um),
-                          qref=reference.array(sizing.qref.units))
-    iip3 = min(min(equations.hand_iip3(q1, junction.array(units), network, package, bias, low, high))
+    design = equations.sized_design(sizing, corner, folder, limits, current=current)
+    q1, network, package = design.q1, design.network, design.package
+    iip3 = min(min(equations.hand_iip3(q1, design.junction, network, package, design.bias, low, high))
                for low, high in equations.TONE_PAIRS)
 
     # Class-A bound at the collector
