@@ -43,3 +43,4 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | dc runs at slow_cap_high, 85 C, 1.14 V | On trials 119, 121 and 181 of the study, ngspice stopped with an error in the dc run at that extreme; the run folders were removed, so the message is not kept | The trials failed stage 1 and were not chosen. The committed sizing runs there in sign-off. |
 | Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
 | Written sizing and the trial it came from | The committed study simulated the spiral's d as 75.895 um and wrote 75.89 um, because the file takes four digits | Sign-off holds the written value. The search now rounds the spiral to four digits before it snaps to the grid. |
+| Hand figures of the block as sized (`make equations`) | The hand model of the committed sizing gives a transducer gain of 15.52 dB lowest in the band and 70.2 + j16.3 ohm at the RF port at typical, where the sp bench reads S21 of 13.69 dB on the block | The hand model holds the spiral as an ideal inductor and leaves out Rstab, Cstab and Mbyp. The search judges every trial on the benches, and its stage 3 uses the hand model only for IIP3, with a screening margin per corner learnt from the two-tone benches. Which left-out element gives most of the 1.8 dB is not isolated. |
