@@ -131,10 +131,10 @@ def render_bench(name, sizing, byp="0"):
         return block_p1db("LNA p1db bench: compression and peak Vce at the band centre", sizing,
                           bench_banner("p1db", "package.sp.j2"))
     if name == "bypass":
-        band = _templates().get_template("bypass.control.j2").render(band_points=BAND_POINTS).strip()
         return block_two_tone("LNA bypass bench: S-parameters and two-tone transients with BYP high",
                               two_tone_circuit(sizing, bypass=True), BYPASS_PIN_DBM,
-                              bench_banner("two_tone", "package.sp.j2", "bypass.control.j2"), operating=band, ports=True)
+                              bench_banner("two_tone", "package.sp.j2", "bypass.control.j2"), operating=bypass_band(),
+                              ports=True, points=BYPASS_POINTS, options=BYPASS_OPTIONS)
     return _templates().get_template(f"{name}.sp.j2").render(banner=bench_banner(name, "package.sp.j2"),
                                                             package=circuit)
 
@@ -167,9 +167,23 @@ BLOCK_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50"
 BLOCK_POINTS = 2 ** 13
 BLOCK_SETTLE = 130e-9
 IIP3_PIN_DBM = -30.0
-BYPASS_PIN_DBM = -10.0
 BYPASS = "{vdd}"
+
+# Bypass two-tone runs at -20 and -30 dBm, inside the switch's cube law at
+# every corner. The -30 dBm products lie about 120 dB under the tones, where
+# 2^13 points read IIP3 up to 0.8 dB low, so these runs take 2^14. With BYP
+# high the block draws nanoamperes, and at abstol 1e-12 the first
+# sub-picosecond steps of a run collapsed on rounding in the ground-return
+# current (doc/large_signal.md).
+BYPASS_PIN_DBM = -20.0
+BYPASS_POINTS = 2 ** 14
+BYPASS_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-11 trtol=50"
 BAND = ".csparam band_low = {f_low}\n.csparam band_high = {f_high}"
+
+
+def bypass_band():
+    """Control lines of the bypass bench's band figures, run on its ports before the transients."""
+    return _templates().get_template("bypass.control.j2").render(band_points=BAND_POINTS).strip()
 
 
 def two_tone_circuit(sizing, bypass=False):
@@ -186,6 +200,35 @@ def block_two_tone(title, circuit, pin_dbm, banner, operating="", ports=False, p
     return two_tone_deck(title, circuit, pin_dbm, settle, pairs=pairs, operating=operating, options=options,
                          points=points, banner=banner, ports=ports,
                          settle_note=", which the accuracy test holds against the reference run", **more)
+
+
+def split_operating(text):
+    """A two-tone deck with operating lines cut into two decks: the operating lines alone, and the transients alone.
+
+    The transients begin at the comment lines above the deck's setplot const,
+    and both decks keep the circuit and the end of the deck."""
+    head, control, tail = _parts(text, ".control", ".endc")
+    lines = control.split("\n")
+    if lines.count("setplot const") != 1:
+        raise BenchError("the deck has no single setplot const line to start its two-tone runs")
+    at = lines.index("setplot const")
+    while at and lines[at - 1].startswith("*"):
+        at -= 1
+    operating, transients = "\n".join(lines[:at]).strip(), "\n".join(lines[at:]).strip()
+    if not operating:
+        raise BenchError("the deck runs no operating lines before its two-tone runs")
+    if "\ntran " not in "\n" + transients:
+        raise BenchError("the deck's two-tone part runs no transient")
+    return (f"{head}\n.control\n{operating}\n.endc\n{tail}", f"{head}\n.control\n{transients}\n.endc\n{tail}")
+
+
+def _parts(text, begin, end):
+    """The text before the lone line begin, the lines up to the lone line end, and the rest."""
+    lines = text.split("\n")
+    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(begin) > lines.index(end):
+        raise BenchError(f"the deck has no single {begin} ... {end} block")
+    first, last = lines.index(begin), lines.index(end)
+    return "\n".join(lines[:first]), "\n".join(lines[first + 1:last]), "\n".join(lines[last + 1:])
 
 
 # Compression of the block at the band centre: 1 dB steps below compression and

@@ -7,6 +7,7 @@ import shutil
 from pathlib import Path
 
 from .. import ROOT, benches, compression, corners, couplings, equations, measure, schematic, simulate, spec
+from .. import bypass_runs
 from . import SearchError
 from .margins import screened_iip3, worst
 
@@ -311,12 +312,13 @@ def _verify_run(job):
             figures = simulate.run(simulate.deck("start-up", corner, cells, STARTUP), where)
             problems = startup_problems(figures)
             return bench, corner.name, seed, ({"error": "; ".join(problems)} if problems else figures)
+        if bench == "bypass":
+            return bench, corner.name, seed, bypass_runs.figures(Path(folder) / "benches" / "bypass.sp", corner, where,
+                                                                 netlist_folder=Path(folder) / "netlist", seed=seed)
         printed = simulate.block(Path(folder) / "benches" / f"{bench}.sp", corner, where,
                                  netlist_folder=Path(folder) / "netlist", seed=seed)
-        if bench in ("iip3", "bypass"):
+        if bench == "iip3":
             figures = {"iip3_min_dbm": measure.lowest_iip3(measure.iip3_folders(where, None, "v(rf_load)")).iip3_dbm}
-            if bench == "bypass":
-                figures["s21_min_db"] = printed["s21_min_db"]
         elif bench == "p1db":
             found = compression.compression(compression.read_points(where))
             figures = {"icp1db_dbm": found.icp1db_dbm, "vce_peak_v": found.vce_peak_v}
@@ -344,8 +346,9 @@ def verify(sizing, folder, jobs, limits=spec.LIMITS):
     with multiprocessing.get_context("spawn").Pool(jobs) as pool:
         for bench, corner, seed, figures in pool.imap_unordered(_verify_run, tasks):
             if "error" in figures:
-                errors.append(f"{bench} at {corner}{f' sample {seed}' if seed else ''}: {figures['error']}")
-                continue
+                errors.append(f"{bench} at {corner}{f' sample {seed}' if seed else ''}: {figures.pop('error')}")
+                if not figures:
+                    continue
             if bench == "startup":
                 continue
             if seed is not None:
