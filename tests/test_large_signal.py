@@ -126,10 +126,15 @@ def test_bench_settles_no_shorter_than_the_reference_took(reference, mode):
     assert benches.BLOCK_SETTLE * 1e9 >= longest
 
 
-def test_reference_ran_ten_hand_time_constants_at_2_16_points(reference, hand):
-    tau = large_signal.time_constant(hand)
+def test_reference_ran_ten_hand_time_constants_at_2_16_points(reference, hand, tmp_path):
     assert reference["points"] == 2 ** 16 and reference["options"] == benches.BLOCK_OPTIONS
-    assert reference["settle_ns"] == pytest.approx(10 * tau * 1e9, rel=1e-3)
+    assert reference["bypass_options"] == benches.BYPASS_OPTIONS
+    designs = {"typical": hand, "fast_cap_low": large_signal.hand(load(SIZING), tmp_path, "fast_cap_low")}
+    for name, design in designs.items():
+        tau = large_signal.time_constant(design)
+        print(f"large-signal: hand time constant {tau * 1e9:.2f} ns at {name}, reference settled "
+              f"{reference['settling'][name]['settle_ns']:.1f} ns")
+        assert reference["settling"][name]["settle_ns"] == pytest.approx(10 * tau * 1e9, rel=1e-3)
 
 
 @after_signoff
@@ -195,20 +200,37 @@ def test_settled_after_a_case_just_past_the_band():
     assert large_signal.settled_after(curve) == 0.0
 
 
-def reference_text(modes=("iip3", "bypass"), pairs=benches.PAIRS, p1db=True):
+def reference_text(modes=large_signal.MODES, pairs=benches.PAIRS, p1db=True, settled=("typical", "fast_cap_low"),
+                   levels=large_signal.LEVELS):
     lines = [f'fingerprint = "{large_signal.fingerprint()}"']
+    for name in settled:
+        lines += [f"[settling.{name}]", "settle_ns = 250.0"]
     if p1db:
         lines += ["[p1db]", "icp1db_dbm = -10.5", "vce_peak_v = 2.1"]
-    for mode in modes:
-        for low, high in pairs:
-            lines += [f"[[{mode}]]", f"low_mhz = {low / 1e6:.0f}", f"high_mhz = {high / 1e6:.0f}"]
+    for mode, corner_names in modes.items():
+        for corner_name in corner_names:
+            for low, high in pairs:
+                lines += [f"[[{mode}]]", f'corner = "{corner_name}"', f"low_mhz = {low / 1e6:.0f}",
+                          f"high_mhz = {high / 1e6:.0f}", f"pin_dbm = {levels[mode]:g}"]
     return "\n".join(lines) + "\n"
 
 
 @pytest.mark.parametrize("case, text, reason", [
     ("no compression", reference_text(p1db=False), r"no \[p1db\] reference"),
     ("a pair short", reference_text(pairs=benches.PAIRS[:2]), "not every tone pair"),
-    ("no bypass runs", reference_text(modes=("iip3",)), "bypass runs cover"),
+    ("no bypass runs", reference_text(modes={"iip3": ("typical",)}), "bypass runs at typical cover"),
+    ("no bypass runs at fast_cap_low", reference_text(modes={"iip3": ("typical",), "bypass": ("typical",)}),
+     "bypass runs at fast_cap_low cover"),
+    ("no bypass runs at typical", reference_text(modes={"iip3": ("typical",), "bypass": ("fast_cap_low",)}),
+     "bypass runs at typical cover"),
+    ("bypass runs at another corner",
+     reference_text(modes={"iip3": ("typical",), "bypass": ("typical", "fast_cap_low", "slow_cap_low")}),
+     "name corners"),
+    ("iip3 runs at fast_cap_low in place of typical",
+     reference_text(modes={"iip3": ("fast_cap_low",), "bypass": ("typical", "fast_cap_low")}), "name corners"),
+    ("no settling at fast_cap_low", reference_text(settled=("typical",)), "no settling span at fast_cap_low"),
+    ("bypass runs at the earlier -10 dBm", reference_text(levels={**large_signal.LEVELS, "bypass": -10.0}),
+     "not the bench's -20 dBm"),
     ("garbled", "fingerprint = \n", "garbled TOML"),
 ])
 def test_incomplete_reference_is_refused(tmp_path, case, text, reason):
