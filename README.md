@@ -334,7 +334,7 @@ A two-tone deck is rendered from `designs/lna/templates/two_tone.sp.j2` by
 `loire/benches.py` around a circuit that takes the port at `rf_port` and ends
 in its load at `rf_load`. Each tone pair (2110/2120, 2130/2140 and
 2160/2170 MHz, every tone a whole multiple of 10 MHz) runs twice, at the input
-power per tone of the bench (-30 dBm in high-gain mode, -10 dBm in bypass
+power per tone of the bench (-30 dBm in high-gain mode, -20 dBm in bypass
 mode) and 10 dB lower. Every run uses the trapezoidal rule. On the stage of
 the tests, the maximum step is 100 ns / 2^15 with reltol 1e-5, vntol 1e-9 and
 abstol 1e-15, and the window of 100 ns starts after ten times the slowest time
@@ -453,51 +453,59 @@ in its run folder, and a post script (`python -m loire.measure` or
 | Bench | Runs | Figures | Rows |
 | --- | --- | --- | --- |
 | iip3 | two tones at -30 and -40 dBm each, at 2110/2120, 2130/2140 and 2160/2170 MHz | `iip3_min_dbm`, and each pair's IIP3 of both products | iip3, and the linearity-efficiency goal |
-| bypass | BYP high: `.sp` at seven band points, then the same tone pairs at -10 and -20 dBm | `s21_min_db`, `iip3_min_dbm` | bypass_loss, bypass_iip3 |
+| bypass | BYP high: `.sp` at seven band points, then the same tone pairs at -20 and -30 dBm | `s21_min_db`, `iip3_min_dbm` | bypass_loss, bypass_iip3 |
 | p1db | one transient at 2140 MHz through 14 input levels from -40 to -8 dBm, 0.5 dB apart from -12 dBm | `icp1db_dbm`, `vce_peak_v`, `small_signal_gain_db` | icp1db, vce_peak |
 
-The two-tone runs of the block take a uniform step of 100 ns / 2^13
-(12.2 ps), with the trapezoidal rule, reltol 1e-5, vntol 1e-9, abstol 1e-12
-and trtol 50, so that the truncation-error test never shortens a step, and
-settle for 130 ns before the 100 ns window. The p1db run lets the
-truncation-error test (trtol 1) set its step under a maximum of 1/16 of a
-cycle, holds each level for 20 ns and takes a window of ten cycles at the end
-of each hold. ICP1dB is the input where the gain has fallen 1 dB below that of
-the lowest level, interpolated between levels, and the peak Vce is the
-highest of v(col_pad) - v(xlna.e) over a window, interpolated the same way.
-doc/large_signal.md gives the study behind these settings: where the time of
-a run goes, the settling, and the step studies of both kinds of run.
+The two-tone runs of the block take a uniform step of 100 ns / 2^13 (12.2 ps),
+with the trapezoidal rule, reltol 1e-5, vntol 1e-9, abstol 1e-12 and trtol 50,
+so that the truncation-error test never shortens a step, and settle for 130 ns
+before the 100 ns window. The bypass runs take 2^14 points (6.1 ps) and abstol
+1e-11, because their products at -30 dBm lie about 120 dB under the tones,
+where 2^13 points read IIP3 up to 0.8 dB low, and because with BYP high the
+block draws nanoamperes and abstol 1e-12 stopped runs in their first
+picosecond. The p1db run lets the truncation-error test (trtol 1) set its step
+under a maximum of 1/16 of a cycle, holds each level for 20 ns and takes a
+window of ten cycles at the end of each hold. ICP1dB is the input where the
+gain has fallen 1 dB below that of the lowest level, interpolated between
+levels, and the peak Vce is the highest of v(col_pad) - v(xlna.e) over a
+window, interpolated the same way. doc/large_signal.md gives the study behind
+these settings: where the time of a run goes, the settling, and the step
+studies of both kinds of run.
 
 After the sign-off run, `pytest -m signoff_run` reads the runs that sign-off
 made of the three benches (`build/signoff/lna/spec/BENCH/CORNER`) and
 `tests/test_large_signal.py` compares them with the reference runs of
 `tests/cases/large_signal_reference.toml`, which
-`python -m loire.large_signal reference` writes (2^16 points a window and
-270 ns, ten hand time constants, of settling for the two-tone runs, and 90 ns
+`python -m loire.large_signal reference` writes (2^16 points a window and ten
+hand time constants of settling for the two-tone runs, 265 ns at typical and
+312 ns at fast_cap_low, where the bypass runs are made as well, and 90 ns
 holds for the p1db run):
 
 | Check at typical | Bench | Reference or second calculation | Asked |
 | --- | --- | --- | --- |
 | iip3, lowest product at 2110/2120, 2130/2140, 2160/2170 MHz | 0.709, 0.682, 0.648 dBm | 0.697, 0.669, 0.632 dBm | 0.2 dB |
-| bypass IIP3 at the same pairs | 29.126, 29.071, 28.986 dBm | 29.142, 29.085, 29.002 dBm | 0.2 dB |
-| settling to 0.1 dB in the reference | 130 ns in the benches | 105 ns (high gain), 5 ns (bypass) | no shorter |
+| bypass IIP3 at the same pairs, -20 dBm per tone | 29.503, 29.440, 29.365 dBm | 29.517, 29.461, 29.378 dBm | 0.2 dB |
+| settling to 0.1 dB in the reference | 130 ns in the benches | 105 ns (high gain), 40 ns (bypass; 35 ns at fast_cap_low) | no shorter |
 | ICP1dB and peak Vce | -9.879 dBm, 2.1527 V | -10.015 dBm, 2.1355 V | 0.2 dB, 1 % |
 | iip3 against the hand Volterra IIP3 with the sizing's networks | 0.709, 0.682, 0.648 dBm | 0.032, 0.009, -0.019 dBm | 1 dB |
 | bypass S21, lowest in the band | -3.787 dB from `.sp` | -3.787 dB from `.ac` | 0.1 dB |
 | linear floor of the iip3 bench's deck | | 74.1, 86.8, 73.1 dB under the block's products | 20 dB |
 
-The figures are those printed by `pytest -s -m signoff_run` after the
-sign-off run. The comparison refuses a sign-off run whose row was measured on
+The figures are those printed by `pytest -s -m signoff_run` after the sign-off
+run. That run took the earlier bypass bench, so the bypass figures come from
+the same tests on the folder of `signoff sim signoff/lna.toml bypass --corner
+typical,fast_cap_low --schematic`, where the bypass bench reads 30.173, 30.105
+and 30.007 dBm at fast_cap_low against 30.179, 30.113 and 30.015 dBm in the
+reference. The comparison refuses a sign-off run whose row was measured on
 another netlist than the reference's schematic, a missing run folder, and a
-missing or garbled `values.csv`. The
-compression measurement itself is checked in `tests/test_compression.py` on a
-behavioural cubic y = x - a3 x^3 in ngspice, whose ICP1dB lies 9.64 dB under
-its IIP3 in closed form (read within 0.01 dB), on cubics placed 0.3 dB either
-side of the icp1db limit, on a linear circuit that never compresses, on a
-known sine on a known bias for the peak Vce (1.1995 V for 1.2 V), and on
-missing or garbled files.
+missing or garbled `values.csv`. The compression measurement itself is checked
+in `tests/test_compression.py` on a behavioural cubic y = x - a3 x^3 in
+ngspice, whose ICP1dB lies 9.64 dB under its IIP3 in closed form (read within
+0.01 dB), on cubics placed 0.3 dB either side of the icp1db limit, on a linear
+circuit that never compresses, on a known sine on a known bias for the peak
+Vce (1.1995 V for 1.2 V), and on missing or garbled files.
 
-The reference runs take 240 to 755 s of CPU each, so they are committed, with
+The reference runs take 219 to 768 s of CPU each, so they are committed, with
 a hash of the sources they ran on; the test refuses a reference whose sources
 have changed. `python -m loire.large_signal timing` and
 `python -m loire.large_signal compression` print the step and settling
@@ -534,8 +542,11 @@ Both ended green with `SIGNOFF OPEN lna`. The whole run includes the short
 sizing search of about a minute. The large-signal runs come to 2,446 s on six
 cores and 2,372 s on two, against the 2,400 s that "Design review of the LNA
 plan" (section R29) set as a target. The p1db runs take 941 to 975 s of it,
-because their step falls to a few
-picoseconds near the collector's peaks. pytest runs its ngspice decks on every core it is given
+because their step falls to a few picoseconds near the collector's peaks.
+Since these runs the bypass bench takes 2^14 points, and its runs took 247 to
+282 s of CPU at the five corners against 133 s for the same deck at 2^13
+points, so the large-signal runs of a sign-off run come to about 670 s more
+than the table shows. pytest runs its ngspice decks on every core it is given
 (the start-up runs, the stage's two-tone runs and the large-signal benches at
 typical), one thread and one folder a run.
 

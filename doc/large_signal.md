@@ -6,7 +6,7 @@ sign-off, around the same package as the small-signal benches:
 | Bench | Runs | Figures | Rows |
 | --- | --- | --- | --- |
 | iip3 | two tones at -30 and -40 dBm each, at 2110/2120, 2130/2140 and 2160/2170 MHz | iip3_min_dbm, and each pair's IIP3 of both products | iip3, the linearity-efficiency goal |
-| bypass | .sp over the band, then the same two-tone runs at -10 and -20 dBm, with BYP high | s21_min_db, iip3_min_dbm | bypass_loss, bypass_iip3 |
+| bypass | .sp over the band, then the same two-tone runs at -20 and -30 dBm, with BYP high | s21_min_db, iip3_min_dbm | bypass_loss, bypass_iip3 |
 | p1db | one transient at 2140 MHz, stepped through 18 input levels | icp1db_dbm, vce_peak_v, small_signal_gain_db | icp1db, vce_peak |
 
 The decks are rendered by `make netlist` from `designs/lna/templates`
@@ -21,9 +21,10 @@ the post script's log.
 This page shows where the time of a run goes, why the benches use the step,
 settling and tolerances they do, and how close that puts them to the
 reference runs. The runs were made on this machine, one ngspice thread each,
-and the CPU times are those of ngspice. The studies ran on the sizing of the
-stability study, before `loire size` wrote the committed one (doc/sizing.md);
-the sign-off figures at the end are those of the committed sizing.
+and the CPU times are those of ngspice. The timing, settling and compression
+studies ran on the sizing of the stability study, before `loire size` wrote
+the committed one (doc/sizing.md). The bypass bench's study, the reference
+runs and the sign-off figures are those of the committed sizing.
 
 ## Where the time of a two-tone run goes
 
@@ -75,36 +76,49 @@ Gear integration takes more points and reads 0.4 dB off.
 
 The hand equations give a slowest time constant of 27.0 ns for the bias and
 DC-blocking network of the block (`make equations`), so ten time constants
-are 270 ns. In the reference runs below, the products settle to within 0.1 dB
-of their value at 270 ns after 100 ns in high-gain mode and after 5 ns in
-bypass mode. The products swing through a bias transient between 70 and
+are 270 ns. In the reference runs of that sizing, the products settled to
+within 0.1 dB of their value at 270 ns after 100 ns in high-gain mode and
+after 5 ns in bypass mode at -10 dBm per tone. The products swing through a bias transient between 70 and
 120 ns (up to 0.19 dB high at 90 ns), so the benches settle for 130 ns, 30 ns
 past the last excursion. The bench's 130 ns of settling and the reference's
 270 ns differ by 0.03 dB at 2130/2140 MHz.
 
+In bypass mode, at -20 dBm per tone, the reference runs of the committed
+sizing settle to 0.1 dB after 40 ns at typical and after 35 ns at
+fast_cap_low, where ten hand time constants are 265 ns and 312 ns. The
+bench's 130 ns covers both.
+
 ## Accuracy against the reference runs
 
-`python -m loire.large_signal reference` runs each tone pair at typical with
-2^16 points a window, ten hand time constants of settling (269.8 ns) and the
-benches' tolerances, keeps the settling span, and writes
-`tests/cases/large_signal_reference.toml`. The file holds a hash of the sizing,
-the cells' netlists, the package and deck templates and the spiral model, and
-`tests/test_large_signal.py` refuses it when any of them has changed since.
-The test runs the committed benches at typical and holds each pair's IIP3
-within 0.2 dB of the reference, and the benches' settling at or above the
-reference's settled span.
+`python -m loire.large_signal reference` runs each tone pair with 2^16 points
+a window, ten hand time constants of the corner's settling and the benches'
+tolerances, keeps the settling span, and writes
+`tests/cases/large_signal_reference.toml`. The iip3 and p1db runs are at
+typical, and the bypass runs at typical and fast_cap_low. The file holds a hash
+of the sizing, the cells' netlists, the package and deck templates and the
+spiral model, and `tests/test_large_signal.py` refuses it when any of them has
+changed since, when it lacks a pair or one of the bypass corners, and when
+its runs are at another level per tone than the bench's. After the
+sign-off run, `pytest -m signoff_run` holds each pair's IIP3 in the sign-off
+run's own bench folders within 0.2 dB of the reference, at each corner the
+reference holds, and the benches' settling at or above the reference's settled
+span.
 
-| Pair (MHz) | Reference, -30 dBm | iip3 bench at typical | Reference, bypass, -10 dBm | bypass bench at typical |
-| --- | --- | --- | --- | --- |
-| 2110/2120 | 0.649 dBm | 0.676 dBm | 29.162 dBm | 29.146 dBm |
-| 2130/2140 | 0.644 dBm | 0.672 dBm | 29.096 dBm | 29.072 dBm |
-| 2160/2170 | 0.643 dBm | 0.639 dBm | 28.999 dBm | 28.981 dBm |
+The reference of the committed sizing took 2,944 s of CPU in all (17 min 27 s
+on three cores): 768 s for p1db, 220 to 237 s for each iip3 run and 219 to
+276 s for each bypass run. It is committed rather than run in CI, and a change
+to the block asks for it to be run again.
 
-The bench figures are those of `signoff sim signoff/lna.toml iip3 --corner
-typical --schematic` and the same for bypass. Each two-tone reference run
-took 240 to 270 s of CPU, and the p1db reference 755 s, so the reference is
-committed rather than run in CI; a change to the block asks for it to be run
-again.
+| Pair (MHz) | Reference, -30 dBm | iip3 bench at typical |
+| --- | --- | --- |
+| 2110/2120 | 0.697 dBm | 0.709 dBm |
+| 2130/2140 | 0.669 dBm | 0.682 dBm |
+| 2160/2170 | 0.632 dBm | 0.648 dBm |
+
+The iip3 bench figures are the README's, from `pytest -s -m signoff_run`
+after a sign-off run. The iip3 bench is unchanged, and its reference and the
+p1db reference read the same as before to the file's last digit. The bypass
+bench against its reference is in "Bypass bench" below.
 
 The hand Volterra IIP3 of `make equations` with the sizing's own networks is
 0.03 to 0.04 dBm at the three pairs, 0.6 to 0.65 dB under the block. The
@@ -112,9 +126,9 @@ linear floor of the bench's grid and tolerances, run on the hand equations'
 stage with Q1 and Qref as small-signal models, is checked in the same test.
 
 The bypass bench's S21 from `.sp` meets an `.ac` run of the same circuit
-(twice the load voltage over the EMF) to 0.001 dB at typical (-3.592 dB both),
-where 0.1 dB is asked. The linear floor of the bench's grid and tolerances,
-run on the hand equations' stage with Q1 and Qref as small-signal models and
+(twice the load voltage over the EMF) to 0.001 dB at typical (-3.787 dB both
+on the committed sizing), where 0.1 dB is asked. The linear floor of the
+bench's grid and tolerances, run on the hand equations' stage with Q1 and Qref as small-signal models and
 the block's networks, lies 73.7, 92.9 and 74.0 dB under the block's products
 at the three pairs, where 20 dB is asked.
 
@@ -171,28 +185,202 @@ because its collector is not held at 1.6 V: the bound and the bench agree
 that the two stretch rows cannot both hold at this gain (R5, R16), and the
 block meets icp1db by letting the swing past vce_peak.
 
+## Bypass bench
+
+With BYP high the signal passes Cin, the switch Mbyp, Cfb and C1, and the
+block draws only leakage. The bench runs `.sp` over the band first, which
+prints s21_min_db, and then the two-tone runs at -20 and -30 dBm per tone
+with 2^14 points a window and abstol 1e-11, where the iip3 bench takes 2^13
+points and abstol 1e-12. The study below ran on the committed sizing, on the
+block's schematic, with `loire.simulate.block` and scratch copies of the
+deck that are not committed.
+
+### Where the earlier bench stopped
+
+The earlier bench took -10 and -20 dBm per tone, 2^13 points and the iip3
+bench's tolerances. At fast_cap_low (108 s of CPU) its `.sp` printed
+-4.294 dB, the first four transients ran, and the fifth, 2160/2170 MHz at
+-10 dBm, stopped with
+
+    doAnalyses: TRAN:  Timestep too small; time = 1.37504e-13, timestep = 1.52588e-23: trouble with node "lground#branch"
+
+The node is the branch current of the ground return (lground, 0.09 nH at this
+corner). The last accepted point lies at 0.13750 ps, the 50th after t = 0. The
+first step, 0.122 ps, was accepted, the second fell to 6.3 fs, and from there
+each failed Newton iteration cut the step eightfold. Over those points the
+current in lground rises to 5 uA over the last 0.1 fs while v(gnd_die) stays near
+13 nV, far more than L di/dt allows, so the solution is numerical. The sixth
+transient, the same pair at -20 dBm, ran. Run alone, the fifth transient
+stopped at the same point, so the state left by the earlier runs plays no
+part.
+
+At the operating point with BYP high the supply carries 4.4 nA and the ground
+return none, so ngspice's Newton test on those branch currents rests on abstol
+alone. At a step h the 1 nF decoupling capacitor from vdd_pad to gnd_die is
+stamped as 2C/h, 1.6e4 S at the first step, and a rounding error of one
+double-precision epsilon (2.2e-16) on the 1.2 V across it is then a current of
+about 4 pA, above abstol 1e-12 A. In high-gain mode the ground return carries
+the block's 3 mA, and the test is reltol's 30 nA instead. The failing transient alone, changed one
+setting at a time (a run that did not stop was simulated for 2 ns or for the
+whole 230 ns):
+
+| Change | Result |
+| --- | --- |
+| none | stops at 0.1375 ps, lground#branch |
+| -20 dBm per tone | runs |
+| abstol 1e-11, or 1e-10 | runs |
+| reltol 1e-4 | runs |
+| trtol 7, or 1e6 | runs |
+| KLU in place of Sparse 1.3 | runs |
+| gmin 1e-10 | runs |
+| decoupling capacitor of 1 pF in place of the package's 1 nF | runs |
+| itl4 100, or vntol 1e-6 | stops at 0.1375 ps, lground#branch |
+| rshunt 1e12 | stops at 0.1725 ps, lground#branch |
+| Gear | stops at 0.1292 ps, at the internal base node of one of Q1's units |
+
+To see whether the level decides, the first 2 ns of one run were simulated at
+every level from -35 to -5 dBm in 1 dB steps, at the three pairs and the five
+corners, 465 runs of about 1 s of CPU for each entry below. Besides the
+committed sizing, the sweep ran on the sizing of the stability study (the
+committed `designs/lna/sizing.toml` of commit a0bc896) and on the first
+sizing (`tests/cases/sizing_review.toml`).
+
+| Sizing | 2^13 points, abstol 1e-12 | 2^13, 1e-11 | 2^14, 1e-12 | 2^14, 1e-11 |
+| --- | --- | --- | --- | --- |
+| committed | 12 stopped | 0 | 0 | 0 |
+| stability study | 5 | 0 | 0 | 0 |
+| first sizing | 20 | 0 | 0 | 0 |
+
+The 37 stops came at every corner and at levels from -33 to -5 dBm, all within
+0.56 ps of the start, and 35 of them at lground#branch (the other two at
+internal nodes of Q1's units). On the committed sizing none of the 465 runs
+stopped at abstol 1e-10, nor at abstol 1e-12 with the decoupling capacitor at
+1 pF. A lower level alone therefore leaves the start to chance, and the bench
+mends the tolerance: abstol 1e-11. At 2^14 points no run stopped at either
+abstol, so the sweep does not show how much margin 1e-11 adds on the bench's
+own grid. The change moves no figure: -20 and -30 dBm at 2^13 points read
+within 0.007 dB at abstol 1e-12, 1e-11 and 1e-10 at typical, at all three
+pairs.
+
+### Tone levels
+
+Single runs of one pair, lower IIP3 of the two products, with 130 ns of
+settling (abstol 1e-12 at typical and 1e-11 at fast_cap_low):
+
+| Per tone | typical 2130/2140: 2^13 | 2^14 | 2^15 | fast_cap_low 2110/2120: 2^13 | 2^14 | 2^15 |
+| --- | --- | --- | --- | --- | --- | --- |
+| -10 dBm | 29.071 | 29.080 | 29.083 | 29.696 | 29.711 | 29.714 |
+| -15 dBm | 29.342 | 29.374 | 29.376 | 30.048 | 30.076 | 30.079 |
+| -20 dBm | 29.410 | 29.440 | 29.452 | 30.106 | 30.173 | 30.177 |
+| -25 dBm | 29.394 | 29.432 | 29.467 | 30.011 | 30.182 | 30.204 |
+| -30 dBm | 28.662 | 29.434 | 29.457 | 29.867 | 30.168 | 30.206 |
+
+At -10 dBm the switch's products leave the cube law. On the finest grid,
+-10 dBm reads 0.37 dB under -20 dBm at typical and 0.46 dB at fast_cap_low,
+and on the stability study's sizing the earlier bench is refused at
+fast_cap_low with 29.63 against 30.14 dBm at 2110/2120 (132 s of CPU). From -20 to -30 dBm
+the finest grid agrees within 0.03 dB. At -30 dBm the products lie about
+120 dB under the tones, and at 2^13 points the grid's own error reads IIP3
+0.8 dB low at typical, so the earlier grid refuses -20 against -30 dBm there
+(29.41 against 28.66 dBm, 0.75 dB apart). The error is the step's: at 2^13
+points, reltol 1e-6 with trtol 500, which tightens the Newton test and leaves
+the truncation test as it was, reads the same 28.66 dBm, and 270 ns of
+settling, which moves the window, reads 29.12 dBm. At 2^14 points -30 dBm
+lies within 0.04 dB of 2^15 at both corners.
+
+The bench therefore takes -20 and -30 dBm at 2^14 points. -15 and -25 dBm at
+2^13 points would cost no more and agree within 0.06 dB at both corners, but
+-15 dBm lies 0.1 dB under the figures of -20 to -30 dBm on the finest grid,
+and the -25 dBm run reads 0.19 dB low at fast_cap_low.
+
+### Figures by corner
+
+The changed bench (`benches/bypass.sp`) run whole at each corner, as sign-off
+runs it. Each pair gives the lower IIP3 at -20 and at -30 dBm per tone. The
+slopes are the fall of both products for the 10 dB step.
+
+| Corner | S21 (dB) | 2110/2120 (dBm) | 2130/2140 (dBm) | 2160/2170 (dBm) | Slopes (dB) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| typical | -3.787 | 29.503, 29.513 | 29.440, 29.433 | 29.365, 29.366 | 29.94 to 30.02 | 264 |
+| slow_cap_high | -3.395 | 28.661, 28.648 | 28.606, 28.590 | 28.532, 28.520 | 29.92 to 29.98 | 272 |
+| slow_cap_low | -4.071 | 28.805, 28.814 | 28.744, 28.735 | 28.661, 28.664 | 29.95 to 30.02 | 247 |
+| fast_cap_high | -3.596 | 30.303, 30.315 | 30.248, 30.253 | 30.175, 30.188 | 29.96 to 30.03 | 282 |
+| fast_cap_low | -4.294 | 30.173, 30.168 | 30.105, 30.056 | 30.007, 29.999 | 29.90 to 29.99 | 273 |
+
+The two inputs agree within 0.05 dB at every pair and corner (0.049 dB at
+fast_cap_low, 2130/2140), where 0.5 dB is allowed, and every slope lies within
+0.1 dB of 30 dB. iip3_min_dbm runs from 28.532 dBm (slow_cap_high) to
+30.175 dBm (fast_cap_high), and S21 from -4.294 to -3.395 dB. The same deck
+at 2^13 points took 133 s at typical, so the bypass bench costs about twice
+its earlier CPU, about 670 s more over the five corners of a sign-off run.
+
+The same bench rendered from two other sizings:
+
+| Sizing | Corner | S21 (dB) | iip3_min_dbm | Inputs apart, at most | Slopes (dB) |
+| --- | --- | --- | --- | --- | --- |
+| stability study | fast_cap_low | -4.108 | 29.959 | 0.041 dB | 30.02 to 30.08 |
+| stability study | typical | -3.592 | 29.413 | 0.024 dB | 29.98 to 30.05 |
+| stability study | slow_cap_low | -3.888 | 28.735 | 0.020 dB | 29.97 to 30.04 |
+| first sizing | fast_cap_low | -2.787 | 27.564 | 0.040 dB | 30.07 to 30.10 |
+| first sizing | typical | -2.171 | 27.025 | 0.032 dB | 30.04 to 30.07 |
+| first sizing | slow_cap_low | -2.647 | 26.527 | 0.045 dB | 30.07 to 30.09 |
+
+### Against the reference
+
+Each pair's lower IIP3 of the bench at -20 dBm against the reference run of
+the same level:
+
+| Pair (MHz) | Reference, typical | Bench, typical | Reference, fast_cap_low | Bench, fast_cap_low |
+| --- | --- | --- | --- | --- |
+| 2110/2120 | 29.517 dBm | 29.503 dBm | 30.179 dBm | 30.173 dBm |
+| 2130/2140 | 29.461 dBm | 29.440 dBm | 30.113 dBm | 30.105 dBm |
+| 2160/2170 | 29.378 dBm | 29.365 dBm | 30.015 dBm | 30.007 dBm |
+
+The bench lies at most 0.021 dB under the reference, where 0.2 dB is asked.
+The bench figures are those of the table above, and `signoff sim
+signoff/lna.toml bypass --corner typical,fast_cap_low --schematic` printed
+the same, with both bypass rows met at both corners (3 min 55 s on two
+cores). `pytest -m signoff_run` on that run's folder passes the bypass
+comparisons.
+
+### Against the plan
+
+"Loire architecture" (section "Package and benches") asks for -10 dBm per
+tone in bypass mode, and "Design review of the LNA plan" (finding R6) fixes
+-10 and -20 dBm, because a bypass path at -30 and -40 dBm read the
+simulator's floor. On this block -10 dBm lies outside the cube law, while at
+2^14 points the floor that R6 guards against lies under the -30 dBm products,
+as the level study shows. The bench departs from both for that reason, and
+keeps R6's 10 dB between the two inputs.
+
+### The search's own runs
+
+Sign-off runs the bench as one deck and voids every figure of a run that
+errors, so a stopped two-tone run still fails both bypass rows at that corner,
+with the reason in its log. The verification of `loire size`
+(`loire/search/stages.py`) instead runs the bench through
+`loire.bypass_runs`, which cuts the deck at its two-tone runs
+(`benches.split_operating`) and runs the `.sp` and the transients as two
+ngspice runs. A failed two-tone run then records its error against
+iip3_min_dbm (the bypass_iip3 row) and keeps s21_min_db.
+`tests/test_bypass_runs.py` checks this on a behavioural cubic whose
+transients stop after 0.5 ns, while its `.sp` prints the closed-form S21 of
+-2.499 dB.
+
 ## Sign-off figures
 
 `signoff run signoff/lna.toml` in the six-core `.ci/run` of commit 734371e
 (build/signoff/lna/spec) gave these figures on the block's schematic with the
-committed sizing. The bypass columns are empty at fast_cap_low, where the
-bypass run stopped (below).
+committed sizing. That run took the earlier bypass bench; the changed bench's
+figures by corner are in "Bypass bench" above.
 
-| Corner | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) | Bypass S21 (dB) | Bypass IIP3 (dBm) |
-| --- | --- | --- | --- | --- | --- |
-| typical | 0.648 | -9.879 | 2.153 | -3.787 | 28.986 |
-| slow_cap_high | -2.084 | -10.968 | 1.895 | -3.395 | 28.254 |
-| slow_cap_low | -1.253 | -10.959 | 2.115 | -4.071 | 28.283 |
-| fast_cap_high | 2.798 | -9.136 | 2.174 | -3.596 | 29.796 |
-| fast_cap_low | 2.860 | -10.767 | 2.232 | | |
+| Corner | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) |
+| --- | --- | --- | --- |
+| typical | 0.648 | -9.879 | 2.153 |
+| slow_cap_high | -2.084 | -10.968 | 1.895 |
+| slow_cap_low | -1.253 | -10.959 | 2.115 |
+| fast_cap_high | 2.798 | -9.136 | 2.174 |
+| fast_cap_low | 2.860 | -10.767 | 2.232 |
 
 The iip3 row holds at every corner, with 0.9 dB to spare at slow_cap_high,
 where Q1 runs at the lowest current.
-
-At fast_cap_low with BYP high, the two-tone transient stops with "Timestep too
-small" at the ground return's branch 0.14 ps into the run, so the bypass
-bench prints no IIP3 there; its `.sp`, run before the transients, printed
--4.29 dB. On the sizing of the stability study the same corner ran, and the
-measurement refused it because the 2110/2120 MHz pair read 29.63 dBm at
--10 dBm and 30.14 dBm at -20 dBm per tone, 0.51 dB apart, where the switch's
-products leave the cube law. Both bypass rows stay unmeasured at that corner.
