@@ -429,3 +429,47 @@ def test_verification_drops_a_design_only_for_a_binding_row():
     # A binding figure just past its row, and one not measured
     assert search.stages.judge_verified({**worst, "iip3_min_dbm": -3.001}, []) == (False, ["iip3 -3.001"])
     assert search.stages.judge_verified({"iip3_min_dbm": -2.0}, []) == (False, ["mc_s21 not measured"])
+
+
+# Verification's gathering of its runs
+
+
+def verification_runs(first, second):
+    """Runs of two corners whose figures are first at typical and second at slow_cap_high."""
+    runs = []
+    for corner, value in (("typical", first), ("slow_cap_high", second)):
+        runs += [("iip3", corner, None, {"iip3_min_dbm": value}),
+                 ("p1db", corner, None, {"icp1db_dbm": value - 12, "vce_peak_v": 2 + value / 10}),
+                 ("sp", corner, 3, {"s21_min_db": 13 + value}),
+                 ("noise", corner, None, {"nf_max_db": 1.4 + value / 10}),
+                 ("startup", corner, None, {"settled_ma": 3.0})]
+    return runs
+
+
+@pytest.mark.parametrize("first, second", [(0.6, -2.0), (-2.0, 0.6)])
+def test_gather_takes_the_worst_of_every_row_in_both_orders(first, second):
+    by_corner, worst, errors = search.stages.gather(verification_runs(first, second), 2)
+    print(f"optimise: gathered {worst}")
+    assert not errors
+    assert worst["iip3_min_dbm"] == -2.0 and worst["icp1db_dbm"] == -14.0
+    assert worst["vce_peak_v"] == pytest.approx(2.06) and worst["mc_s21_min_db"] == 11.0
+    assert worst["hot_cold_nf_max_db"] == pytest.approx(1.46)
+    assert by_corner["typical"]["iip3_min_dbm"] == first
+
+
+def test_gather_keeps_the_s21_of_a_stopped_bypass_run():
+    runs = verification_runs(0.6, -2.0) + [
+        ("bypass", "typical", None, {"s21_min_db": -3.8, "iip3_min_dbm": 29.5}),
+        ("bypass", "slow_cap_high", None, {"s21_min_db": -3.4, "error": "iip3_min_dbm: Timestep too small"})]
+    by_corner, worst, errors = search.stages.gather(runs, 2)
+    print(f"optimise: {errors}")
+    assert errors == ["bypass at slow_cap_high: iip3_min_dbm: Timestep too small"]
+    assert worst["bypass_s21_min_db"] == -3.8
+    assert "bypass_iip3_min_dbm" not in worst and by_corner["slow_cap_high"]["bypass_s21_min_db"] == -3.4
+
+
+def test_gather_leaves_a_row_unmeasured_where_a_corner_gave_nothing():
+    runs = [run for run in verification_runs(0.6, -2.0) if not (run[0] == "iip3" and run[1] == "slow_cap_high")]
+    runs.append(("iip3", "slow_cap_high", None, {"error": "SimulationError: stopped"}))
+    _, worst, errors = search.stages.gather(runs, 2)
+    assert "iip3_min_dbm" not in worst and errors == ["iip3 at slow_cap_high: SimulationError: stopped"]

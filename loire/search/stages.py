@@ -342,33 +342,47 @@ def verify(sizing, folder, jobs, limits=spec.LIMITS):
     tasks += [(folder, bench, corner, None) for each in nominal for corner in extremes(each, limits)
               for bench in ("sp", "noise")]
     tasks += [(folder, "startup", corner, None) for each in nominal for corner in (each, *extremes(each, limits))]
-    by_corner, worst, errors = {}, {}, []
+
+    # Run every task, one ngspice thread a worker
     with multiprocessing.get_context("spawn").Pool(jobs) as pool:
-        for bench, corner, seed, figures in pool.imap_unordered(_verify_run, tasks):
-            if "error" in figures:
-                errors.append(f"{bench} at {corner}{f' sample {seed}' if seed else ''}: {figures.pop('error')}")
-                if not figures:
-                    continue
-            if bench == "startup":
+        found = gather(pool.imap_unordered(_verify_run, tasks), len(nominal))
+    shutil.rmtree(folder / "run", ignore_errors=True)
+    return found
+
+
+def gather(results, corner_count):
+    """Figures by corner, the worst of each row's figure and the errors, from the runs of a verification.
+
+    A run that stops records its error and keeps the figures it still gave (the
+    bypass bench's S21 when its two-tone runs stop). A row across the corners
+    gets a worst figure only when every corner measured it."""
+    by_corner, worst_figures, errors = {}, {}, []
+    for bench, corner, seed, figures in results:
+        figures = dict(figures)
+        if "error" in figures:
+            errors.append(f"{bench} at {corner}{f' sample {seed}' if seed else ''}: {figures.pop('error')}")
+            if not figures:
                 continue
-            if seed is not None:
-                worst["mc_s21_min_db"] = min(worst.get("mc_s21_min_db", math.inf), figures["s21_min_db"])
-            elif bench in ("sp", "noise"):
-                for name, key, least in (("hot_cold_s21_min_db", "s21_min_db", True),
-                                         ("hot_cold_nf_max_db", "nf_max_db", False)):
-                    if key in figures:
-                        worst[name] = worst([worst.get(name, math.inf if least else -math.inf), figures[key]], least)
-            else:
-                prefix = "bypass_" if bench == "bypass" else ""
-                entry = by_corner.setdefault(corner, {})
-                entry.update({prefix + name: value for name, value in figures.items()})
+        if bench == "startup":
+            continue
+        if seed is not None:
+            worst_figures["mc_s21_min_db"] = min(worst_figures.get("mc_s21_min_db", math.inf), figures["s21_min_db"])
+        elif bench in ("sp", "noise"):
+            for name, key, least in (("hot_cold_s21_min_db", "s21_min_db", True),
+                                     ("hot_cold_nf_max_db", "nf_max_db", False)):
+                if key in figures:
+                    start = math.inf if least else -math.inf
+                    worst_figures[name] = worst([worst_figures.get(name, start), figures[key]], least)
+        else:
+            prefix = "bypass_" if bench == "bypass" else ""
+            entry = by_corner.setdefault(corner, {})
+            entry.update({prefix + name: value for name, value in figures.items()})
     for name, least in (("iip3_min_dbm", True), ("icp1db_dbm", True), ("vce_peak_v", False),
                         ("bypass_iip3_min_dbm", True), ("bypass_s21_min_db", True)):
         values = [entry[name] for entry in by_corner.values() if name in entry]
-        if len(values) == len(nominal):
-            worst[name] = worst(values, least)
-    shutil.rmtree(folder / "run", ignore_errors=True)
-    return by_corner, worst, errors
+        if len(values) == corner_count:
+            worst_figures[name] = worst(values, least)
+    return by_corner, worst_figures, errors
 
 
 def binding_error(error):
