@@ -134,7 +134,7 @@ def render_bench(name, sizing, byp="0"):
         return block_two_tone("LNA bypass bench: S-parameters and two-tone transients with BYP high",
                               two_tone_circuit(sizing, bypass=True), BYPASS_PIN_DBM,
                               bench_banner("two_tone", "package.sp.j2", "bypass.control.j2"), operating=bypass_band(),
-                              ports=True, points=BYPASS_POINTS, options=BYPASS_OPTIONS)
+                              ports=True, points=BYPASS_POINTS, options=BYPASS_OPTIONS, settle=BYPASS_SETTLE)
     return _templates().get_template(f"{name}.sp.j2").render(banner=bench_banner(name, "package.sp.j2"),
                                                             package=circuit)
 
@@ -178,6 +178,15 @@ BYPASS = "{vdd}"
 BYPASS_PIN_DBM = -20.0
 BYPASS_POINTS = 2 ** 14
 BYPASS_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-11 trtol=50"
+
+# Settle the bypass runs for 70 ns, 30 ns past the last excursion of the
+# reference at either of its corners. With BYP high the bias is off, so the
+# coupling network settles in a few tens of nanoseconds, not the 130 ns that
+# the bias network of the high-gain mode needs.
+BYPASS_SETTLE = 70e-9
+
+# Settling of each two-tone bench, which the reference's settling curves hold
+SETTLE = {"iip3": BLOCK_SETTLE, "bypass": BYPASS_SETTLE}
 BAND = ".csparam band_low = {f_low}\n.csparam band_high = {f_high}"
 
 

@@ -122,8 +122,8 @@ def test_each_pair_within_0_2_db_of_the_reference_run(signoff, reference, mode):
 def test_bench_settles_no_shorter_than_the_reference_took(reference, mode):
     longest = max(entry["settled_ns"] for entry in reference[mode])
     print(f"large-signal: {mode} settled to {large_signal.SETTLED_DB:g} dB after {longest:g} ns in the reference; "
-          f"the bench settles {benches.BLOCK_SETTLE * 1e9:g} ns")
-    assert benches.BLOCK_SETTLE * 1e9 >= longest
+          f"the bench settles {benches.SETTLE[mode] * 1e9:g} ns")
+    assert benches.SETTLE[mode] * 1e9 >= longest
 
 
 def test_reference_ran_ten_hand_time_constants_at_2_16_points(reference, hand, tmp_path):

@@ -463,7 +463,8 @@ before the 100 ns window. The bypass runs take 2^14 points (6.1 ps) and abstol
 1e-11, because their products at -30 dBm lie about 120 dB under the tones,
 where 2^13 points read IIP3 up to 0.8 dB low, and because with BYP high the
 block draws nanoamperes and abstol 1e-12 stopped runs in their first
-picosecond. The p1db run lets the truncation-error test (trtol 1) set its step
+picosecond. They settle for 70 ns, because with the bias off only the
+coupling network settles. The p1db run lets the truncation-error test (trtol 1) set its step
 under a maximum of 1/16 of a cycle, holds each level for 20 ns and takes a
 window of ten cycles at the end of each hold. ICP1dB is the input where the
 gain has fallen 1 dB below that of the lowest level, interpolated between
@@ -485,7 +486,7 @@ holds for the p1db run):
 | --- | --- | --- | --- |
 | iip3, lowest product at 2110/2120, 2130/2140, 2160/2170 MHz | 0.709, 0.682, 0.648 dBm | 0.697, 0.669, 0.632 dBm | 0.2 dB |
 | bypass IIP3 at the same pairs, -20 dBm per tone | 29.503, 29.440, 29.365 dBm | 29.517, 29.461, 29.378 dBm | 0.2 dB |
-| settling to 0.1 dB in the reference | 130 ns in the benches | 105 ns (high gain), 40 ns (bypass; 35 ns at fast_cap_low) | no shorter |
+| settling to 0.1 dB in the reference | 130 ns in the iip3 bench, 70 ns in the bypass bench | 105 ns (high gain), 40 ns (bypass; 35 ns at fast_cap_low) | no shorter |
 | ICP1dB and peak Vce | -9.879 dBm, 2.1527 V | -10.015 dBm, 2.1355 V | 0.2 dB, 1 % |
 | iip3 against the hand Volterra IIP3 with the sizing's networks | 0.709, 0.682, 0.648 dBm | 0.032, 0.009, -0.019 dBm | 1 dB |
 | bypass S21, lowest in the band | -3.787 dB from `.sp` | -3.787 dB from `.ac` | 0.1 dB |

@@ -85,8 +85,10 @@ past the last excursion. The bench's 130 ns of settling and the reference's
 
 In bypass mode, at -20 dBm per tone, the reference runs of the committed
 sizing settle to 0.1 dB after 40 ns at typical and after 35 ns at
-fast_cap_low, where ten hand time constants are 265 ns and 312 ns. The
-bench's 130 ns covers both.
+fast_cap_low, where ten hand time constants are 265 ns and 312 ns. With BYP
+high the bias is off, and only the coupling network settles, so the bypass
+bench settles for 70 ns, 30 ns past the last excursion, as the iip3 bench
+does at 130 ns ("Settling of the bypass runs" below).
 
 ## Accuracy against the reference runs
 
@@ -295,9 +297,10 @@ and the -25 dBm run reads 0.19 dB low at fast_cap_low.
 
 ### Figures by corner
 
-The changed bench (`benches/bypass.sp`) run whole at each corner, as sign-off
-runs it. Each pair gives the lower IIP3 at -20 and at -30 dBm per tone. The
-slopes are the fall of both products for the 10 dB step.
+The changed bench run whole at each corner, as sign-off runs it, with 130 ns
+of settling as the iip3 bench has. Each pair gives the lower IIP3 at -20 and
+at -30 dBm per tone. The slopes are the fall of both products for the 10 dB
+step.
 
 | Corner | S21 (dB) | 2110/2120 (dBm) | 2130/2140 (dBm) | 2160/2170 (dBm) | Slopes (dB) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -325,23 +328,47 @@ The same bench rendered from two other sizings:
 | first sizing | typical | -2.171 | 27.025 | 0.032 dB | 30.04 to 30.07 |
 | first sizing | slow_cap_low | -2.647 | 26.527 | 0.045 dB | 30.07 to 30.09 |
 
+### Settling of the bypass runs
+
+The 130 ns of the table above doubled the bench's cost, so the settling was
+cut to what the reference's settling curves show: 70 ns, 30 ns past the last
+excursion of either corner. `signoff sim signoff/lna.toml bypass --schematic`
+ran the committed bench (`benches/bypass.sp`, 70 ns) at the five corners in
+3 min 3 s on five cores, 877 s of CPU, about 175 s a corner against 247 to
+282 s with 130 ns. Each pair's lower IIP3 at -20 dBm:
+
+| Corner | 2110/2120 (dBm) | 2130/2140 (dBm) | 2160/2170 (dBm) | Slopes (dB) | S21 (dB) |
+| --- | --- | --- | --- | --- | --- |
+| typical | 29.572 | 29.520 | 29.430 | 30.31 to 30.36 | -3.787 |
+| slow_cap_high | 28.737 | 28.687 | 28.608 | 30.33 to 30.36 | -3.395 |
+| slow_cap_low | 28.868 | 28.814 | 28.720 | 30.28 to 30.33 | -4.072 |
+| fast_cap_high | 30.382 | 30.332 | 30.245 | 30.39 to 30.40 | -3.596 |
+| fast_cap_low | 30.231 | 30.164 | 30.060 | 29.74 to 30.26 | -4.294 |
+
+Against 130 ns the figures read 0.05 to 0.09 dB higher and the slopes move
+by up to 0.4 dB, because the -30 dBm run is the one that has not quite
+settled. Both stay well inside the measurement's 0.5 dB and 3 dB, and the
+comparison below holds the bench within 0.06 dB of the reference. The bench
+keeps 70 ns, because the two-core CI run has no room for the 130 ns runs;
+the reference's settling curves are taken at typical and fast_cap_low only
+(`tests/misses.md`).
+
 ### Against the reference
 
 Each pair's lower IIP3 of the bench at -20 dBm against the reference run of
-the same level:
+the same level, with 130 ns of settling (the bench as first changed) and with
+the committed 70 ns:
 
-| Pair (MHz) | Reference, typical | Bench, typical | Reference, fast_cap_low | Bench, fast_cap_low |
+| Pair (MHz) | Reference, typical | Bench, typical: 130 ns, 70 ns | Reference, fast_cap_low | Bench, fast_cap_low: 130 ns, 70 ns |
 | --- | --- | --- | --- | --- |
-| 2110/2120 | 29.517 dBm | 29.503 dBm | 30.179 dBm | 30.173 dBm |
-| 2130/2140 | 29.461 dBm | 29.440 dBm | 30.113 dBm | 30.105 dBm |
-| 2160/2170 | 29.378 dBm | 29.365 dBm | 30.015 dBm | 30.007 dBm |
+| 2110/2120 | 29.517 dBm | 29.503, 29.572 dBm | 30.179 dBm | 30.173, 30.231 dBm |
+| 2130/2140 | 29.461 dBm | 29.440, 29.520 dBm | 30.113 dBm | 30.105, 30.164 dBm |
+| 2160/2170 | 29.378 dBm | 29.365, 29.430 dBm | 30.015 dBm | 30.007, 30.060 dBm |
 
-The bench lies at most 0.021 dB under the reference, where 0.2 dB is asked.
-The bench figures are those of the table above, and `signoff sim
-signoff/lna.toml bypass --corner typical,fast_cap_low --schematic` printed
-the same, with both bypass rows met at both corners (3 min 55 s on two
-cores). `pytest -m signoff_run` on that run's folder passes the bypass
-comparisons.
+With 130 ns the bench lay at most 0.021 dB under the reference, and with
+70 ns it lies at most 0.059 dB over it, where 0.2 dB is asked. `pytest -s -m
+signoff_run` on the folder of the five-corner `signoff sim` run above
+printed the 70 ns figures and passed the bypass comparisons.
 
 ### Against the plan
 
