@@ -1,6 +1,7 @@
 """Generated layouts follow the sizing file."""
 
 import json
+from pathlib import Path
 from collections import Counter
 
 import pytest
@@ -78,3 +79,24 @@ def test_layout_refuses_garbled_sizing(tmp_path):
                    "-rd", f"sizing={ROOT / 'tests/cases/sizing_garbled.toml'}")
     assert done.returncode != 0 and "garbled TOML" in done.stdout + done.stderr
     assert not (tmp_path / "x.gds").exists()
+
+
+def test_each_klayout_run_has_a_temporary_folder_of_its_own():
+    # The kit's PCell library writes fixed names in the temporary folder, so two runs must not share one
+    seen = []
+    for _ in range(2):
+        done = klayout("-r", "tests/cases/klayout_tmpdir.py")
+        assert done.returncode == 0, done.stdout + done.stderr
+        folder = next(line.split(" = ", 1)[1] for line in done.stdout.splitlines() if line.startswith("tmpdir = "))
+        print(f"layout: klayout ran with TMPDIR {folder}")
+        assert f"gettempdir = {folder}" in done.stdout
+        seen.append(folder)
+    assert seen[0] != seen[1]
+    for folder in seen:
+        assert Path(folder).parent == kit_klayout.SCRATCH and not Path(folder).exists()
+
+
+def test_klayout_runner_fails_without_klayout(monkeypatch):
+    monkeypatch.setenv("PATH", "/nokit")
+    with pytest.raises(FileNotFoundError, match="klayout is not on PATH"):
+        kit_klayout.run("-v")
