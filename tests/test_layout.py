@@ -1,8 +1,8 @@
 """Generated layouts follow the sizing file."""
 
 import json
-from pathlib import Path
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
