@@ -396,10 +396,12 @@ transients stop after 0.5 ns, while its `.sp` prints the closed-form S21 of
 
 ## Sign-off figures
 
-`signoff run signoff/lna.toml` in the six-core `.ci/run` of commit 734371e
+`signoff run signoff/lna.toml` in the two-core `.ci/run` of commit 345f01a
 (build/signoff/lna/spec) gave these figures on the block's schematic with the
-committed sizing. That run took the earlier bypass bench; the changed bench's
-figures by corner are in "Bypass bench" above.
+committed sizing, the same as the six-core run of commit 734371e gave before
+the bypass bench changed. The bypass figures by corner are in "Bypass bench"
+above ("Settling of the bypass runs"); that run gave the same S21 and lowest
+IIP3 at every corner.
 
 | Corner | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) |
 | --- | --- | --- | --- |

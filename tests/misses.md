@@ -7,7 +7,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | supply_current_temperature (stretch row) | 4.00 mA at 1.14 V and 4.14 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. The Vbe/R term that would flatten it is not drawn, so `loire size` cannot size it (doc/sizing.md). |
 | Mismatch sigma against the plan's budget | 4.8 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 12 of Nx 2; 4.2 % with Q1 as 24 units of Nx 1 and 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.75 to 3.30 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `benches/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
-| Start-up current at the fast corners when hot (`tests/test_startup.py`, six cases) | 4.26 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing, and 4.08 mA at 1.26 V on the rc-extracted cells, above the 4.0 mA of the window; the rc-extracted cells give 3.93 mA at 1.14 V | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The six cases are marked xfail (strict). |
+| Start-up current at the fast corners when hot (`tests/test_startup.py`, four cases) | 4.26 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing, above the 4.0 mA of the window. The rc-extracted cells gave 4.08 mA at 1.26 V and 3.93 mA at 1.14 V when the test still ran them | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The four cases of the schematic, the netlist that sign-off now runs the block on, are marked xfail (strict); with the extracted netlist the test marks the two at 1.26 V. |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
@@ -46,3 +46,6 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
 | Written sizing and the trial it came from | The committed study simulated the spiral's d as 75.895 um and wrote 75.89 um, because the file takes four digits | Sign-off holds the written value. The search now rounds the spiral to four digits before it snaps to the grid. |
 | Hand figures of the block as sized (`make equations`) | The hand model of the committed sizing gives a transducer gain of 15.52 dB lowest in the band and 70.2 + j16.3 ohm at the RF port at typical, where the sp bench reads S21 of 13.69 dB on the block | The hand model holds the spiral as an ideal inductor and leaves out Rstab, Cstab and Mbyp. The search judges every trial on the benches, and its stage 3 uses the hand model only for IIP3, with a screening margin per corner learnt from the two-tone benches. Which left-out element gives most of the 1.8 dB is not isolated. |
+| Start-up on the extracted cells | The start-up cases run on the netlist that sign-off runs the block's benches on, which is the schematic while the top cell has no layout, so the wiring resistance of the extracted `lna_bias` and `lna_gain` is no longer in any start-up run (before, all 25 cases also ran on them and started) | The test reads `signoff/lna.toml` and takes the extracted cells as soon as the top cell has a layout. |
+| Comparisons after the sign-off run | The reference runs are made on the block's schematic, and `pytest -m signoff_run` refuses a sign-off run whose rows were measured on another netlist | When the top cell is laid out, sign-off runs its extracted netlist, and the comparison fails until `python -m loire.large_signal reference` is run on that netlist, which it cannot do yet. |
+| Sign-off time on two cores | The sign-off step of the two-core `.ci/run` of commit 345f01a took 21.7 minutes (spec 1267 s, of which 2,278 CPU-seconds are the three large-signal benches), against the 17 minutes that the plan's CI budget gives it now | The whole run took 31.3 minutes, inside the 34 asked, because pytest came down to 7.0 minutes. The bypass bench at 2^14 points costs 860 CPU-seconds of it ("Bypass bench at 2^14 points" above). |
