@@ -541,9 +541,9 @@ prints after the sign-off run.
 | Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 15 min 15 s |
 
 Every run ended green with `SIGNOFF OPEN lna`. Commit f5b5e0f adds only
-documents to 7a8dbb4, and its two-core run repeated the one of 345f01a with
-pytest 18 % slower on the same code, which is the spread to expect between
-runs on this machine. The run before the change was
+documents to 7a8dbb4. Its pytest took 18 % longer than that of 345f01a, of
+which the two layout tests added since are about 10 s; the rest is the
+spread between runs on this machine. The run before the change was
 made on commit 17ed0e5 while other simulations held the machine's other six
 cores, which slowed it (an earlier run of the same commit with the machine
 less loaded took 44 min 29 s, pytest 24 min 18 s). Most of the sign-off time
