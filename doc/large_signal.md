@@ -74,9 +74,10 @@ Gear integration takes more points and reads 0.4 dB off.
 
 ## Settling
 
-The hand equations give a slowest time constant of 27.0 ns for the bias and
-DC-blocking network of the block (`make equations`), so ten time constants
-are 270 ns. In the reference runs of that sizing, the products settled to
+The hand equations gave a slowest time constant of 27.0 ns for the bias and
+DC-blocking network of the block on the sizing of this study (26.5 ns on the
+committed one, whose reference settles for 265 ns), so ten time constants
+were 270 ns. In the reference runs of that sizing, the products settled to
 within 0.1 dB of their value at 270 ns after 100 ns in high-gain mode and
 after 5 ns in bypass mode at -10 dBm per tone. The products swing through a bias transient between 70 and
 120 ns (up to 0.19 dB high at 90 ns), so the benches settle for 130 ns, 30 ns
@@ -123,7 +124,8 @@ p1db reference read the same as before to the file's last digit. The bypass
 bench against its reference is in "Bypass bench" below.
 
 The hand Volterra IIP3 of `make equations` with the sizing's own networks is
-0.03 to 0.04 dBm at the three pairs, 0.6 to 0.65 dB under the block. The
+-0.02 to 0.03 dBm at the three pairs, 0.67 dB under the block, in the
+comparisons after the two-core sign-off run of commit 345f01a. The
 linear floor of the bench's grid and tolerances, run on the hand equations'
 stage with Q1 and Qref as small-signal models, is checked in the same test.
 
@@ -131,8 +133,8 @@ The bypass bench's S21 from `.sp` meets an `.ac` run of the same circuit
 (twice the load voltage over the EMF) to 0.001 dB at typical (-3.787 dB both
 on the committed sizing), where 0.1 dB is asked. The linear floor of the
 bench's grid and tolerances, run on the hand equations' stage with Q1 and Qref as small-signal models and
-the block's networks, lies 73.7, 92.9 and 74.0 dB under the block's products
-at the three pairs, where 20 dB is asked.
+the block's networks, lies 74.1, 86.8 and 73.1 dB under the block's products
+at the three pairs in the same comparisons, where 20 dB is asked.
 
 ## Compression
 

@@ -31,7 +31,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | vce_peak (stretch row) | 1.96 to 2.23 V at ICP1dB over the corners in the sign-off run, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | The gain of 13.8 to 14.9 dB puts 2.0 to 3.8 dBm at the output at ICP1dB (-11.6 to -9.8 dBm), which needs the swing (R5, R16). The plan expected icp1db to be the unmet row; here icp1db is met and vce_peak is not, because the collector swings past 1.6 V instead of compressing there. The row stays on the pending list for the optimiser's analysis. |
 | Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 219 to 768 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; the test refuses a reference whose tone levels or tolerances differ from those in `loire/benches.py`, but a change of a bench's grid or settling alone is caught only by the comparison itself. |
 | Accuracy and settling at two corners only | The iip3 and p1db reference runs are at typical, and the bypass runs at typical and fast_cap_low. The slow corners have larger resistors and a longer bias time constant, and the iip3 bench's 130 ns of settling was set 30 ns past the last excursion at typical in high-gain mode. The hand time constant that sets the reference's settling is that of the high-gain bias network, not of the block with BYP high | Not measured at the other corners. In bypass the reference runs settled to 0.1 dB after 40 ns at typical and 35 ns at fast_cap_low, and the bypass bench settles for 70 ns; it reads 0.05 to 0.06 dB over the reference at both corners, against 0.01 to 0.02 dB under it with 130 ns (doc/large_signal.md). |
-| Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.7 to 92.9 dB under the block's products | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
+| Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.1 to 86.8 dB under the block's products in the comparisons after the sign-off run | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
 | Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
 | Large-signal runs that stop on other sizings (doc/sizing.md) | In the study behind the committed sizing, the two-tone run of the iip3 bench stopped with "Timestep too small" at fast_cap_low on trial 57, and that of the bypass bench on trial 132, the chosen design. The bench tolerances were chosen on the earlier sizing | Trial 57 was dropped because its iip3 row is unmeasured at that corner, and the cause of its stop is not isolated. The bypass stop came from abstol 1e-12 in the first picosecond of a run and is mended in the bench (doc/large_signal.md). A bypass run that stops still fails both bypass rows in sign-off; the search's verification keeps its S21. |
 | Start of a bypass run and its abstol (doc/large_signal.md) | With BYP high the Newton test on the supply and ground-return currents rests on abstol. At 2^13 points and abstol 1e-12, 37 of 1,395 starts (three sizings, five corners, three pairs, -35 to -5 dBm) stopped within 0.56 ps, and none at abstol 1e-11. At 2^14 points none stopped at 1e-12 or 1e-11 | The bench takes abstol 1e-11, but on its own grid the sweep does not show how much margin that adds. |
