@@ -108,7 +108,7 @@ def measured(folder):
 def test_each_pair_within_0_2_db_of_the_reference_run(signoff, reference, mode):
     results = {}
     for entry in reference[mode]:
-        corner = entry.get("corner", "typical")
+        corner = entry["corner"]
         if corner not in results:
             results[corner] = measured(bench_run(signoff, mode, corner))
         expected = min(entry["below_dbm"], entry["above_dbm"])
