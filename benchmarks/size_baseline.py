@@ -13,7 +13,7 @@ def study(kind, starts, trials, jobs, seed, folder):
     """Run one study with no verification and return its first feasible trial and what it cost."""
     if folder.exists():
         raise SystemExit(f"size_baseline: {folder} exists; remove it to start a new run")
-    print(f"size_baseline: {kind} sampler, {'from the hand design and the base sizing' if starts else 'from a random start'}, "
+    print(f"size_baseline: {kind} sampler, {'from the starting points of loire size' if starts else 'from a random start'}, "
           f"{trials} trials on {jobs} workers", flush=True)
     result, _ = search.study.run_study(trials, jobs, seed, None, folder, verified=0, rounds=1, kind=kind, starts=starts,
                                    screening=None)

@@ -55,7 +55,9 @@ def size(arguments):
     command = " ".join(["loire size", *(argv_of(arguments))])
     path = search.study.write_sizing(study, chosen, arguments.out, command)
     screening = search.margins.write_screening(study, Path(arguments.out).with_name("screening.toml"), command)
-    print(f"size: trial {chosen.number} written to {path}, and the errors its verified runs saw to {screening}")
+    table = search.study.write_trials(study, Path(arguments.out).with_name("trials.csv"), command, arguments.limits)
+    print(f"size: trial {chosen.number} written to {path}, the errors its verified runs saw to {screening}, and "
+          f"every trial to {table}")
 
 
 def argv_of(arguments):

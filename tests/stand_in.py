@@ -10,7 +10,8 @@ from loire.sizing import SIZING, load
 
 
 def evaluate(sizing, folder, margins, limits, guard):
-    """Figures made up from the sizing: the current follows Rptat, S21 the spiral, and Cin above 7.5 pF fails s21."""
+    """Figures made up from the sizing: the current follows Rptat, S21 the spiral, and Cin above 7.5 pF fails s21.
+    The hand IIP3 of 1 dBm passes the screen at every corner."""
     record = search.stages.Record()
     current = 24.6 / sizing.rptat.l_um
     record.figures.update(supply_current_ma=current, mc_supply_current_ma=current, hot_cold_current_ma_low=current,
@@ -24,6 +25,7 @@ def evaluate(sizing, folder, margins, limits, guard):
     record.figures.update(s21_min_db=13.0 + sizing.spiral.d_um / 100, nf_max_db=1.3, s11_max_db=-14.0, mu_min=1.01,
                           s22_max_db=-12.0, bypass_s21_min_db=-4.0, iip3_min_dbm=-1.0, icp1db_dbm=-15.0,
                           vce_peak_v=1.4 + sizing.spiral.d_um / 200)
+    record.hand_iip3 = {corner.name: 1.0 for corner in spec.corners(limits)}
     record.simulations = {1: 65, 2: 15, 3: 0}
     record.passed = 3
     return record

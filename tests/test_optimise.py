@@ -22,25 +22,63 @@ PYTHON = sys.executable
 # Ranking and choice
 
 
-def test_largest_shortfall_scales_each_row_by_its_limit():
-    print("optimise: shortfalls in V, dBm and mA, in both orders")
+def test_summed_shortfall_scales_each_row_by_its_limit():
+    print("optimise: shortfalls in V, dBm and mA summed, in both orders")
     vce = Row("vce_peak_v", 1.6, False, 1.6, "vce_peak", 3)
     icp = Row("icp1db_dbm", -14.0, True, 1.0, "icp1db", 3)
     hot = Row("hot_ma", 4.0, False, 4.0, "hot_max", 1)
 
-    # 0.16 V over 1.6 V is 0.10, against 0.30 dB
+    # 0.16 V over 1.6 V is 0.10, 0.30 dB is 0.30, and 0.1 mA over 4 mA is 0.025
     figures = {"vce_peak_v": 1.76, "icp1db_dbm": -14.3, "hot_ma": 4.1}
-    assert search.stages.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.3, "icp1db"))
-    assert search.stages.largest_shortfall(figures, (hot, icp, vce)) == pytest.approx((0.3, "icp1db"))
+    for order in ((vce, icp, hot), (hot, icp, vce)):
+        total, missed = search.stages.summed_shortfall(figures, order)
+        assert total == pytest.approx(0.425) and missed == ["icp1db", "vce_peak", "hot_max"]
 
-    # 0.64 V over 1.6 V is 0.40, against the same 0.30 dB
+    # 0.64 V over 1.6 V is 0.40, now ahead of the same 0.30 dB
     figures["vce_peak_v"] = 2.24
-    assert search.stages.largest_shortfall(figures, (vce, icp, hot)) == pytest.approx((0.4, "vce_peak"))
-    assert search.stages.largest_shortfall(figures, (icp, hot, vce)) == pytest.approx((0.4, "vce_peak"))
+    for order in ((vce, icp, hot), (icp, hot, vce)):
+        total, missed = search.stages.summed_shortfall(figures, order)
+        assert total == pytest.approx(0.725) and missed == ["vce_peak", "icp1db", "hot_max"]
 
     # A met row and a missing figure give no shortfall
-    assert search.stages.largest_shortfall({"vce_peak_v": 1.5}, (vce, icp)) == (0.0, "vce_peak")
-    assert search.stages.largest_shortfall({}, (vce, icp)) == (0.0, "")
+    assert search.stages.summed_shortfall({"vce_peak_v": 1.5}, (vce, icp)) == (0.0, [])
+    assert search.stages.summed_shortfall({}, (vce, icp)) == (0.0, [])
+
+
+def test_out_of_reach_rows_leave_the_sum():
+    print("optimise: vce_peak recorded as out of reach leaves the sum; both ends of a two-sided row go together")
+    vce = Row("vce_peak_v", 1.6, False, 1.6, "vce_peak", 3)
+    hot = Row("hot_ma", 4.0, False, 4.0, "supply_current_temperature_max", 1)
+    cold = Row("cold_ma", 2.0, True, 2.0, "supply_current_temperature_min", 1)
+    figures = {"vce_peak_v": 2.232, "hot_ma": 4.14, "cold_ma": 1.9}
+    total, missed = search.stages.summed_shortfall(figures, (vce, hot, cold), ("vce_peak",))
+    assert total == pytest.approx(0.035 + 0.05) and missed == ["supply_current_temperature_min",
+                                                               "supply_current_temperature_max"]
+    total, missed = search.stages.summed_shortfall(figures, (vce, hot, cold), ("supply_current_temperature",))
+    assert total == pytest.approx(0.395) and missed == ["vce_peak"]
+
+
+def test_pending_list_records_rows_out_of_reach(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("lna:spec:s21                 the top cell is not laid out yet\n"
+                    "loire:stretch:vce_peak       out of reach: 2.23 V at best, three attempts in doc/stretch_rows.md\n"
+                    "loire:stretch:icp1db         missed: -14.2 dBm\n")
+    assert search.stages.out_of_reach(path) == ("vce_peak",)
+    path.write_text("loire:stretch:vce_peak       missed: 2.23 V\n")
+    assert search.stages.out_of_reach(path) == ()
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "can't read the pending list"),
+    ("loire:stretch:vce_peak\n", "gives no reason"),
+    ("loire:stretch:nokit_row    out of reach: three attempts\n", "not a stretch row"),
+])
+def test_pending_list_refused(tmp_path, text, reason):
+    path = tmp_path / "pending"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SearchError, match=reason):
+        search.stages.out_of_reach(path)
 
 
 def test_rows_scale_by_the_limit_file():
@@ -56,9 +94,11 @@ def test_two_sided_rows_judge_their_own_end():
     print("optimise: the temperature row's highest current counts against its 4 mA, its lowest against 2 mA")
     _, stretch = search.stages.rows()
     figures = {"hot_cold_current_ma_low": 2.23, "hot_cold_current_ma_high": 4.14}
-    assert search.stages.largest_shortfall(figures, stretch) == pytest.approx((0.035, "supply_current_temperature_max"))
+    total, missed = search.stages.summed_shortfall(figures, stretch)
+    assert total == pytest.approx(0.035) and missed == ["supply_current_temperature_max"]
     figures = {"hot_cold_current_ma_low": 1.9, "hot_cold_current_ma_high": 3.9}
-    assert search.stages.largest_shortfall(figures, stretch) == pytest.approx((0.05, "supply_current_temperature_min"))
+    total, missed = search.stages.summed_shortfall(figures, stretch)
+    assert total == pytest.approx(0.05) and missed == ["supply_current_temperature_min"]
 
     # A trial's dc stage records both ends of the supply current and its binding rows judge each
     record = search.stages.evaluate(load(SIZING), None, {}, runner=CountingRunner(4.01))
@@ -91,6 +131,181 @@ def test_choice_takes_the_larger_design_when_the_smaller_is_past_the_tolerance()
 def test_pareto_front_drops_beaten_points():
     points = [(1.0, 3.0), (2.0, 2.0), (2.5, 2.5), (3.0, 1.0), (3.0, 1.0)]
     assert search.study.pareto_front(points) == [0, 1, 3, 4]
+
+
+# Trial 132 of the committed study: vce_peak 0.395 and the hot current 0.036 short; trial 186: vce_peak 0.331
+# and the cold current 0.075 short
+TRIAL_132 = (49472.0, {"vce_peak": 0.395, "supply_current_temperature_max": 0.036, "supply_current_temperature_min": 0.0})
+TRIAL_186 = (52081.0, {"vce_peak": 0.331, "supply_current_temperature_max": 0.0, "supply_current_temperature_min": 0.075})
+
+
+def _choice(designs, unreached=()):
+    """The index that ranked() chooses among (area, shortfall by row) designs."""
+    measured = [{name: value for name, value in found.items() if name not in unreached} for _, found in designs]
+    points = [(area, sum(found.values())) for (area, _), found in zip(designs, measured)]
+    return search.study.ranked(points, measured)[0]
+
+
+@pytest.mark.parametrize("area", [49472.0, 49480.0, 49600.0])
+def test_choice_takes_the_design_that_meets_the_hot_current_row(area):
+    print(f"optimise: trial 132's figures against a design of {area:.0f} um2 that meets the hot-current row")
+    meets = (area, {"vce_peak": 0.395, "supply_current_temperature_max": 0.0, "supply_current_temperature_min": 0.0})
+    assert _choice([TRIAL_132, meets]) == 1
+    assert _choice([meets, TRIAL_132]) == 0
+    assert _choice([TRIAL_132, meets], ("vce_peak",)) == 1
+    assert _choice([meets, TRIAL_132], ("vce_peak",)) == 0
+
+
+def test_tolerance_never_takes_a_design_that_misses_a_row_the_best_meets():
+    print("optimise: a design 0.04 short on the hot current is not taken on area inside the 0.1 tolerance")
+    best = (52000.0, {"vce_peak": 0.30, "supply_current_temperature_max": 0.0})
+    small = (40000.0, {"vce_peak": 0.30, "supply_current_temperature_max": 0.04})
+    within = (45000.0, {"vce_peak": 0.32, "supply_current_temperature_max": 0.0})
+    assert _choice([best, small, within]) == 2
+    assert _choice([within, small, best]) == 0
+
+    # A row the best has not measured counts against no one
+    unmeasured = (41000.0, {"vce_peak": 0.31})
+    assert _choice([best, small, unmeasured]) == 2
+    assert _choice([unmeasured, small, best]) == 0
+
+
+def test_choice_with_a_row_out_of_reach():
+    print("optimise: trials 132 and 186 with vce_peak out of reach, and with it counted, in both orders")
+    # Counted, 186 sums 0.406 against 0.431 and meets the hot end that 132 misses
+    assert _choice([TRIAL_132, TRIAL_186]) == 1
+    assert _choice([TRIAL_186, TRIAL_132]) == 0
+
+    # Out of reach, 132 sums 0.036 against 0.075 and meets the cold end that 186 misses
+    assert _choice([TRIAL_132, TRIAL_186], ("vce_peak",)) == 0
+    assert _choice([TRIAL_186, TRIAL_132], ("vce_peak",)) == 1
+
+
+@pytest.mark.parametrize("first, second", [(0.20, 0.26), (0.26, 0.20)])
+def test_unequal_sums_choose_by_tolerance_in_both_orders(first, second):
+    print(f"optimise: sums {first} and {second} of rows both designs miss")
+    smaller = (1000.0, {"icp1db": first / 2, "s22": first / 2})
+    larger = (1500.0, {"icp1db": second / 2, "s22": second / 2})
+    chosen = _choice([smaller, larger])
+    assert chosen == (0 if first <= second + search.study.SHORTFALL_TOLERANCE else 1)
+    assert _choice([larger, smaller]) == 1 - chosen
+
+    # Past the tolerance the smaller design with the larger sum loses
+    far = (1000.0, {"icp1db": second + 0.2})
+    assert _choice([far, larger]) == 1 and _choice([larger, far]) == 0
+
+
+# Centred reference
+
+
+@pytest.mark.parametrize("currents", [(2.23, 3.1, 4.14), (4.14, 3.1, 2.23)])
+def test_centring_puts_both_ends_at_equal_scaled_margins(currents):
+    print(f"optimise: currents {currents} mA centred in the 2.0 to 4.0 mA row")
+    scale = search.stages.centring_scale(currents)
+
+    # By hand: (2.23 s - 2) / 2 = (4 - 4.14 s) / 4, so s = 2 / (2.23 / 2 + 4.14 / 4) = 0.93023
+    assert scale == pytest.approx(2 / (2.23 / 2 + 4.14 / 4), rel=1e-12)
+    assert scale == pytest.approx(0.93023, abs=1e-5)
+    assert (2.23 * scale - 2) / 2 == pytest.approx((4 - 4.14 * scale) / 4)
+
+
+@pytest.mark.parametrize("currents", [(), (2.2, float("nan")), (2.2, 0.0), (2.2, -1.0)])
+def test_centring_refuses_currents_it_cannot_scale(currents):
+    with pytest.raises(SearchError, match="can't be centred"):
+        search.stages.centring_scale(currents)
+
+
+@pytest.mark.parametrize("currents, scale", [
+    ((2.23, 4.14), 0.995 * 4.0 / 4.14),    # the hot end outside
+    ((4.14, 2.23), 0.995 * 4.0 / 4.14),
+    ((1.9, 3.5), 1.005 * 2.0 / 1.9),       # the cold end outside
+    ((2.02, 3.97), 1.0),                   # both inside with the spare
+    ((2.0, 3.9), 1.005 * 2.0 / 2.0),       # the cold end just past its spare
+    ((2.02, 3.99), 0.995 * 4.0 / 3.99),    # the hot end just past its spare
+    ((1.9, 4.1), None),                    # wider than the row
+])
+def test_edge_scale_is_the_least_move_inside_the_row(currents, scale):
+    found = search.stages.edge_scale(currents)
+    print(f"optimise: currents {currents} mA, edge scale {found}")
+    assert found == (None if scale is None else pytest.approx(scale, rel=1e-12))
+
+
+def _fake_currents(exponent, at_base):
+    """Currents by extreme that follow Rptat^-exponent from at_base on the committed sizing."""
+    ohms = search.stages.rptat_ohms(load(SIZING))
+
+    def measure(sizing, name):
+        factor = (ohms / search.stages.rptat_ohms(sizing)) ** exponent
+        return {extreme: value * factor for extreme, value in at_base.items()}
+    return measure
+
+
+@pytest.mark.parametrize("exponent", [1.0, 0.94])
+def test_centred_starts_place_rptat_by_the_measured_exponent(exponent):
+    print(f"optimise: centred and edge starts of the committed sizing when I ~ R^-{exponent}")
+    base = load(SIZING)
+    at_base = {"fast_cap_high_85C_1.26V": 4.14, "slow_cap_low_-20C_1.14V": 2.23, "typical_27C_1.2V": 3.0}
+    measure = _fake_currents(exponent, at_base)
+    before, starts = search.space.centred_starts(base, None, 1, measure=measure)
+    assert before == at_base and [name for name, _, _ in starts] == ["centred", "edge"]
+    for name, params, (low, high) in starts:
+        found = measure(search.space.sizing_of(params, base), name)
+        print(f"optimise: {name} Rptat {params['rptat.l_um']} um, {min(found.values()):.4f} to "
+              f"{max(found.values()):.4f} mA, expected {low:.4f} to {high:.4f} mA")
+        assert min(found.values()) == pytest.approx(low, rel=2e-3) and max(found.values()) == pytest.approx(high, rel=2e-3)
+    (_, centred, (low, high)), (_, edge, (_, edge_high)) = starts
+    assert (low - 2.0) / 2.0 == pytest.approx((4.0 - high) / 4.0)
+    assert edge_high == pytest.approx(0.995 * 4.0)
+
+    # By hand at I ~ 1/R: rppd of 1 um at 8.2 um is 260 x 8.2 / 1.006 + 70 = 2189.3 ohm; over 0.93023 it is
+    # 2353.5 ohm, which is (2353.5 - 70) x 1.006 / 260 = 8.835 um
+    if exponent == 1.0:
+        assert centred["rptat.l_um"] == pytest.approx(8.835, abs=0.005)
+    assert {name: value for name, value in centred.items() if name != "rptat.l_um"} == \
+        {name: value for name, value in search.space.params_of(base).items() if name != "rptat.l_um"}
+
+
+def test_centred_starts_leave_out_an_edge_that_is_not_needed():
+    base = load(SIZING)
+    _, starts = search.space.centred_starts(base, None, 1, measure=_fake_currents(1.0, {"a": 2.1, "b": 3.9}))
+    assert [name for name, _, _ in starts] == ["centred"]
+
+
+def test_centred_starts_refuse_a_current_that_does_not_follow_rptat():
+    base = load(SIZING)
+    with pytest.raises(SearchError, match="not near 1/Rptat"):
+        search.space.centred_starts(base, None, 1, measure=lambda sizing, name: {"a": 2.23, "b": 4.14})
+
+
+def test_extreme_currents_refuse_a_run_without_a_figure():
+    with pytest.raises(SearchError, match="fast_cap_high_85C_1.26V gave no supply current: SimulationError"):
+        search.stages.supply_currents({"typical_27C_1.2V": {"supply_current_ma": 3.0},
+                                       "fast_cap_high_85C_1.26V": {"error": "SimulationError: timestep too small"}})
+    with pytest.raises(SearchError, match="no dc run"):
+        search.stages.supply_currents({})
+
+
+def test_centred_current_against_a_second_simulation(tmp_path):
+    print("optimise: the centred start's highest current, expected from two dc passes, against its own dc run")
+    base = load(SIZING)
+    limits = spec.read(spec.LIMITS)
+    corner = next(extreme for extreme in search.stages.extremes(spec.corner("fast_cap_high", limits), limits)
+                  if extreme.temp == 85 and extreme.vdd == 1.26)
+
+    def measure(sizing, name):
+        folder = search.stages.corners.build_fresh(sizing, tmp_path / name, "Sizing of a centring test")
+        return search.stages.supply_currents({corner.name: search.stages._dc_run((folder, corner))[1]})
+
+    # The hot extreme alone, with a cold end 1.86 times lower as the committed sizing shows
+    def measured(sizing, name):
+        found = measure(sizing, name)
+        return {**found, "cold": found[corner.name] / 1.86}
+
+    _, starts = search.space.centred_starts(base, None, 1, measure=measured)
+    _, params, (_, high) = starts[0]
+    found = measure(search.space.sizing_of(params, base), "centred")[corner.name]
+    print(f"optimise: Rptat {params['rptat.l_um']} um, {found:.4f} mA, expected {high:.4f} mA")
+    assert found == pytest.approx(high, rel=2e-3)
 
 
 # Margins
@@ -310,6 +525,29 @@ def test_study_of_another_seed_is_refused(tmp_path):
     stand_in.run(url, tmp_path / "work", 2)
     with pytest.raises(SearchError, match="seed"):
         stand_in.run(url, tmp_path / "work", 2, seed=5)
+
+
+def test_trial_table_gives_the_choice_of_the_study(tmp_path):
+    print("optimise: the trial table of a stand-in study chooses what the study chooses")
+    study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 6)
+    path = search.study.write_trials(study, tmp_path / "trials.csv", "test")
+    table, unreached = search.study.read_trials(path)
+    assert len(table) == 6 and unreached == ()
+    assert search.study.choice_of_table(table) == search.study.choose(study).number
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (lambda text: text.replace("out of reach: none.", "nothing"), "does not name its out-of-reach rows"),
+    (lambda text: text.rstrip("\n") + ",1,2\n", "does not have the header's columns"),
+    (lambda text: "\n".join(line if not line.startswith("0,") else line.replace("0,", "0,garbled", 1)
+                            for line in text.splitlines()), "garbled figure"),
+])
+def test_trial_table_refused(tmp_path, edit, reason):
+    study = stand_in.run(f"sqlite:///{tmp_path / 'study.db'}", tmp_path / "work", 2)
+    path = search.study.write_trials(study, tmp_path / "trials.csv", "test")
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(SearchError, match=reason):
+        search.study.choice_of_table(search.study.read_trials(path)[0])
 
 
 # Refusals of the command

@@ -2,12 +2,13 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import optuna
 
 from .. import devices, equations, spec, spiral
 from ..sizing import SizingError
-from . import SearchError
+from . import SearchError, stages
 
 # Emitters of Q1 for one of Qref, so both run at the same current density
 MIRROR_AREA = 8
@@ -188,3 +189,35 @@ def hand_start(base, match, folder, limits=spec.LIMITS):
         variable = BY_NAME[f"{section}.{key}"]
         params[variable.name] = min(variable.high, max(variable.low, value))
     return params
+
+
+def centred_starts(base, folder, jobs, limits=spec.LIMITS, measure=None):
+    """Starting points with Rptat moved so that the supply current at every temperature and supply extreme
+    fits the supply_current_temperature row: centred, with its two ends at equal scaled margins, and at
+    the edge, the least move that brings both ends inside with stages.EDGE_SPARE to spare (left out
+    when the base's current already fits or cannot be made to).
+
+    measure(sizing, name) gives a sizing's currents by extreme; by default the dc runs in folder/name.
+    A first guess with I ~ 1/R is measured too, and the exponent it shows places both starts. Returns
+    the base's currents and the starts as (name, searched values, expected lowest and highest current)."""
+    if measure is None:
+        def measure(sizing, name):
+            return stages.extreme_currents(sizing, Path(folder) / name, jobs, limits)
+    before = measure(base, "base")
+    scale = stages.centring_scale(before.values(), limits)
+    guess = base.changed({("rptat", "l_um"): _four_digits(stages.scaled_rptat_um(base, scale))})
+    after = measure(guess, "guess")
+    exponent = stages.current_exponent(before.values(), after.values(), stages.rptat_ohms(base),
+                                       stages.rptat_ohms(guess))
+    low, high = min(before.values()), max(before.values())
+    scales = [("centred", scale), ("edge", stages.edge_scale(before.values(), limits))]
+    starts = []
+    variable = BY_NAME["rptat.l_um"]
+    for name, factor in scales:
+        if factor is None or factor == 1.0:
+            continue
+        params = params_of(base)
+        length = _four_digits(stages.scaled_rptat_um(base, factor, exponent))
+        params[variable.name] = min(variable.high, max(variable.low, length))
+        starts.append((name, params, (low * factor, high * factor)))
+    return before, starts

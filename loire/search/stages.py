@@ -6,7 +6,7 @@ import multiprocessing
 import shutil
 from pathlib import Path
 
-from .. import ROOT, benches, compression, corners, couplings, equations, measure, schematic, simulate, spec
+from .. import ROOT, benches, compression, corners, couplings, devices, equations, measure, schematic, simulate, spec
 from .. import bypass_runs
 from . import SearchError
 from .margins import screened_iip3, worst
@@ -72,12 +72,55 @@ def rows(limits=spec.LIMITS):
     return binding, stretch
 
 
-def largest_shortfall(figures, stretch):
-    """The largest scaled shortfall over the stretch rows that figures hold, and its row."""
-    found = [(row.shortfall(figures[row.figure]), row.name) for row in stretch if row.figure in figures]
-    if not found:
-        return 0.0, ""
-    return max(found, key=lambda pair: pair[0])
+def shortfalls(figures, stretch, out_of_reach=()):
+    """Scaled shortfall of every stretch row that figures hold, by row name, leaving out the rows recorded
+    as out of reach (named as in the limits file, so both ends of a two-sided row go together)."""
+    return {row.name: row.shortfall(figures[row.figure]) for row in stretch
+            if row.figure in figures and spec_name(row.name) not in out_of_reach}
+
+
+def summed_shortfall(figures, stretch, out_of_reach=()):
+    """The sum of the scaled stretch shortfalls, and the rows that miss, largest first."""
+    found = shortfalls(figures, stretch, out_of_reach)
+    missed = sorted((name for name, value in found.items() if value > 0), key=lambda name: (-found[name], name))
+    return sum(found.values()), missed
+
+
+def spec_name(name):
+    """The limits file's name of a search row: a two-sided row's end loses its suffix."""
+    for end in ("_min", "_max"):
+        if name.endswith(end):
+            return name[:-len(end)]
+    return name
+
+
+PENDING = ROOT / "signoff/pending"
+OUT_OF_REACH = "out of reach"
+
+
+def out_of_reach(path=PENDING, limits=spec.LIMITS):
+    """Stretch rows that the pending list records as out of reach: rows loire:stretch:NAME whose reason
+    begins with "out of reach"."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SearchError(f"can't read the pending list {path}: {error}") from None
+    _, stretch = rows(limits)
+    names = {spec_name(row.name) for row in stretch}
+    found = []
+    for number, line in enumerate(lines, 1):
+        words = line.split(None, 1)
+        if not words or line.startswith("#") or not words[0].startswith("loire:stretch:"):
+            continue
+        name = words[0].split(":", 2)[2]
+        if len(words) < 2:
+            raise SearchError(f"{path}:{number}: {words[0]} gives no reason")
+        if not words[1].lower().startswith(OUT_OF_REACH):
+            continue
+        if name not in names:
+            raise SearchError(f"{path}:{number}: {name} is not a stretch row of {limits}")
+        found.append(name)
+    return tuple(found)
 
 
 # Trial stages
@@ -176,6 +219,104 @@ def stage_dc(sizing, run, record, binding, limits):
     extreme = [run(1, "dc", corner)["supply_current_ma"] for each in nominal for corner in extremes(each, limits)]
     record.figures.update(hot_cold_current_ma_low=min(extreme), hot_cold_current_ma_high=max(extreme))
     return True
+
+
+# Centred reference
+
+
+def _dc_run(job):
+    folder, corner = job
+    where = Path(folder) / "run" / f"dc_{corner.name}"
+    try:
+        return corner.name, simulate.block(Path(folder) / "benches/dc.sp", corner, where,
+                                           netlist_folder=Path(folder) / "netlist")
+    except simulate.SimulationError as error:
+        return corner.name, {"error": f"SimulationError: {error}"}
+    finally:
+        shutil.rmtree(where, ignore_errors=True)
+
+
+def extreme_currents(sizing, folder, jobs, limits=spec.LIMITS):
+    """Supply current of the sizing at every corner's temperature and supply extremes, by extreme."""
+    folder = corners.build_fresh(sizing, folder, "Sizing of the search's centred start")
+    tasks = [(folder, corner) for each in spec.corners(limits) for corner in extremes(each, limits)]
+    with multiprocessing.get_context("spawn").Pool(jobs) as pool:
+        found = dict(pool.map(_dc_run, tasks))
+    shutil.rmtree(folder / "run", ignore_errors=True)
+    return supply_currents(found)
+
+
+def supply_currents(found):
+    """The supply current of each dc run's figures, refused where a run gave none."""
+    currents = {}
+    for name, figures in found.items():
+        if "supply_current_ma" not in figures:
+            raise SearchError(f"dc at {name} gave no supply current: {figures.get('error', 'nothing printed')}")
+        currents[name] = figures["supply_current_ma"]
+    if not currents:
+        raise SearchError("no dc run gave a supply current")
+    return currents
+
+
+def _temperature_ends(limits):
+    _, stretch = rows(limits)
+    ends = {row.least: row.bound for row in stretch if spec_name(row.name) == "supply_current_temperature"}
+    return ends[True], ends[False]
+
+
+def _range_of(currents):
+    values = list(currents)
+    if not values or not all(math.isfinite(value) and value > 0 for value in values):
+        raise SearchError(f"currents {values} can't be centred")
+    return min(values), max(values)
+
+
+def centring_scale(currents, limits=spec.LIMITS):
+    """The factor on the reference current that puts the lowest and the highest of currents at equal scaled
+    margins from the ends of the supply_current_temperature row."""
+    minimum, maximum = _temperature_ends(limits)
+    low, high = _range_of(currents)
+    return 2 / (low / minimum + high / maximum)
+
+
+# Share of its end that the edge start keeps inside the row
+EDGE_SPARE = 0.005
+
+
+def edge_scale(currents, limits=spec.LIMITS, spare=EDGE_SPARE):
+    """The factor nearest 1 that brings both ends of currents inside the supply_current_temperature row with
+    spare to each end: 1 when they are inside, None when their spread is wider than the row."""
+    minimum, maximum = _temperature_ends(limits)
+    low, high = _range_of(currents)
+    floor, ceiling = minimum * (1 + spare), maximum * (1 - spare)
+    if high / low > ceiling / floor:
+        return None
+    if low >= floor and high <= ceiling:
+        return 1.0
+    return ceiling / high if high > ceiling else floor / low
+
+
+def rptat_ohms(sizing):
+    return devices.rppd_ohms(sizing.rptat.w_um, sizing.rptat.l_um)
+
+
+def current_exponent(before, after, ohms_before, ohms_after):
+    """k of I ~ R^-k from the highest currents at two values of Rptat; 1 when Rptat did not move.
+
+    The PTAT current is the pair's delta-Vbe over Rptat, so k is near 1; the base currents and the
+    contacts' own temperature coefficient take it a little under."""
+    if abs(math.log(ohms_after / ohms_before)) < 1e-9:
+        return 1.0
+    exponent = math.log(max(after) / max(before)) / math.log(ohms_before / ohms_after)
+    if not 0.5 < exponent < 1.5:
+        raise SearchError(f"the current moved as Rptat^-{exponent:.3g} between {ohms_before:.1f} and "
+                          f"{ohms_after:.1f} ohm, not near 1/Rptat")
+    return exponent
+
+
+def scaled_rptat_um(sizing, scale, exponent=1.0):
+    """Rptat's length, at its width, that scales the reference current by scale when I ~ R^-exponent."""
+    return devices.rppd_length_um(rptat_ohms(sizing) * scale ** (-1 / exponent), sizing.rptat.w_um)
 
 
 def _holds(record, binding, stage, values):

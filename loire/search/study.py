@@ -1,5 +1,6 @@
 """Optuna study of the LNA sizing."""
 
+import csv
 import math
 import multiprocessing
 import tempfile
@@ -14,8 +15,9 @@ from ..sizing import HAND, SIZING, dump, load, load_hand
 from . import SearchError
 from .margins import (ESTIMATES, FIRST_MARGIN_DB, SCREENING, SCREENING_TABLES, corrected, iip3_deficit,
                       read_screening, screened, seen_errors, updated_margins)
-from .space import BY_NAME, VARIABLES, hand_start, inside, params_of, sizing_of
-from .stages import Record, binding_error, evaluate, extremes, judge_verified, largest_shortfall, rows, samples, verify
+from .space import BY_NAME, VARIABLES, centred_starts, hand_start, inside, params_of, sizing_of
+from .stages import (PENDING, Record, binding_error, evaluate, extremes, judge_verified, out_of_reach, rows,
+                     samples, shortfalls, spec_name, summed_shortfall, verify)
 
 OUT = ROOT / "build/size"
 STUDY = "lna"
@@ -45,16 +47,27 @@ def pareto_front(points):
     return front
 
 
-def ranked(points, tolerance=SHORTFALL_TOLERANCE):
-    """Indices of the front within tolerance of its best shortfall, smallest area first, then the rest of the
-    front by shortfall. The first is the chosen design."""
+def ranked(points, measured=None, tolerance=SHORTFALL_TOLERANCE):
+    """Indices of the front in the order of choice; the first is the chosen design.
+
+    points holds (area, summed shortfall), and measured each point's scaled shortfall by stretch row for
+    the rows it has measured. The front's best is its point of least shortfall (then least area). A point
+    that misses a row which the best meets is never chosen while the best stands, so those come last; a
+    row a point has not measured does not count against it. The others within tolerance of the best
+    shortfall come first, smallest area first, then the rest by shortfall."""
     if not points:
         return []
+    measured = measured if measured is not None else [{} for _ in points]
     front = pareto_front(points)
-    best = min(points[index][1] for index in front)
-    near = sorted((index for index in front if points[index][1] <= best + tolerance), key=lambda index: points[index])
-    rest = sorted((index for index in front if index not in near), key=lambda index: (points[index][1], points[index][0]))
-    return near + rest
+    best = min(front, key=lambda index: (points[index][1], points[index][0]))
+    met = {name for name, value in measured[best].items() if value <= 0}
+    eligible = [index for index in front if not any(measured[index].get(name, 0) > 0 for name in met)]
+    near = sorted((index for index in eligible if points[index][1] <= points[best][1] + tolerance),
+                  key=lambda index: points[index])
+    by_shortfall = lambda index: (points[index][1], points[index][0])  # noqa: E731
+    rest = sorted((index for index in eligible if index not in near), key=by_shortfall)
+    barred = sorted((index for index in front if index not in eligible), key=by_shortfall)
+    return near + rest + barred
 
 
 # Sampler
@@ -166,7 +179,7 @@ def _jsonable(values):
 
 
 def objective(trial, folder, limits, evaluator=None):
-    """One trial: its sizing through the stages; area and the largest scaled stretch shortfall."""
+    """One trial: its sizing through the stages; area and the summed scaled stretch shortfall."""
     from .. import area
 
     study = trial.study
@@ -184,7 +197,7 @@ def objective(trial, folder, limits, evaluator=None):
         record.figures.update(corrected(record.corners, study.user_attrs.get("corrections", {})))
 
     binding, stretch = rows(limits)
-    shortfall, short_row = largest_shortfall(record.figures, stretch)
+    shortfall, missed = summed_shortfall(record.figures, stretch, study.user_attrs.get("out_of_reach", ()))
     if record.passed == 3:
         violation = -min(row.margin(record.figures[row.figure]) for row in binding if row.figure in record.figures)
         violation = min(violation, 0.0)
@@ -201,7 +214,7 @@ def objective(trial, folder, limits, evaluator=None):
     trial.set_user_attr("corners", {name: _jsonable(values) for name, values in record.corners.items()})
     trial.set_user_attr("hand_iip3", record.hand_iip3)
     trial.set_user_attr("simulations", {str(stage): count for stage, count in record.simulations.items()})
-    trial.set_user_attr("shortfall_row", short_row)
+    trial.set_user_attr("missed_rows", missed)
     trial.set_user_attr("violation", violation)
 
     # Report progress with the best feasible area so far
@@ -209,8 +222,9 @@ def objective(trial, folder, limits, evaluator=None):
             if _feasible(other)]
     best = min([other.user_attrs["area_um2"] for other in done] + ([size] if violation <= 0 else []), default=None)
     reached = f"passed stage {record.passed}" + (f", failed {record.failed_row}" if record.passed < 3 else "")
-    print(f"size: trial {trial.number} {reached}, area {size:.0f} um2, shortfall {shortfall:.3f}"
-          f"{f' ({short_row})' if short_row else ''}; best feasible area "
+    rows_missed = f" ({', '.join(missed)})" if missed else ""
+    print(f"size: trial {trial.number} {reached}, area {size:.0f} um2, shortfall {shortfall:.3f}{rows_missed}; "
+          f"best feasible area "
           f"{'none yet' if best is None else f'{best:.0f} um2'}", flush=True)
     return size, shortfall
 
@@ -230,8 +244,9 @@ def finished(study):
     return len(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)))
 
 
-def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherited=None):
-    """Create the study or load it to resume; a study of another sampler or seed is refused.
+def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherited=None, unreached=()):
+    """Create the study or load it to resume; a study of another sampler or seed is refused. unreached names
+    the stretch rows that the shortfall leaves out, kept with the study.
 
     A killed run leaves its trials RUNNING. On its own default file no other worker can hold them,
     so they are failed at once, and those that had drawn all their values are enqueued again. A
@@ -250,6 +265,7 @@ def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherite
                                             if figure})
         study.set_user_attr("s21_guard", 0.0)
         study.set_user_attr("verified", {})
+        study.set_user_attr("out_of_reach", list(unreached))
         for params in starts:
             study.enqueue_trial(params)
     elif (study.user_attrs.get("sampler"), study.user_attrs.get("seed")) != (kind, seed):
@@ -294,7 +310,7 @@ def merged_figures(trial, verified, corrections=None):
 
 
 def candidates(study, limits=spec.LIMITS):
-    """Trials that may be chosen, their (area, shortfall) points and the front's order of choice."""
+    """Trials that may be chosen, their (area, summed shortfall) points and the front's order of choice."""
     verified = study.user_attrs.get("verified", {})
     margins = study.user_attrs.get("margins", {})
     corrections = study.user_attrs.get("corrections", {})
@@ -308,9 +324,10 @@ def candidates(study, limits=spec.LIMITS):
         if entry is None and not screened(trial, margins, limits):
             continue
         chosen.append(trial)
-    points = [(trial.user_attrs["area_um2"],
-               largest_shortfall(merged_figures(trial, verified, corrections), stretch)[0]) for trial in chosen]
-    return chosen, points, ranked(points)
+    unreached = study.user_attrs.get("out_of_reach", ())
+    measured = [shortfalls(merged_figures(trial, verified, corrections), stretch, unreached) for trial in chosen]
+    points = [(trial.user_attrs["area_um2"], sum(found.values())) for trial, found in zip(chosen, measured)]
+    return chosen, points, ranked(points, measured)
 
 
 def nearest_misses(study, verified, limits=spec.LIMITS):
@@ -451,12 +468,16 @@ def report(study, chosen, limits=spec.LIMITS):
                                                              f"{FIRST_MARGIN_DB:g} dB at every corner (nothing verified)")]
     trials, points, order = candidates(study, limits)
     front = pareto_front(points)
-    lines += ["", "| Trial | Area (um2) | Largest scaled shortfall | Row | Verified |", "| --- | --- | --- | --- | --- |"]
+    unreached = study.user_attrs.get("out_of_reach", ())
+    lines += ["", "Stretch rows recorded as out of reach, left out of the shortfall: " + (", ".join(unreached) or "none"),
+              "", "| Trial | Area (um2) | Summed scaled shortfall | Rows missed | Order of choice | Verified |",
+              "| --- | --- | --- | --- | --- | --- |"]
     for index in sorted(front, key=lambda index: points[index]):
         trial = trials[index]
-        _, row = largest_shortfall(merged_figures(trial, verified, corrections), stretch)
+        _, missed = summed_shortfall(merged_figures(trial, verified, corrections), stretch, unreached)
         mark = "yes" if str(trial.number) in verified else "no"
-        lines.append(f"| {trial.number} | {points[index][0]:.0f} | {points[index][1]:.3f} | {row or 'none'} | {mark} |")
+        lines.append(f"| {trial.number} | {points[index][0]:.0f} | {points[index][1]:.3f} | {', '.join(missed) or 'none'} | "
+                     f"{order.index(index) + 1} | {mark} |")
     if chosen is None:
         lines += ["", "No trial holds every binding row."]
         return "\n".join(lines) + "\n"
@@ -493,7 +514,8 @@ def report(study, chosen, limits=spec.LIMITS):
         margin, best = max(values, key=lambda pair: (pair[0], -pair[1].number))
         best_figures = merged_figures(best, verified, corrections)
         against = moved_against(best_figures, figures, binding, stretch)
-        lines.append(f"Stretch row {row.name} is missed by the chosen design at {figures[row.figure]:.3f}. Its best "
+        recorded = " It is recorded as out of reach." if spec_name(row.name) in unreached else ""
+        lines.append(f"Stretch row {row.name} is missed by the chosen design at {figures[row.figure]:.3f}.{recorded} Its best "
                      f"figure on a feasible trial is {best_figures[row.figure]:.3f} (trial {best.number}, area "
                      f"{best.user_attrs['area_um2']:.0f} um2), where these rows moved against it: "
                      f"{', '.join(against) or 'none'}.")
@@ -509,11 +531,13 @@ def choose(study, limits=spec.LIMITS):
 
 
 def run_study(trials, jobs, seed=SEED, url=None, out=OUT, verified=VERIFIED, rounds=2, kind="local", starts=True,
-              base_path=SIZING, limits=spec.LIMITS, screening=SCREENING, hand=HAND):
+              base_path=SIZING, limits=spec.LIMITS, screening=SCREENING, hand=HAND, pending=PENDING):
     """Run a study to its trial count in rounds, verifying the chosen designs after each round.
 
-    screening names the errors inherited from the study that wrote the base sizing, or is None, and
-    hand the hand design's first choices, from which the first trial starts."""
+    screening names the errors inherited from the study that wrote the base sizing, or is None, hand
+    the hand design's first choices, and pending the list that records stretch rows out of reach.
+    The first trials are the base itself, the base with its reference centred and moved to the edge of
+    the supply_current_temperature row, and the hand design."""
     out = Path(out).resolve()
     default = url is None
     url = url or f"sqlite:///{out / 'study.db'}"
@@ -523,8 +547,17 @@ def run_study(trials, jobs, seed=SEED, url=None, out=OUT, verified=VERIFIED, rou
     inherited = read_screening(screening, limits) if screening is not None else None
     out.mkdir(parents=True, exist_ok=True)
     storage_of(url)
-    first = [hand_start(base, load_hand(hand), OUT / "hand_start", limits), params_of(base)] if starts else []
-    study = open_study(url, STUDY, Path(base_path).read_text(), kind, seed, first, default, inherited)
+    unreached = out_of_reach(pending, limits)
+    first = []
+    if starts:
+        before, moved = centred_starts(base, out / "centred_start", jobs, limits)
+        for name, params, (low, high) in moved:
+            print(f"size: {name} start, Rptat {base.rptat.l_um:g} to {params['rptat.l_um']:g} um takes the current at "
+                  f"the temperature and supply extremes from {min(before.values()):.3f} to "
+                  f"{max(before.values()):.3f} mA to about {low:.3f} to {high:.3f} mA", flush=True)
+        first = [params_of(base), *(params for _, params, _ in moved),
+                 hand_start(base, load_hand(hand), out / "hand_start", limits)]
+    study = open_study(url, STUDY, Path(base_path).read_text(), kind, seed, first, default, inherited, unreached)
 
     # Run the rounds; a resumed study takes up where its trials stopped
     for round_index in range(1, rounds + 1):
@@ -559,3 +592,83 @@ def write_sizing(study, chosen, path, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(dump(sizing, header))
     return path
+
+
+# Trial table
+
+
+def trial_table(study, limits=spec.LIMITS):
+    """Every finished trial as a row: what the choice reads (area, screen, verification, each stretch row's
+    scaled shortfall and the order of choice), the worst figures and the searched values."""
+    binding, stretch = rows(limits)
+    verified = study.user_attrs.get("verified", {})
+    margins = study.user_attrs.get("margins", {})
+    corrections = study.user_attrs.get("corrections", {})
+    unreached = study.user_attrs.get("out_of_reach", ())
+    trials, points, order = candidates(study, limits)
+    place = {trials[index].number: rank for rank, index in enumerate(order, 1)}
+    figures = dict.fromkeys(row.figure for row in (*binding, *stretch))
+    table = []
+    for trial in sorted(study.get_trials(deepcopy=False, states=(optuna.trial.TrialState.COMPLETE,)),
+                        key=lambda trial: trial.number):
+        merged = merged_figures(trial, verified, corrections)
+        found = shortfalls(merged, stretch, unreached)
+        entry = verified.get(str(trial.number))
+        line = {"trial": trial.number, "area_um2": f"{trial.user_attrs.get('area_um2', math.inf):.1f}",
+                "passed": trial.user_attrs.get("passed", 0), "failed_row": trial.user_attrs.get("failed_row", ""),
+                "screened": "yes" if screened(trial, margins, limits) else "no",
+                "verified": "" if entry is None else ("holds" if judge_verified(entry["worst"], entry["errors"], limits)[0]
+                                                       else "misses"),
+                "shortfall": f"{sum(found.values()):.4f}", "order": place.get(trial.number, "")}
+        line.update({f"short_{row.name}": "" if row.name not in found else f"{found[row.name]:.4f}" for row in stretch})
+        line.update({figure: "" if merged.get(figure) is None else f"{merged[figure]:.5g}" for figure in figures})
+        line.update({name: trial.params.get(name, "") for name in BY_NAME})
+        table.append(line)
+    return table
+
+
+def write_trials(study, path, command, limits=spec.LIMITS):
+    table = trial_table(study, limits)
+    path = Path(path)
+    with path.open("w", newline="") as out:
+        out.write(f"# Trials of study {study.study_name}, generated by {command}; do not edit.\n"
+                  f"# Stretch rows left out of the shortfall as out of reach: "
+                  f"{', '.join(study.user_attrs.get('out_of_reach', ())) or 'none'}.\n")
+        writer = csv.DictWriter(out, fieldnames=list(table[0]) if table else ["trial"])
+        writer.writeheader()
+        writer.writerows(table)
+    return path
+
+
+def read_trials(path):
+    """The trial table and the out-of-reach rows its header names; refused when garbled."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SearchError(f"can't read the trial table {path}: {error}") from None
+    notes = [line for line in lines if line.startswith("#")]
+    marker = "out of reach: "
+    named = [line.split(marker, 1)[1].rstrip(".") for line in notes if marker in line]
+    if not named:
+        raise SearchError(f"{path} does not name its out-of-reach rows")
+    unreached = () if named[0] == "none" else tuple(name.strip() for name in named[0].split(","))
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    table = list(reader)
+    for number, line in enumerate(table, 1):
+        if None in line or None in line.values():
+            raise SearchError(f"{path}: row {number} does not have the header's columns")
+    return table, unreached
+
+
+def choice_of_table(table):
+    """The trial that the choice takes from a trial table: candidates are the rows with an order."""
+    chosen = [line for line in table if line.get("order")]
+    if not chosen:
+        return None
+    try:
+        points = [(float(line["area_um2"]), float(line["shortfall"])) for line in chosen]
+        measured = [{key[len("short_"):]: float(value) for key, value in line.items()
+                     if key.startswith("short_") and value != ""} for line in chosen]
+    except (KeyError, ValueError) as error:
+        raise SearchError(f"the trial table has a garbled figure: {error}") from None
+    return int(chosen[ranked(points, measured)[0]]["trial"])

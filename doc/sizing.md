@@ -66,20 +66,74 @@ the drawn Q1 array of 24 emitters, scaled with the trial's emitter count;
 stage 4 asks that the current after the supply ramp and after bypass equal
 the operating point's within 1 % and that the bias draw nothing in bypass.
 
+## Starting points
+
+The study enqueues four trials before its sampler moves anything: the sizing
+it was given, that sizing with Rptat moved twice, and the hand design of
+`loire equations`. The two moves of Rptat aim at the supply_current_temperature
+row, whose window (2.0 to 4.0 mA at every corner and at -20 and 85 C with
+1.14 and 1.26 V) the PTAT reference spans almost whole. The search's own
+steps on Rptat are log-normal with a sigma of 15 % and move one to three
+values of 24 at a time, so a move of 4 % on Rptat alone, which is what the
+committed sizing needed, is drawn about once in 500 trials.
+
+| Start | Rptat | Aim |
+| --- | --- | --- |
+| centred | scaled so that the lowest and the highest current at the extremes sit at equal scaled margins, (I_low - 2.0) / 2.0 = (4.0 - I_high) / 4.0 | the widest margin the row can have at this bias |
+| edge | the least move that brings both ends inside the row with 0.5 % of the limit to spare | the least current given up |
+
+Both are placed by two passes of dc runs at the 20 extremes. The first pass
+measures the sizing as given and guesses Rptat with the current following
+1/R. The second measures that guess and gives the exponent k of I ~ R^-k
+(0.94 on the committed sizing, because the contacts' temperature coefficient
+differs from the body's), which places both starts. The edge start is left
+out when the sizing already fits the row, or when its spread is wider than
+the row.
+
 ## Objectives and choice
 
 A trial has two objectives, both minimised: the block's area from
-`loire/area.py`, and the largest shortfall over the stretch rows it has
-measured. Each shortfall is scaled by its own limit: dB and dBm rows by 1 dB,
-currents and voltages as a fraction of the limit, so a peak Vce of 1.76 V
-(0.10) weighs less than an ICP1dB 0.3 dB short. A trial that fails a stage
-is infeasible, and its constraint grows with the stages it did not pass.
+`loire/area.py`, and the sum of its scaled stretch shortfalls. Each
+shortfall is scaled by its own limit: dB and dBm rows by 1 dB, currents and
+voltages as a fraction of the limit. A peak Vce of 1.76 V (0.10) thus weighs
+less than an ICP1dB 0.3 dB short, and a hot current of 4.14 mA (0.035) adds
+to a peak Vce 0.39 short instead of hiding behind it. The sum is a scalar,
+so Optuna's front stays two-dimensional. A stretch row that `signoff/pending`
+records as out of reach (a row `loire:stretch:NAME` whose reason begins with
+"out of reach") leaves the sum, because no design can move it and it would
+otherwise outweigh every row that can move. The study keeps the list it
+started with. A trial that fails a stage is infeasible, and its constraint
+grows with the stages it did not pass.
 
-The chosen design is the smallest on the Pareto front of the feasible trials
-whose shortfall lies within 0.1 of the front's best. After each round of
-trials the chosen design and the next one on that list run stage 4. A
-design that misses a row there is dropped, and when the mismatch samples
-take S21 under its row, later trials hold S21 higher by that shortfall.
+The choice is made on the Pareto front of the feasible trials that passed
+the screen or stage 4:
+
+1. The front's best is its design of least summed shortfall, the smaller on
+   a tie.
+2. A design that misses a stretch row which the best meets is never chosen.
+   A row that a design has not measured (the stage 4 rows of a design not yet
+   verified) does not count against it.
+3. Among the rest, the smallest design whose sum lies within 0.1 of the
+   best's is chosen.
+
+The second rule is the one that decides the hot-current row. With the sum
+alone, trial 132 of the earlier study (vce_peak 0.395 and the hot current
+0.036 short) lies within the tolerance of a design of slightly larger area
+that meets the hot current, and would win on area. The tolerance still
+matters where two designs miss the same rows: it keeps an area objective
+from trading a useful bypass for a slightly better one at a large area.
+
+After each round of trials the chosen design and the next one in that order
+run stage 4. A design that misses a binding row there is dropped, and when
+the mismatch samples take S21 under its row, later trials hold S21 higher by
+that shortfall.
+
+`loire size` writes every finished trial to `designs/lna/trials.csv` beside
+the sizing: its area, stages, screen and verification, each stretch row's
+scaled shortfall, its place in the order of choice, its worst figures and its
+searched values. `search.study.choice_of_table` makes the choice again from
+that table, without the study's database, and `tests/test_optimise.py`
+holds it to the committed sizing's trial.
 
 The area model places the drawn cells the way their generators do, so it
 meets the bounding boxes of `lna_bias` and `lna_gain` within 0.01 % on the
