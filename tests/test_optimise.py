@@ -520,6 +520,24 @@ def test_stopped_study_resumes_with_every_finished_trial_once(tmp_path):
         assert resumed.trials[trial.number].state == optuna.trial.TrialState.FAIL
 
 
+def test_parallel_workers_run_every_enqueued_start_once(tmp_path):
+    print("optimise: four workers on one SQLite file start from four enqueued trials at once")
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    base = load(SIZING)
+    starts = []
+    for length in (8.2, 8.4, 8.6, 8.8):
+        params = search.space.params_of(base)
+        params["rptat.l_um"] = length
+        starts.append(params)
+    search.study.open_study(url, search.study.STUDY, SIZING.read_text(), "local", 1, starts, True)
+    search.study.run_trials(url, search.study.STUDY, "local", 1, 8, 4, tmp_path / "work", spec.LIMITS, stand_in.slowly)
+    study = optuna.load_study(study_name=search.study.STUDY, storage=url)
+    complete = study.get_trials(states=(optuna.trial.TrialState.COMPLETE,))
+    assert len(complete) == 8 and not study.get_trials(states=(optuna.trial.TrialState.FAIL,
+                                                                 optuna.trial.TrialState.WAITING))
+    assert sorted(trial.params["rptat.l_um"] for trial in complete if trial.number < 4) == [8.2, 8.4, 8.6, 8.8]
+
+
 def test_study_of_another_seed_is_refused(tmp_path):
     url = f"sqlite:///{tmp_path / 'study.db'}"
     stand_in.run(url, tmp_path / "work", 2)
@@ -534,6 +552,39 @@ def test_trial_table_gives_the_choice_of_the_study(tmp_path):
     table, unreached = search.study.read_trials(path)
     assert len(table) == 6 and unreached == ()
     assert search.study.choice_of_table(table) == search.study.choose(study).number
+
+
+def test_verified_round_reports_and_tables_the_choice(tmp_path, monkeypatch):
+    print("optimise: a stand-in study with one verified design, vce_peak out of reach")
+    url = f"sqlite:///{tmp_path / 'study.db'}"
+    base = load(SIZING)
+    search.study.open_study(url, search.study.STUDY, SIZING.read_text(), "local", 1, [search.space.params_of(base)],
+                            True, unreached=("vce_peak",))
+    study = optuna.load_study(study_name=search.study.STUDY, storage=url)
+    study.optimize(lambda trial: search.study.objective(trial, tmp_path / "work", spec.LIMITS, stand_in.evaluate),
+                   n_trials=5)
+    names = [corner.name for corner in spec.corners()]
+    worst = {"iip3_min_dbm": -2.0, "mc_s21_min_db": 13.0, "icp1db_dbm": -11.0, "vce_peak_v": 2.2,
+             "hot_cold_s21_min_db": 12.5, "hot_cold_nf_max_db": 1.8, "bypass_iip3_min_dbm": 28.0}
+    by_corner = {name: {"iip3_min_dbm": -2.0, "icp1db_dbm": -11.0, "vce_peak_v": 2.2} for name in names}
+    monkeypatch.setattr(search.study, "verify", lambda sizing, folder, jobs, limits: (by_corner, worst, []))
+    assert search.study.verify_round(study, 1, 1, tmp_path / "work", spec.LIMITS) == 1
+    chosen = search.study.choose(study)
+    assert str(chosen.number) in study.user_attrs["verified"]
+
+    # The report leaves vce_peak out of the sum and still names it unmet
+    text = search.study.report(study, chosen)
+    print(text)
+    assert "left out of the shortfall: vce_peak" in text
+    assert "Stretch row vce_peak is missed by the chosen design at 2.200. It is recorded as out of reach." in text
+
+    # The table makes the same choice
+    path = search.study.write_trials(study, tmp_path / "trials.csv", "test")
+    table, unreached = search.study.read_trials(path)
+    assert unreached == ("vce_peak",)
+    assert search.study.choice_of_table(table) == chosen.number
+    line = next(line for line in table if int(line["trial"]) == chosen.number)
+    assert line["verified"] == "holds" and line["short_vce_peak"] == "" and line["order"] == "1"
 
 
 @pytest.mark.parametrize("edit, reason", [

@@ -1,6 +1,7 @@
 """Optuna study of the LNA sizing."""
 
 import csv
+import fcntl
 import math
 import multiprocessing
 import tempfile
@@ -229,14 +230,33 @@ def objective(trial, folder, limits, evaluator=None):
     return size, shortfall
 
 
+def serialised_ask(study, lock):
+    """Make study.ask take a file lock, so that two workers on one machine never pop the same enqueued trial.
+
+    Optuna pops an enqueued trial under a row lock that SQLite ignores, and two workers that both
+    read it as waiting both run it; the second then fails on telling a finished trial."""
+    ask = study.ask
+
+    def locked(*arguments, **options):
+        with open(lock, "a") as handle:
+            fcntl.flock(handle, fcntl.LOCK_EX)
+            try:
+                return ask(*arguments, **options)
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+    study.ask = locked
+    return study
+
+
 def _worker(arguments):
-    url, name, kind, seed, count, folder, limits = arguments
+    url, name, kind, seed, count, folder, limits, evaluator = arguments
 
     # Read the limits once for every trial of this worker
     limits = spec.read(limits)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.load_study(study_name=name, storage=storage_of(url), sampler=sampler(kind, seed))
-    study.optimize(lambda trial: objective(trial, folder, limits), n_trials=count, catch=(Exception,))
+    serialised_ask(study, Path(folder).parent / "trials.lock")
+    study.optimize(lambda trial: objective(trial, folder, limits, evaluator), n_trials=count, catch=(Exception,))
     return count
 
 
@@ -282,10 +302,11 @@ def open_study(url, name, base_text, kind, seed, starts, fresh_storage, inherite
     return study
 
 
-def run_trials(url, name, kind, seed, count, jobs, out, limits):
+def run_trials(url, name, kind, seed, count, jobs, out, limits, evaluator=None):
     """count more trials over jobs worker processes, each in its own folder."""
     shares = [count // jobs + (index < count % jobs) for index in range(jobs)]
-    work = [(url, name, kind, seed, share, Path(out) / f"worker_{index}", limits)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    work = [(url, name, kind, seed, share, Path(out) / f"worker_{index}", limits, evaluator)
             for index, share in enumerate(shares) if share]
     if len(work) == 1:
         _worker(work[0])
