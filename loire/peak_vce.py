@@ -41,6 +41,7 @@ EMITTER_RATIO = 8
 # Bypass of Re at RF: two full cap_cmim in parallel
 BYPASS_PF = 8.0
 BYPASS_COUNT = 2
+DAMPING_WIDTH_UM = 80.0
 
 # Feed of Lc in the probe: a decoupled node this far below the supply
 LC_FEED_OHMS = 100.0
@@ -98,10 +99,17 @@ def _replace(text, old, new):
     return text.replace(old, new, 1)
 
 
-def stabilised_emitter(ohms):
-    """Re between the spiral's ground end and GND, bypassed by cap_cmim, and 8 x Re in Qref's emitter."""
+def damping_length_um(ohms):
+    return devices.rppd_length_um(ohms, DAMPING_WIDTH_UM)
+
+
+def stabilised_emitter(ohms, count=BYPASS_COUNT, damping_ohms=0.0):
+    """Re between the spiral's ground end and GND, bypassed by cap_cmim, and 8 x Re in Qref's emitter.
+
+    With damping_ohms, an rppd of that value lies in series with the bypass capacitors."""
     re_um, ref_um = emitter_resistors(ohms)
     side = devices.cmim_side_um(BYPASS_PF * 1e-12)
+    bypass = "bypass_return" if damping_ohms else "GND"
 
     def edit(folder):
         block = folder / "netlist/lna.spice"
@@ -111,8 +119,11 @@ def stabilised_emitter(ohms):
             raise PeakVceError(f"{block}: no spiral XLE from E to GND")
         lines = [f"XLE E le_return GND {found[1]}",
                  f"XRE le_return GND GND rppd w={RE_WIDTH_UM:g}u l={re_um:g}u m=1 b=0"]
-        lines += [f"XCRE{index} le_return GND cap_cmim w={side:g}u l={side:g}u m=1"
-                  for index in range(1, BYPASS_COUNT + 1)]
+        lines += [f"XCRE{index} le_return {bypass} cap_cmim w={side:g}u l={side:g}u m=1"
+                  for index in range(1, count + 1)]
+        if damping_ohms:
+            lines.append(f"XRDAMP bypass_return GND GND rppd w={DAMPING_WIDTH_UM:g}u "
+                         f"l={damping_length_um(damping_ohms):g}u m=1 b=0")
         block.write_text(text.replace(found[0], "\n".join(lines), 1))
 
         bias = folder / "netlist/lna_bias.spice"
@@ -152,28 +163,34 @@ class Attempt:
     knob_value: float = math.nan
 
 
-def _stabilised(key, ohms, sizing=(), name=None, changed=""):
+def _stabilised(key, ohms, count, sizing, changed, knob=""):
     re_um, ref_um = emitter_resistors(ohms)
     text = (f"Re of {ohms:g} ohm (rppd {RE_WIDTH_UM:g} x {re_um:g} um) between the spiral's ground end and GND, "
-            f"bypassed by {BYPASS_COUNT} cap_cmim of {BYPASS_PF:g} pF, and {EMITTER_RATIO * ohms:g} ohm "
-            f"(rppd {QREF_RE_WIDTH_UM:g} x {ref_um:g} um) in Qref's emitter")
-    return Attempt(key, name or f"stabilised emitter, Re {ohms:g} ohm", "dc-stabilised emitter",
-                   text + (f". {changed}" if changed else ""), tuple(sizing), (stabilised_emitter(ohms),),
-                   "Re, ohm", ohms)
+            f"bypassed by {count} cap_cmim of {BYPASS_PF:g} pF in parallel, and {EMITTER_RATIO * ohms:g} ohm "
+            f"(rppd {QREF_RE_WIDTH_UM:g} x {ref_um:g} um) in Qref's emitter. {changed}")
+    return Attempt(key, f"stabilised emitter, Re {ohms:g} ohm, {count} x {BYPASS_PF:g} pF", "dc-stabilised emitter",
+                   text, tuple(sizing), (stabilised_emitter(ohms, count),), knob, ohms)
 
 
-# Spiral re-centred for the bypass: d from 75.89 to 110 um lifts L from 0.649 to 0.995 nH, which
-# returns the 0.346 nH that 16 pF takes at 2.14 GHz
-RECENTRED = ((("spiral", "d_um"), 110.0),)
+# Spiral re-centred for the bypass: 16 pF takes 0.346 nH at 2.14 GHz, so d goes from 75.89 to
+# 110 um (0.649 to 0.995 nH); 32 pF takes 0.173 nH, so d goes to 93 um (0.82 nH)
+RECENTRED_16 = ((("spiral", "d_um"), 110.0),)
+RECENTRED_32 = ((("spiral", "d_um"), 93.0),)
+SPIRAL_16 = "Spiral d from 75.89 to 110 um, which returns the inductance the bypass takes at 2.14 GHz"
+SPIRAL_32 = "Spiral d from 75.89 to 93 um, which returns the inductance the bypass takes at 2.14 GHz"
 
 # Base feed four times longer: Rb1 and each Rbal segment
 HIGH_BASE = ((("rb1", "l_um"), 60.8), (("rbal", "l_um"), 122.68))
 
 ATTEMPTS = (
     Attempt("reference", "committed sizing", "reference", "nothing", knob="Re, ohm", knob_value=0.0),
-    _stabilised("re_15", 15.0, RECENTRED, changed="Spiral d from 75.89 to 110 um"),
-    _stabilised("re_30", 30.0, RECENTRED, changed="Spiral d from 75.89 to 110 um"),
-    _stabilised("re_60", 60.0, RECENTRED, changed="Spiral d from 75.89 to 110 um"),
+    _stabilised("re_15", 15.0, 2, RECENTRED_16, SPIRAL_16),
+    _stabilised("re_30", 30.0, 2, RECENTRED_16, SPIRAL_16),
+    _stabilised("re_60", 60.0, 2, RECENTRED_16, SPIRAL_16),
+    _stabilised("re32_15", 15.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
+    _stabilised("re32_30", 30.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
+    _stabilised("re32_60", 60.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
+    _stabilised("re32_120", 120.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
     Attempt("base_feed", "base fed through 4 x Rb1", "high-impedance base feed",
             "Rb1 from 15.2 to 60.8 um (about 4 kohm to 16 kohm) and each of the four Rbal segments from 30.67 to "
             "122.68 um, so the mirror's base-current balance holds", HIGH_BASE),
@@ -542,6 +559,24 @@ def write_outputs(folder, doc, report=print):
     return summary_table(grouped)
 
 
+def probe(keys, folder, jobs, report=print):
+    """dc, sp and noise of attempts at every corner, for the attempts whose transients are not run."""
+    table = {attempt.key: attempt for attempt in ATTEMPTS}
+    lines = ["| Attempt | Corner | Current, mA | S21, dB | S11, dB | NF, dB | mu | mu at, GHz |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for key in keys:
+        built = build(table[key], Path(folder).resolve() / f"probe_{key}")
+        results = corners.run(built, spec.corners(), jobs=jobs)
+        for (corner, _), figures in results.items():
+            if "error" in figures:
+                raise PeakVceError(f"{key} at {corner}: {'; '.join(figures['error'])}")
+            lines.append(f"| {key} | {corner} | {figures['supply_current_ma']:.3f} | {figures['s21_min_db']:.2f} | "
+                         f"{figures['s11_max_db']:.2f} | {figures['nf_max_db']:.2f} | {figures['mu_min']:.4f} | "
+                         f"{figures['mu_min_hz'] / 1e9:.3g} |")
+            report(lines[-1])
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m loire.peak_vce", description="Peak-Vce study of the LNA.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -555,8 +590,16 @@ def main(argv=None):
     command.add_argument("--iip3", nargs="+", default=list(SLOW), help="corners of the iip3 bench "
                                                                        "(default: %(default)s)")
     command.add_argument("--write-only", action="store_true", help="write the tables from the stored runs")
+    command = commands.add_parser("probe", help="dc, sp and noise of attempts at every corner")
+    command.add_argument("keys", nargs="+", choices=[attempt.key for attempt in ATTEMPTS])
+    command.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
+                         help="ngspice runs at once (default: %(default)s)")
+    command.add_argument("--folder", type=Path, default=OUT, help="work folder (default: build/peak_vce)")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "probe":
+            print("\n".join(probe(arguments.keys, arguments.folder, arguments.jobs, report=lambda line: None)))
+            return 0
         if not arguments.write_only:
             chosen = [attempt for attempt in ATTEMPTS if not arguments.only or attempt.key in arguments.only]
             run(chosen, arguments.folder, arguments.jobs, arguments.iip3)
