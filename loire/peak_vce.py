@@ -26,7 +26,7 @@ SLOW = ("slow_cap_high", "slow_cap_low")
 
 # Columns of the attempts table, with the digits each is written to
 FIGURES = (
-    ("supply_current_ma", 3), ("s21_min_db", 2), ("s11_max_db", 2), ("nf_max_db", 2), ("mu_min", 4),
+    ("supply_current_ma", 3), ("s21_min_db", 2), ("s11_max_db", 2), ("s22_max_db", 2), ("nf_max_db", 2), ("mu_min", 4),
     ("iip3_min_dbm", 2), ("small_signal_gain_db", 2), ("icp1db_dbm", 2), ("vce_peak_v", 3),
 )
 NAMES = tuple(name for name, _ in FIGURES)
@@ -69,6 +69,7 @@ def _rows():
 
 def _stretch():
     return (("icp1db", "icp1db_dbm", spec.bound("icp1db", "min", "dBm"), None),
+            ("s22", "s22_max_db", None, spec.bound("s22", "max", "dB")),
             ("vce_peak", "vce_peak_v", None, spec.bound("vce_peak", "max", "V")))
 
 
@@ -172,6 +173,39 @@ def _stabilised(key, ohms, count, sizing, changed, knob=""):
                    text, tuple(sizing), (stabilised_emitter(ohms, count),), knob, ohms)
 
 
+def collector_load(sizing, frequency=2.14e9, l_bond=1e-9, c_pad=100e-15, q_offchip=30.0, load=50.0):
+    """Parallel resistance and susceptance at COL from the package, C1, C2, Rstab/Cstab and Rfb/Cfb, in ohm and S.
+
+    Q1's own output capacitance is left out, and Rfb/Cfb returns to ground in place of the base."""
+    omega = 2 * math.pi * frequency
+
+    def capacitor(farads):
+        return 1 / (1j * omega * farads)
+
+    def parallel(*impedances):
+        return 1 / sum(1 / impedance for impedance in impedances)
+
+    lc = sizing["offchip", "lc_nh"] * 1e-9
+    supply = parallel(capacitor(c_pad), 1j * omega * (l_bond + lc) + omega * lc / q_offchip)
+    output = parallel(capacitor(c_pad), capacitor(sizing["capacitors", "c2_pf"] * 1e-12),
+                      sizing["resistors", "rstab_ohm"] + capacitor(sizing["capacitors", "cstab_pf"] * 1e-12),
+                      1j * omega * l_bond + load)
+    feedback = sizing["resistors", "rfb_ohm"] + capacitor(sizing["capacitors", "cfb_pf"] * 1e-12)
+    admittance = 1 / supply + 1 / (capacitor(sizing["capacitors", "c1_pf"] * 1e-12) + output) + 1 / feedback
+    return 1 / admittance.real, admittance.imag
+
+
+def _lowered(key, c1_pf, lc_nh, ohms=30.0, count=4):
+    sizing = RECENTRED_32 + ((("capacitors", "c1_pf"), c1_pf), (("offchip", "lc_nh"), lc_nh))
+    load_ohms = collector_load(load(SIZING).changed(dict(sizing)))[0]
+    base = _stabilised(key, ohms, count, sizing, SPIRAL_32)
+    return dataclasses.replace(
+        base, name=f"Re {ohms:g} ohm, collector load lowered to {load_ohms:.0f} ohm", kind="current-limited, lower load",
+        changed=base.changed + f". C1 from 0.8207 to {c1_pf:g} pF and Lc from 6.263 to {lc_nh:g} nH, which lower "
+                               f"the collector's load at 2.14 GHz from {collector_load(load(SIZING))[0]:.0f} to "
+                               f"{load_ohms:.0f} ohm by collector_load")
+
+
 # Spiral re-centred for the bypass: 16 pF takes 0.346 nH at 2.14 GHz, so d goes from 75.89 to
 # 110 um (0.649 to 0.995 nH); 32 pF takes 0.173 nH, so d goes to 93 um (0.82 nH)
 RECENTRED_16 = ((("spiral", "d_um"), 110.0),)
@@ -191,6 +225,8 @@ ATTEMPTS = (
     _stabilised("re32_30", 30.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
     _stabilised("re32_60", 60.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
     _stabilised("re32_120", 120.0, 4, RECENTRED_32, SPIRAL_32, "Re, ohm"),
+    _lowered("load_105", 1.2, 4.0),
+    _lowered("load_76", 1.6, 4.0),
     Attempt("base_feed", "base fed through 4 x Rb1", "high-impedance base feed",
             "Rb1 from 15.2 to 60.8 um (about 4 kohm to 16 kohm) and each of the four Rbal segments from 30.67 to "
             "122.68 um, so the mirror's base-current balance holds", HIGH_BASE),
@@ -415,8 +451,8 @@ def _cell(row, name):
 
 
 def corner_table(rows):
-    head = ("| Corner | Current, mA | S21, dB | S11, dB | NF, dB | mu | IIP3, dBm | Gain, dB | ICP1dB, dBm | "
-            "Peak Vce, V | Run |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    head = ("| Corner | Current, mA | S21, dB | S11, dB | S22, dB | NF, dB | mu | IIP3, dBm | Gain, dB | ICP1dB, dBm | "
+            "Peak Vce, V | Run |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     lines = [head]
     for row in rows:
         lines.append(f"| {row['corner']} | " + " | ".join(_cell(row, name) for name in NAMES) + f" | {row['status']} |")
@@ -424,8 +460,8 @@ def corner_table(rows):
 
 
 def summary_table(grouped):
-    head = ("| Attempt | Current, mA | S21, dB | S11, dB | NF, dB | mu | IIP3, dBm | ICP1dB, dBm | Peak Vce, V | "
-            "Binding rows missed | Stretch rows missed |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    head = ("| Attempt | Current, mA | S21, dB | S11, dB | S22, dB | NF, dB | mu | IIP3, dBm | ICP1dB, dBm | Peak Vce, V | "
+            "Binding rows missed | Stretch rows missed |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
     lines = [head]
     for name, rows in grouped:
         found = worst(rows)

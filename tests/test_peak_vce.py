@@ -1,5 +1,7 @@
 """Peak-Vce study: the attempts reader, the emitter resistors and the netlist edit."""
 
+import math
+
 import pytest
 
 from conftest import CASES
@@ -45,9 +47,9 @@ def test_worst_figures_and_verdict():
     assert found["icp1db_dbm"] == (pytest.approx(-10.97), "slow_cap_high")
     assert found["supply_current_ma"] == (pytest.approx(2.692), pytest.approx(3.404))
 
-    # The first case misses vce_peak only, the second S21, IIP3 and icp1db
+    # The first case misses vce_peak only, the second S21, IIP3, icp1db and S22
     assert peak_vce.verdict(first) == ([], ["vce_peak"])
-    assert peak_vce.verdict(second) == (["iip3", "s21"], ["icp1db"])
+    assert peak_vce.verdict(second) == (["iip3", "s21"], ["icp1db", "s22"])
 
 
 def peak_vce_row(row):
@@ -92,3 +94,19 @@ def test_emitter_edit(tmp_path):
     (tmp_path / "netlist/lna.spice").write_text(".subckt lna VDD GND RFIN RFOUT COL BYP\n.ends\n")
     with pytest.raises(PeakVceError, match="no spiral"):
         peak_vce.stabilised_emitter(30.0)(tmp_path)
+
+
+def test_collector_load_by_hand():
+    # Leave only Lc with its loss and C1 into 50 ohm, and solve the parallel resistance by hand
+    sizing = {("offchip", "lc_nh"): 4.0, ("capacitors", "c1_pf"): 1.6, ("capacitors", "c2_pf"): 1e-9,
+              ("capacitors", "cstab_pf"): 1e6, ("resistors", "rstab_ohm"): 1e15, ("resistors", "rfb_ohm"): 1e15,
+              ("capacitors", "cfb_pf"): 1e6}
+    ohms, _ = peak_vce.collector_load(sizing, l_bond=0.0, c_pad=1e-24)
+    omega = 2 * math.pi * 2.14e9
+    x_c1 = 1 / (omega * 1.6e-12)
+    branch = 50 * (1 + (x_c1 / 50) ** 2)
+    x_lc = omega * 4e-9
+    loss = x_lc / 30
+    choke = (loss ** 2 + x_lc ** 2) / loss
+    print(f"peak_vce: collector load {ohms:.2f} ohm against {1 / (1 / branch + 1 / choke):.2f} ohm by hand")
+    assert ohms == pytest.approx(1 / (1 / branch + 1 / choke), rel=1e-6)
