@@ -33,6 +33,10 @@ NAMES = tuple(name for name, _ in FIGURES)
 COLUMNS = ("attempt", "name", "corner", *NAMES, "status")
 NOT_RUN = "not run"
 
+# Knob of the trade-off: the resistor that feeds Lc from the supply
+KNOB = "Lc feed, ohm"
+KNOB_COLUMN = "lc_feed_ohm"
+
 # Emitter resistors: Re is drawn 20 um wide, Qref's 8 x Re 2 um wide
 RE_WIDTH_UM = 20.0
 QREF_RE_WIDTH_UM = 2.0
@@ -206,6 +210,13 @@ def _lowered(key, c1_pf, lc_nh, ohms=30.0, count=4):
                                f"{load_ohms:.0f} ohm by collector_load")
 
 
+def _fed(key, ohms):
+    return Attempt(key, f"Lc fed {ohms:g} ohm below the supply", "collector dc level (package)",
+                   f"In every bench, Lc returns to an off-chip node fed from the supply through {ohms:g} ohm and "
+                   f"decoupled by {LC_FEED_NF:g} nF, which lowers the collector's dc level by about "
+                   f"{ohms * 3e-3:.2g} V at 3 mA", edits=(fed_collector(ohms),), knob="Lc feed, ohm", knob_value=ohms)
+
+
 # Spiral re-centred for the bypass: 16 pF takes 0.346 nH at 2.14 GHz, so d goes from 75.89 to
 # 110 um (0.649 to 0.995 nH); 32 pF takes 0.173 nH, so d goes to 93 um (0.82 nH)
 RECENTRED_16 = ((("spiral", "d_um"), 110.0),)
@@ -217,7 +228,7 @@ SPIRAL_32 = "Spiral d from 75.89 to 93 um, which returns the inductance the bypa
 HIGH_BASE = ((("rb1", "l_um"), 60.8), (("rbal", "l_um"), 122.68))
 
 ATTEMPTS = (
-    Attempt("reference", "committed sizing", "reference", "nothing", knob="Re, ohm", knob_value=0.0),
+    Attempt("reference", "committed sizing", "reference", "nothing", knob="Lc feed, ohm", knob_value=0.0),
     _stabilised("re_15", 15.0, 2, RECENTRED_16, SPIRAL_16),
     _stabilised("re_30", 30.0, 2, RECENTRED_16, SPIRAL_16),
     _stabilised("re_60", 60.0, 2, RECENTRED_16, SPIRAL_16),
@@ -230,10 +241,9 @@ ATTEMPTS = (
     Attempt("base_feed", "base fed through 4 x Rb1", "high-impedance base feed",
             "Rb1 from 15.2 to 60.8 um (about 4 kohm to 16 kohm) and each of the four Rbal segments from 30.67 to "
             "122.68 um, so the mirror's base-current balance holds", HIGH_BASE),
-    Attempt("lc_feed", "Lc fed 100 ohm below the supply", "collector dc level (package)",
-            f"In every bench, Lc returns to an off-chip node fed from the supply through {LC_FEED_OHMS:g} ohm and "
-            f"decoupled by {LC_FEED_NF:g} nF, which lowers the collector's dc level by about 0.3 V",
-            edits=(fed_collector(),)),
+    _fed("lc_feed", LC_FEED_OHMS),
+    _fed("lc_feed_130", 130.0),
+    _fed("lc_feed_170", 170.0),
 )
 ORDER = {attempt.key: index for index, attempt in enumerate(ATTEMPTS)}
 
@@ -492,18 +502,21 @@ def summary_table(grouped):
 
 
 def tradeoff(rows):
-    """Knob, peak Vce at the fast corner and the slow corners' ICP1dB and IIP3 of the knob's attempts."""
+    """Knob, peak Vce at the fast corner and the slow corners' ICP1dB and IIP3 of the knob's attempts.
+
+    The peak of every corner is kept too, because the cap-low corners peak highest."""
     by_key = {}
     for row in rows:
         by_key.setdefault(row["attempt"], {})[row["corner"]] = row
     points = []
     for attempt in ATTEMPTS:
-        if attempt.knob != "Re, ohm" or attempt.key not in by_key:
+        if attempt.knob != KNOB or attempt.key not in by_key:
             continue
         found = by_key[attempt.key]
         points.append({
-            "attempt": attempt.key, "re_ohm": f"{attempt.knob_value:g}",
+            "attempt": attempt.key, KNOB_COLUMN: f"{attempt.knob_value:g}",
             "vce_peak_fast_v": found[FAST]["vce_peak_v"],
+            "vce_peak_max_v": f"{max(float(entry['vce_peak_v']) for entry in found.values()):.3f}",
             **{f"icp1db_{corner}_dbm": found[corner]["icp1db_dbm"] for corner in SLOW},
             **{f"iip3_{corner}_dbm": found[corner]["iip3_min_dbm"] for corner in SLOW},
             "s21_min_db": f"{min(float(entry['s21_min_db']) for entry in found.values()):.2f}",
@@ -534,7 +547,7 @@ def plot_tradeoff(points, path):
     knees = [min(float(point[f"icp1db_{corner}_dbm"]) for corner in SLOW) for point in points]
     axes.plot(knees, peaks, "o-", color="tab:blue")
     for point, knee, peak in zip(points, knees, peaks):
-        axes.annotate(f"Re {point['re_ohm']} ohm", (knee, peak), textcoords="offset points", xytext=(4, 4),
+        axes.annotate(f"{point[KNOB_COLUMN]} ohm", (knee, peak), textcoords="offset points", xytext=(4, 4),
                       fontsize=8)
     axes.axhline(spec.bound("vce_peak", "max", "V"), color="tab:red", linestyle="--", linewidth=1)
     axes.axvline(spec.bound("icp1db", "min", "dBm"), color="tab:red", linestyle=":", linewidth=1)
