@@ -496,8 +496,8 @@ def summary_table(grouped):
         if failed:
             held = "failed runs at " + ", ".join(row["corner"] for row in failed)
         lines.append(f"| {name} | {low:.2f} to {high:.2f} | {at('s21_min_db', 2)} | {at('s11_max_db', 2)} | "
-                     f"{at('nf_max_db', 2)} | {at('mu_min', 4)} | {at('iip3_min_dbm', 2)} | {at('icp1db_dbm', 2)} | "
-                     f"{at('vce_peak_v', 3)} | {held} | {', '.join(stretch) or 'none'} |")
+                     f"{at('s22_max_db', 2)} | {at('nf_max_db', 2)} | {at('mu_min', 4)} | {at('iip3_min_dbm', 2)} | "
+                     f"{at('icp1db_dbm', 2)} | {at('vce_peak_v', 3)} | {held} | {', '.join(stretch) or 'none'} |")
     return "\n".join(lines)
 
 
