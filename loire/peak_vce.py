@@ -614,6 +614,28 @@ def write_outputs(folder, doc, report=print):
     return summary_table(grouped)
 
 
+def more_iip3(key, folder, corner_names, jobs, command, report=print):
+    """The iip3 bench at more corners on an attempt's stored build, added to its stored figures."""
+    built = Path(folder).resolve() / key
+    path = built / "figures.json"
+    if not path.is_file():
+        raise PeakVceError(f"{path}: the attempt {key} has not been run")
+    stored_run = json.loads(path.read_text())
+    tasks = [(built, "iip3", spec.corner(name)) for name in corner_names]
+    with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
+        for _, corner, _, figures in pool.map(_bench_job, tasks):
+            entry = stored_run["corners"][corner]
+            if "error" in figures:
+                entry.setdefault("error", []).append(figures["error"])
+            else:
+                entry.update(figures)
+            report(f"peak_vce: {key} iip3 at {corner}: {figures}")
+    stored_run["iip3_corners"] = [corner.name for corner in spec.corners()
+                                  if corner.name in {*stored_run["iip3_corners"], *corner_names}]
+    stored_run["command"] += f"; then {command} on commit {commit()}"
+    path.write_text(json.dumps(stored_run, indent=1))
+
+
 def probe(keys, folder, jobs, report=print):
     """dc, sp and noise of attempts at every corner, for the attempts whose transients are not run."""
     table = {attempt.key: attempt for attempt in ATTEMPTS}
@@ -650,8 +672,18 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
                          help="ngspice runs at once (default: %(default)s)")
     command.add_argument("--folder", type=Path, default=OUT, help="work folder (default: build/peak_vce)")
+    command = commands.add_parser("iip3", help="the iip3 bench at more corners of an attempt already run")
+    command.add_argument("key", choices=[attempt.key for attempt in ATTEMPTS])
+    command.add_argument("corners", nargs="+", choices=[corner.name for corner in spec.corners()])
+    command.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
+                         help="ngspice runs at once (default: %(default)s)")
+    command.add_argument("--folder", type=Path, default=OUT, help="work folder (default: build/peak_vce)")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "iip3":
+            more_iip3(arguments.key, arguments.folder, arguments.corners, arguments.jobs,
+                      invocation(sys.argv[1:] if argv is None else argv))
+            return 0
         if arguments.command == "probe":
             print("\n".join(probe(arguments.keys, arguments.folder, arguments.jobs, report=lambda line: None)))
             return 0
