@@ -372,7 +372,7 @@ def records(results):
 
 
 def _number(text):
-    return None if text == NOT_RUN else float(text)
+    return None if text in (NOT_RUN, "") else float(text)
 
 
 def worst(rows):
