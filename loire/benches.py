@@ -161,9 +161,11 @@ STAGE_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-15"
 # Two-tone runs of the block: uniform steps of 100 ns / 2^13, because trtol 50
 # keeps the truncation-error test from shortening any, and settling short of
 # ten time constants. The accuracy test against the reference runs holds both
-# (doc/large_signal.md). abstol is 1e-12, because 1e-15 stopped the block at
-# the stage's 3.05 ps step; at this grid the two give the same figures.
-BLOCK_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50"
+# (doc/large_signal.md). abstol is 1e-11: 1e-15 stopped the block at the
+# stage's 3.05 ps step, and 1e-12 stopped it with "Timestep too small" at
+# slow_cap_high once Rptat was lengthened from 8.2 to 8.57 um. The committed
+# sizing reads the same IIP3 at 1e-12 and 1e-11 there (-2.084 dBm).
+BLOCK_OPTIONS = "method=trap reltol=1e-5 vntol=1e-9 abstol=1e-11 trtol=50"
 BLOCK_POINTS = 2 ** 13
 BLOCK_SETTLE = 130e-9
 IIP3_PIN_DBM = -30.0
