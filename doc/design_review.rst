@@ -15,7 +15,8 @@ as it changed then. A fourth review, after the sizing search landed, added
 R31 to R35 on the stretch rows, the ranking of the search, the extraction
 guard band and the CI budget; R31 rests on a probe in a scratch copy, and
 R32 to R35 on a reviewer's short runs and arithmetic, of which the centred
-reference of R32 was rerun at two corners. This table keeps each finding with
+reference of R32 was rerun at two corners. R36 and R37 came from the runs
+of the stretch-row work. This table keeps each finding with
 its failing case, the fix that was taken, and the test or sign-off run that
 covers it. A finding whose test comes with a part that is not built yet names
 that part, which stays open in ``signoff/pending`` until it lands.
@@ -435,9 +436,15 @@ that part, which stays open in ``signoff/pending`` until it lands.
        settled by three recorded attempts, among them a dc-stabilised
        emitter, and stands as out of reach with its trade-off if none holds
        the binding rows.
-     - The stretch-row issue, with its study command and attempts table.
-       Until then ``loire:stretch:vce_peak`` stays on the
-       pending list with its best figure.
+     - ``python -m loire.peak_vce attempts`` and ``doc/stretch_rows.md``:
+       three kinds of attempt (a dc-stabilised emitter with and without a
+       lowered load, a high-impedance base feed and a lower collector dc
+       level), each with its record in ``doc/vce_peak``. None holds every
+       binding row and icp1db with the peak under 1.6 V, so
+       ``loire:stretch:vce_peak`` stands as out of reach with its best
+       figures. The runs put Lc fed 100 ohm below the supply at 1.725 V and
+       -2.41 dBm at slow_cap_high, not at the probe's 1.58 V and -6.62 dBm;
+       the difference was not traced.
    * - R32
      - With the sum of scaled stretch shortfalls and a 0.1 tolerance, trial
        132 (vce_peak 0.395, hot current 0.036) still beats trial 186
@@ -448,8 +455,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The second objective is the sum of the scaled shortfalls, the choice
        never takes a design that misses a stretch row which the front's best
        design meets, and the search starts from a centred reference.
-     - The stretch-row issue, with a test of the choice between trial 132's
-       figures and a design that meets the row, in both orders.
+     - ``tests/test_optimise.py`` chooses between trial 132's figures and
+       a design of equal or slightly larger area that meets the hot-current
+       row, in both orders and with vce_peak counted or out of reach, and
+       places the centred and edge starts of Rptat against a hand
+       calculation and a second dc run.
    * - R33
      - A guard band measured from sign-off's schematic would count Q1's
        couplings twice, because the search's stage 2 already adds them (S21
@@ -483,4 +493,30 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - The budget uses the corner spread, and a vce_peak attempt is committed
        only if it ranks better by the stretch ranking than the committed
        sizing.
-     - The stretch-row issue's attempts table.
+     - ``doc/stretch_rows.md``: the Re 30 ohm stage with its load lowered
+       to 105 ohm peaks at 1.526 V with ICP1dB at -17.84 dBm and IIP3 at
+       -8.46 dBm, and Lc fed 170 ohm below the supply meets the peak at
+       1.455 V by giving up icp1db (-15.45 dBm), which ranks below the
+       committed sizing.
+   * - R36
+     - Optuna pops an enqueued trial under a row lock that SQLite ignores,
+       so two workers on one file could both run the same start; the second
+       then raised "Cannot tell a COMPLETE trial" outside the trial and
+       stopped its worker and the whole ``loire size`` run. A run of three
+       workers from three starts stopped this way, and the stand-in test
+       failed one run in three without a fix.
+     - high
+     - Every worker of a run takes a file lock around ``study.ask``.
+     - ``tests/test_optimise.py`` runs four workers from four enqueued
+       starts on one SQLite file and asks that every start run once.
+   * - R37
+     - The iip3 bench at abstol 1e-12 stopped with "Timestep too small" at
+       slow_cap_high on the committed sizing with Rptat lengthened from 8.2
+       to 8.57 um, the design that first met the hot-current row, so its
+       verification dropped it for a binding row it holds.
+     - medium
+     - The block's two-tone runs take abstol 1e-11, as the bypass runs do.
+       That run then read -2.158 dBm, and the committed sizing reads
+       -2.084 dBm at both tolerances.
+     - The accuracy test of ``tests/test_large_signal.py`` against the
+       reference runs, which were run again at the new tolerance.

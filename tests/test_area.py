@@ -90,7 +90,7 @@ def test_cell_model_within_tolerance_of_drawing(drawn, case, cell):
 
 
 def test_cmim_part_by_hand():
-    sizing = load(SIZING)
+    sizing = load(SIZING).changed({("capacitors", "cin_pf"): 6.691})
 
     # Solve 1.5 fF/um2 s^2 + 4 x 0.04 fF/um s = Cin in fF for the side, then add MIM.c twice and M5.f once
     cin = sizing.capacitors.cin_pf * 1e3

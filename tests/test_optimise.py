@@ -1,6 +1,7 @@
 """Area search: ranking, choice, stages, margins, repeatability and refusals."""
 
 import os
+import re
 import signal
 import subprocess
 import sys
@@ -230,9 +231,9 @@ def test_edge_scale_is_the_least_move_inside_the_row(currents, scale):
     assert found == (None if scale is None else pytest.approx(scale, rel=1e-12))
 
 
-def _fake_currents(exponent, at_base):
-    """Currents by extreme that follow Rptat^-exponent from at_base on the committed sizing."""
-    ohms = search.stages.rptat_ohms(load(SIZING))
+def _fake_currents(exponent, at_base, base=None):
+    """Currents by extreme that follow Rptat^-exponent from at_base on base, by default the committed sizing."""
+    ohms = search.stages.rptat_ohms(base or load(SIZING))
 
     def measure(sizing, name):
         factor = (ohms / search.stages.rptat_ohms(sizing)) ** exponent
@@ -242,10 +243,10 @@ def _fake_currents(exponent, at_base):
 
 @pytest.mark.parametrize("exponent", [1.0, 0.94])
 def test_centred_starts_place_rptat_by_the_measured_exponent(exponent):
-    print(f"optimise: centred and edge starts of the committed sizing when I ~ R^-{exponent}")
-    base = load(SIZING)
+    print(f"optimise: centred and edge starts of the committed sizing with Rptat at 8.2 um when I ~ R^-{exponent}")
+    base = load(SIZING).changed({("rptat", "l_um"): 8.2})
     at_base = {"fast_cap_high_85C_1.26V": 4.14, "slow_cap_low_-20C_1.14V": 2.23, "typical_27C_1.2V": 3.0}
-    measure = _fake_currents(exponent, at_base)
+    measure = _fake_currents(exponent, at_base, base)
     before, starts = search.space.centred_starts(base, None, 1, measure=measure)
     assert before == at_base and [name for name, _, _ in starts] == ["centred", "edge"]
     for name, params, (low, high) in starts:
@@ -587,6 +588,14 @@ def test_verified_round_reports_and_tables_the_choice(tmp_path, monkeypatch):
     assert line["verified"] == "holds" and line["short_vce_peak"] == "" and line["order"] == "1"
 
 
+def test_committed_trial_table_chooses_the_committed_sizing():
+    table, unreached = search.study.read_trials(ROOT / "designs/lna/trials.csv")
+    number = int(re.search(r"^# Trial (\d+),", SIZING.read_text(), re.MULTILINE).group(1))
+    print(f"optimise: {len(table)} trials in the committed table, out of reach {unreached}, sizing of trial {number}")
+    assert search.study.choice_of_table(table) == number
+    assert unreached == search.stages.out_of_reach()
+
+
 @pytest.mark.parametrize("edit, reason", [
     (lambda text: text.replace("out of reach: none.", "nothing"), "does not name its out-of-reach rows"),
     (lambda text: text.rstrip("\n") + ",1,2\n", "does not have the header's columns"),
@@ -660,7 +669,7 @@ def test_limits_are_read_once_per_worker(tmp_path, monkeypatch):
 
     monkeypatch.setattr(tomlfile, "read", counted)
     monkeypatch.setattr(search.study, "objective", objective)
-    search.study._worker((url, search.study.STUDY, "local", 1, 4, tmp_path / "work", spec.LIMITS))
+    search.study._worker((url, search.study.STUDY, "local", 1, 4, tmp_path / "work", spec.LIMITS, None))
     assert len(reads) == 1 and len(seen) == 4
     assert all(limits is seen[0] and isinstance(limits, spec.Limits) for limits in seen)
 

@@ -28,11 +28,11 @@ def signed_off_view():
 
 VIEW = signed_off_view()
 
-# Listed misses: the PTAT current leaves the window at the fast corners when hot
-# (the supply_current_temperature stretch row); the extracted cells hold 1.14 V
+# Listed misses: at the fast corners when hot the cells, which carry no spiral
+# in Q1's emitter, draw more than the window; the extracted cells hold 1.14 V
 HOT_FAST = {(name, (85, vdd)) for name in ("fast_cap_high", "fast_cap_low")
             for vdd in ((1.14, 1.26) if VIEW == "schematic" else (1.26,))}
-HOT_REASON = "supply_current_temperature stretch row: the PTAT current leaves the window when hot"
+HOT_REASON = "the cells without the spiral draw more than the window at the fast corners when hot"
 
 
 @pytest.fixture(scope="module")

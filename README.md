@@ -149,13 +149,14 @@ dc and 2.21 ohm at 2.14 GHz.
 | Command | Output |
 | --- | --- |
 | `make budget` | the receiver budget (`loire budget`), printed |
-| `make size` | the sizing search (`loire size`, from the modules of `loire/search`), which writes `designs/lna/sizing.toml` and `designs/lna/screening.toml`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
+| `make size` | the sizing search (`loire size`, from the modules of `loire/search`), which writes `designs/lna/sizing.toml`, `designs/lna/screening.toml` and the trial table `designs/lna/trials.csv`, with its report in `build/size/report.md`; pass options in `SIZE_OPTIONS` |
 | `benchmarks/size_baseline.py` | `loire size` and plain TPE from a random start with the same benches and trial budget, and the trials and simulations each took to its first feasible design |
 | `make equations` | the hand figures of the block as sized and then of the hand design's starting point at the typical corner (`loire equations`), with their IIP3 and compression bound, printed |
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
 | `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates` and the kit's device rules of `loire/devices.py`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
 | `python -m loire.couplings NETLIST` | the B-E, COL-E and B-COL couplings of an extracted `lna_gain` such as `build/extracted/lna_gain.spice`, printed as name = value in fF |
+| `python -m loire.peak_vce attempts` | the peak-Vce study of doc/stretch_rows.md: each attempt's p1db, dc, sp and noise benches at every corner and its iip3 bench at the slow corners, with the tables and records written to `doc/vce_peak` (`--only KEY` runs some attempts, `--write-only` rewrites the tables from the stored runs) |
 | `python -m loire.stability COMMAND` | the stability study of doc/stability.md: `corners` runs dc, sp and noise of a sizing file at every corner (or `--samples 40`, with `--couplings` and `--bond`), `attempts` and `mechanism` print its tables, and `search --seed 1 --trials 200 --stretch` repeats the search that found the sizing |
 | `make views` | copies the generated schematics, symbols and netlists to `designs/lna/xschem` and `designs/lna/netlist`, and the generated benches to `benches`, where they are committed |
 | `make signoff` | `signoff run signoff/lna.toml`, with its report in `build/signoff/lna` |
@@ -457,12 +458,14 @@ in its run folder, and a post script (`python -m loire.measure` or
 | p1db | one transient at 2140 MHz through 14 input levels from -40 to -8 dBm, 0.5 dB apart from -12 dBm | `icp1db_dbm`, `vce_peak_v`, `small_signal_gain_db` | icp1db, vce_peak |
 
 The two-tone runs of the block take a uniform step of 100 ns / 2^13 (12.2 ps),
-with the trapezoidal rule, reltol 1e-5, vntol 1e-9, abstol 1e-12 and trtol 50,
+with the trapezoidal rule, reltol 1e-5, vntol 1e-9, abstol 1e-11 and trtol 50,
 so that the truncation-error test never shortens a step, and settle for 130 ns
-before the 100 ns window. The bypass runs take 2^14 points (6.1 ps) and abstol
-1e-11, because their products at -30 dBm lie about 120 dB under the tones,
-where 2^13 points read IIP3 up to 0.8 dB low, and because with BYP high the
-block draws nanoamperes and abstol 1e-12 stopped runs in their first
+before the 100 ns window. abstol was 1e-12 until a run at slow_cap_high
+stopped with "Timestep too small" on a sizing with Rptat 8.57 um (R37); the
+sizing before it reads the same IIP3 at both. The bypass runs take 2^14
+points (6.1 ps), because their products at -30 dBm lie about 120 dB under
+the tones, where 2^13 points read IIP3 up to 0.8 dB low, and with BYP high
+the block draws nanoamperes and abstol 1e-12 stopped runs in their first
 picosecond. They settle for 70 ns, because with the bias off only the
 coupling network settles. The p1db run lets the truncation-error test (trtol 1) set its step
 under a maximum of 1/16 of a cycle, holds each level for 20 ns and takes a
@@ -683,7 +686,7 @@ the study that wrote the committed sizing.
 | `--seed N` | 1 | seed of the sampler |
 | `--storage URL` | SQLite in the work folder | Optuna's storage, such as a PostgreSQL server shared by workers on several machines |
 | `--work PATH` | `build/size` | work folder, with `study.db` and `report.md` |
-| `--out PATH` | `designs/lna/sizing.toml` | sizing file written; `screening.toml` is written beside it |
+| `--out PATH` | `designs/lna/sizing.toml` | sizing file written; `screening.toml` and `trials.csv` are written beside it |
 | `--sizing PATH`, `--screening PATH` | the committed files | base sizing and the errors its study saw (`none` starts at 1 dB) |
 | `--sampler tpe`, `--no-starts` | | plain TPE, and no enqueued starting points, for the baseline |
 
@@ -691,18 +694,21 @@ A study that is stopped resumes from its storage when the same command runs
 again: finished trials are kept, and trials left running on the default
 SQLite file are failed and enqueued again. On a shared storage Optuna's
 heartbeat fails a stopped worker's trial after three minutes. While it runs,
-the search prints each trial's stage, area and shortfall with the best
-feasible area so far. CI runs two trials into `build/size` and checks that a
+the search prints each trial's stage, area and summed shortfall, with the
+rows it misses and the best feasible area so far. A stretch row that
+`signoff/pending` records as out of reach (vce_peak today) is left out of
+the sum. CI runs two trials into `build/size` and checks that a
 sizing file is written; sign-off holds the committed sizing to the table.
 
-The committed sizing is trial 132 of a study of 180 trials on six workers
-(`loire size --trials 180 --jobs 6 --rounds 3 --verify 2 --screening none`),
-which took the block from 55,828 to 49,472 um2 by the area model and
-verified seven designs with the large-signal benches. doc/sizing.md gives its
-stages, front, chosen design and the stretch row it leaves unmet.
+The committed sizing is trial 74 of a study of 120 trials on eight workers
+(`loire size --trials 120 --jobs 8 --rounds 3 --verify 2`, 76 minutes on
+commit bf2437d), started from trial 132 of the study before it. It took the
+block from 49,472 to 45,012 um2 by the area model, verified nine designs
+with the large-signal benches, and meets every stretch row but vce_peak.
+doc/sizing.md gives its stages, front and chosen design.
 
 `benchmarks/size_baseline.py --trials 60 --jobs 2`, run on this machine
-beside that study from the same starting sizing, printed:
+beside the earlier study from its starting sizing, printed:
 
 | Search | First feasible trial | Trials to it | Simulations to it | Simulations, all 60 trials |
 | --- | --- | --- | --- | --- |
@@ -722,36 +728,36 @@ measured on its schematic.
 
 | Figure | Typical | Corners | 40 mismatch samples at typical |
 | --- | --- | --- | --- |
-| Supply current, BYP low | 3.01 mA | 2.69 to 3.40 mA | 2.75 to 3.30 mA, sigma 4.8 % |
+| Supply current, BYP low | 2.79 mA | 2.50 to 3.16 mA | 2.55 to 3.05 mA, sigma 4.7 % |
 | Bypass current, BYP high | 1.0 nA | 0.3 to 4.4 nA | |
-| S21, lowest in the band | 13.69 dB | 13.11 to 14.06 dB | 13.49 to 13.95 dB |
-| S11, highest in the band | -16.60 dB | -23.27 to -12.75 dB | |
-| S22, highest in the band | -17.78 dB | -19.18 to -13.28 dB | |
-| NF, highest in the band | 1.38 dB | 1.26 to 1.53 dB | |
-| Lowest mu, 50 MHz to 20 GHz | 1.0127 | 1.0084 to 1.0181 | |
-| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.49 to 3.65 mA | 2.23 to 4.14 mA | |
-| S21 over -20 to 85 C and 1.14 to 1.26 V | | 12.89 to 14.18 dB | |
-| NF over -20 to 85 C and 1.14 to 1.26 V | | 1.07 to 1.80 dB | |
-| IIP3, lowest of the three pairs | 0.65 dBm | -2.08 to 2.86 dBm | |
-| ICP1dB at 2140 MHz | -9.88 dBm | -10.97 to -9.14 dBm | |
-| Peak Vce at ICP1dB | 2.15 V | 1.90 to 2.23 V | |
-| S21 with BYP high, lowest in the band | -3.79 dB | -4.29 to -3.40 dB | |
-| IIP3 with BYP high, -20 dBm per tone | 29.43 dBm | 28.61 to 30.25 dBm | |
+| S21, lowest in the band | 13.01 dB | 12.34 to 13.50 dB | 12.80 to 13.27 dB |
+| S11, highest in the band | -15.07 dB | -17.86 to -12.40 dB | |
+| S22, highest in the band | -15.75 dB | -18.30 to -12.01 dB | |
+| NF, highest in the band | 1.44 dB | 1.31 to 1.59 dB | |
+| Lowest mu, 50 MHz to 20 GHz | 1.0131 | 1.0087 to 1.0187 | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.31 to 3.37 mA | 2.07 to 3.84 mA | |
+| S21 over -20 to 85 C and 1.14 to 1.26 V | 12.78 to 13.21 dB | 12.06 to 13.65 dB | |
+| NF over -20 to 85 C and 1.14 to 1.26 V | 1.22 to 1.70 dB | 1.11 to 1.87 dB | |
+| IIP3, lowest of the three pairs | 0.21 dBm | -2.10 to 2.68 dBm | |
+| ICP1dB at 2140 MHz | -9.33 dBm | -10.68 to -8.59 dBm | |
+| Peak Vce at ICP1dB | 2.14 V | 1.86 to 2.22 V | |
+| S21 with BYP high, lowest in the band | -3.85 dB | -4.34 to -3.48 dB | |
+| IIP3 with BYP high, -20 dBm per tone | 28.60 dBm | 27.46 to 29.62 dBm | |
 
-These are the figures of the two-core run of "Run times" above on commit
-345f01a. The supply
-current follows temperature, because the reference is PTAT, so the stretch
-row supply_current_temperature is missed at the fast corners at 85 C
-(4.00 mA at 1.14 V and 4.14 mA at 1.26 V). The stretch rows s22,
-s21_temperature, nf_temperature and icp1db are met. The collector swings to
-1.90 to 2.23 V at ICP1dB, so vce_peak is missed; doc/sizing.md gives the
-search's analysis of that row. The bypass rows are measured and met at every
-corner, with 0.71 dB of loss to spare at fast_cap_low and 13.6 dB of IIP3 at
-slow_cap_high. The
-iip3 row holds with 0.9 dB to spare at slow_cap_high. Sign-off computes the
-linearity-efficiency goal only from the laid-out block; from the schematic
-figures it is 0.32 at typical (1.16 mW of IIP3 over 3.61 mW from the
-supply). `tests/misses.md` lists the known weaknesses.
+These are the figures of the sign-off run made here on the views of trial 74
+before they were committed. Every
+stretch row but vce_peak is met. The supply current stays inside the
+supply_current_temperature row at every corner and extreme (2.07 to
+3.84 mA), because the study centred the PTAT reference (Rptat 8.57 um), and
+the S21 over temperature holds with 0.06 dB to spare at slow_cap_high, 85 C
+and 1.14 V. The collector swings to 1.86 to 2.22 V at ICP1dB, so vce_peak is
+missed; doc/stretch_rows.md records it as out of reach with three kinds of
+attempt. The bypass rows are met at every corner, with 0.66 dB of loss to
+spare at fast_cap_low and 12.5 dB of IIP3 at slow_cap_high. The iip3 row
+holds with 0.9 dB to spare at slow_cap_high, and S21 with 0.34 dB there.
+Sign-off computes the linearity-efficiency goal only from the laid-out
+block; from the schematic figures it is 0.31 at typical (1.05 mW of IIP3
+over 3.34 mW from the supply). `tests/misses.md` lists the known weaknesses.
 
 The cells are laid out and extracted with wiring resistance (parasitics "rc").
 

@@ -63,7 +63,9 @@ The cost of a run is therefore its number of time points. The tolerances
 hardly change it, because the maximum step binds everywhere at -30 dBm:
 reltol 1e-3 saves 20 % and moves IIP3 by 0.01 dB, and abstol 1e-15, which
 stopped the block at a 3.05 ps step (R28), runs at this setting and gives the
-same figures. The benches keep abstol at 1e-12. With ngspice's default
+same figures. The study below kept abstol at 1e-12. The benches now take
+1e-11, because 1e-12 stopped an iip3 run at slow_cap_high on a sizing with
+Rptat 8.57 um (R37 of doc/design_review.rst). With ngspice's default
 truncation-error test (trtol 7), the step at 2^13 points a window is set by
 the truncation error, not by the maximum step. The steps are then uneven, and
 the run takes 36368 points instead of 18871 and reads one product 0.6 dB

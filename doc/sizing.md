@@ -162,131 +162,110 @@ a margin that is too wide can still be corrected.
 
 ## The study behind the committed sizing
 
-The committed sizing is trial 132 of one study on this machine:
+The committed sizing is trial 74 of one uninterrupted study on this machine,
+run on commit bf2437d from the sizing before it (trial 132 of the earlier
+study) and the screening file that study wrote:
 
-    loire size --trials 180 --jobs 6 --rounds 3 --verify 2 --screening none
+    loire size --trials 120 --jobs 8 --rounds 3 --verify 2
 
-It started from the sizing of the stability study (doc/stability.md) with
-margins of 1 dB, and ran from 02:47 to 04:33 on eight cores, two of which
-also ran the baseline below. A trial that reached stage 3 took 82 s of one
-worker (median). `build/size/report.md` holds the study's report, from which
-the tables below are taken.
-
-The study was stopped and resumed from its storage three times, each time to
-take a fix to the search, so its trials did not all run the same code:
-
-1. After 44 trials had started, so that while no trial passes the hand IIP3 screen the
-   nearest misses are verified in place of a chosen design.
-2. After the first round's verification, so that Q1 starts at three eights
-   (Qref of 2 units fails LVS) and a trial outside the bounds is never
-   chosen. Two trials with Qref of 2 units had run before it.
-3. At once after that, so that a resumed study does not verify a finished
-   round again. The first round had run before the storage recorded
-   finished rounds, so it was marked verified in the storage by hand.
-
-The stops left 11 trials running, which were failed and enqueued again, and
-11 finished trials that record a simulation error because their ngspice runs
-were stopped (trials 28 to 32, 71, 72 and 74 to 77). After the last round the same
-command ran once more with one more fix: a verification run that gives no
-figure drops the design only when it holds a binding row (the iip3 bench, S21
-over the samples or the start-up transient). That run added no trial and
-verified nothing new, and it chose trial 132 in place of trial 175, whose
-area is 1 um2 larger. A last run, again without trials, followed a fix that
-keeps the two ends of a two-sided row apart, so that the
-supply_current_temperature row's shortfall counts in the ranking; the choice
-stayed, and that run wrote the report quoted here.
+It ran from 15:34 to 16:50 on eight cores, 76 minutes in all, with
+`signoff/pending` recording vce_peak as out of reach (doc/stretch_rows.md).
+A trial that reached stage 3 took 74 s of one worker (median). The study's
+report, from which the tables below are taken, was written to
+`build/size/report.md`, and `designs/lna/trials.csv` holds every trial.
 
 | Stage | Trials that reached it | Runs |
 | --- | --- | --- |
-| 1: dc, mismatch and extremes | 153 (27 more were refused by the netlister) | 9,558 |
-| 2: sp, noise and bypass sp | 140 | 2,047 |
-| 3: hand IIP3 and compression bound | 124 | unit-device runs only |
-| 4: verification | 7 designs | 840 |
+| 1: dc, mismatch and extremes | 117 (3 more were refused by the netlister) | 7,579 |
+| 2: sp, noise and bypass sp | 115 | 1,725 |
+| 3: hand IIP3 and compression bound | 84 | unit-device runs only |
+| 4: verification | 9 designs | 1,080 |
 
-Of the 180 trials, 85 passed stage 3 at the margins of their time. The
-first did so at trial 38, the 34th to finish, after 1,449 runs, because the committed starting
-point missed the 1 dB screen at slow_cap_high and the first round had to
-move away from it. Three trials stopped with an ngspice error in the dc run
-at slow_cap_high, 85 C and 1.14 V.
+60 of the 120 trials passed stage 3. Of the others, 28 failed s21, 24 the
+hand IIP3 screen, 3 stability and 2 stopped on an ngspice error (trials 28
+and 48). The four starts ran as expected. The sizing as given (trial 0)
+passed with 2.229 to 4.145 mA at the extremes. The centred start (trial 1,
+Rptat 8.875 um, 2.072 to 3.855 mA) failed the hand IIP3 screen at
+slow_cap_high, where it read -2.846 dBm less a margin of 0.22 dB, although
+the iip3 bench reads -2.208 dBm on it there. The edge start (trial 2,
+Rptat 8.57 um, 2.140 to 3.980 mA) passed. 94 of the 120 trials kept its
+Rptat of 8.57 um, the chosen design among them. The hand design (trial 3) failed s21.
 
-Seven designs were verified. Trial 57 was dropped because its two-tone run at
-fast_cap_low stopped with "Timestep too small", so its IIP3 there is unknown.
-On trial 132 the bypass bench stopped the same way at fast_cap_low, so the
-bypass rows are not measured at that corner. Every other run of stage 4
-gave its figure, and every verified design held iip3 (-2.13 to -1.53 dBm at
-its worst corner), mc_s21 (13.29 to 13.81 dB) and the start-up check.
+The nine verified designs all held every binding row. The verification
+printed IIP3 of -2.12 to -1.65 dBm at the worst corner and S21 over the
+mismatch samples of 12.65 to 13.90 dB. One p1db run stopped, on trial 106
+at slow_cap_low, so its icp1db and vce_peak rows are unmeasured. Six
+designs near 44,520 um2 (trials 94, 105, 106, 108, 109 and 115) missed
+s21_temperature at 11.88 to 11.93 dB. Trial 119, at 40,995 um2, missed the
+hot current instead. The hand IIP3 margins ended at 0.26 dB (typical),
+0.22 dB (slow_cap_high), -0.76 dB (slow_cap_low), 1.66 dB (fast_cap_high)
+and 1.31 dB (fast_cap_low).
 
-The hand IIP3 read between 1.39 dB under and 1.24 dB over the two-tone
-benches, so the margins ended at 0.19 dB (typical), 0.22 dB
-(slow_cap_high), -0.76 dB (slow_cap_low), 1.54 dB (fast_cap_high) and
-0.90 dB (fast_cap_low). The compression bound read ICP1dB 3.7 to 6.5 dB
-under the p1db bench and the peak Vce 0.35 to 0.58 V under it, because the
-collector's current rises with the drive instead of clipping at the bias
-current. `designs/lna/screening.toml` holds every error.
+The Pareto front of the trials that may be chosen, with vce_peak left out
+of the sum:
 
-The Pareto front of the trials that may be chosen:
+| Trial | Area (um2) | Summed scaled shortfall | Rows missed | Order of choice | Verified |
+| --- | --- | --- | --- | --- | --- |
+| 110 | 39,611 | 0.141 | supply_current_temperature_max | 6 | no |
+| 111 | 39,749 | 0.141 | supply_current_temperature_max | 5 | no |
+| 119 | 40,995 | 0.139 | supply_current_temperature_max | 4 | yes |
+| 115 | 44,521 | 0.124 | s21_temperature | 3 | yes |
+| 116 | 44,522 | 0.034 | supply_current_temperature_max | 2 | no |
+| 74 | 45,012 | 0.000 | none | 1 | yes |
 
-| Trial | Area (um2) | Largest scaled shortfall | Row | Verified |
-| --- | --- | --- | --- | --- |
-| 132 | 49,472 | 0.395 | vce_peak | yes |
-| 162 | 49,942 | 0.394 | vce_peak | yes |
-| 170 | 50,037 | 0.365 | vce_peak | no |
-| 189 | 51,169 | 0.355 | vce_peak | no |
-| 188 | 51,376 | 0.342 | vce_peak | no |
-| 166 | 51,718 | 0.332 | vce_peak | no |
-| 156 | 52,034 | 0.332 | vce_peak | no |
-| 186 | 52,081 | 0.331 | vce_peak | no |
+Trial 74 is the front's best and meets every stretch row left in the sum,
+so every design that misses one of them comes after it. Trial 116 lies
+within the 0.1 tolerance and is 490 um2 smaller. It misses the hot current
+by 0.14 mA, and the second rule bars it. The choice reached trial 74 only
+after the last round. Each of the six designs near 44,520 um2 was the
+smallest with no measured shortfall until stage 4 measured its
+s21_temperature, so the study verified them one after another.
 
-The best shortfall is 0.331, so the tolerance reaches 0.431 and the
-smallest design, trial 132, is chosen. It is 11 % smaller than the starting
-point (55,828 um2): Q1 becomes 12 units of Nx 2 (the same 24 emitters), the
-spiral 2 turns of w 5.81 um, s 3.18 um and d 75.89 um, Rfb 1.11 kohm, Lb
-1.37 nH, and the PTAT pair's ratio 7 with a mirror ratio of 15. Its figures
-in the study, with the large-signal benches of stage 4:
+Trial 74 is 9 % smaller than the sizing it started from (49,472 um2). Rptat
+is 8.57 um where it was 8.2 um, which is the edge start's centring of the
+reference. The spiral is narrower (w 3.255 um, s 2.205 um). Cdec grows to
+49.49 um a side. Cstab falls to 4.33 pF, Mbyp to 45.7 um and Rg rises to
+14.29 kohm. Its figures in the study, with the large-signal benches of
+stage 4:
 
 | Corner | Current (mA) | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | mu | Hand IIP3 (dBm) | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) | Bypass S21 (dB) | Bypass IIP3 (dBm) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 3.007 | 13.51 | -16.45 | -18.46 | 1.39 | 1.009 | -0.14 | 0.65 | -9.88 | 2.153 | -3.79 | 28.99 |
-| slow_cap_high | 2.694 | 12.93 | -15.34 | -13.56 | 1.51 | 1.007 | -2.65 | -2.08 | -10.97 | 1.895 | -3.40 | 28.25 |
-| slow_cap_low | 2.694 | 13.36 | -21.84 | -19.84 | 1.53 | 1.012 | -2.63 | -1.25 | -10.96 | 2.115 | -4.07 | 28.28 |
-| fast_cap_high | 3.404 | 13.68 | -12.90 | -17.65 | 1.27 | 1.007 | 2.96 | 2.80 | -9.14 | 2.174 | -3.60 | 29.80 |
-| fast_cap_low | 3.404 | 13.88 | -15.49 | -20.27 | 1.28 | 1.011 | 3.24 | 2.86 | -10.77 | 2.232 | -4.42 | not measured |
+| typical | 2.786 | 12.84 | -14.85 | -16.27 | 1.44 | 1.009 | -0.10 | 0.21 | -9.33 | 2.135 | -3.85 | 28.60 |
+| slow_cap_high | 2.499 | 12.17 | -12.97 | -12.25 | 1.57 | 1.007 | -2.68 | -2.10 | -10.68 | 1.855 | -3.48 | 27.46 |
+| slow_cap_low | 2.499 | 12.68 | -17.16 | -17.16 | 1.59 | 1.012 | -2.68 | -1.31 | -10.62 | 2.077 | -4.13 | 27.81 |
+| fast_cap_high | 3.163 | 13.05 | -12.48 | -15.98 | 1.31 | 1.008 | 3.08 | 2.11 | -8.59 | 2.162 | -3.66 | 29.55 |
+| fast_cap_low | 3.163 | 13.33 | -16.02 | -19.59 | 1.33 | 1.011 | 3.30 | 2.68 | -10.29 | 2.220 | -4.34 | 29.62 |
 
-S21, S11, S22, NF and mu are those of stage 2, with Q1's assumed couplings
-beside the block, so they lie a little under the sign-off figures of the
-README, which run without them. The bypass S21 at fast_cap_low is that of
-stage 2's sp run. The study wrote the spiral's d as 75.89 um where its trials
-ran 75.895 um, because the file takes four digits; the search now rounds
-the spiral to four digits before it snaps to the grid, so a new study writes
-what it ran.
+Over the extremes it drew 2.071 to 3.835 mA, and S21 there stayed at
+12.06 dB or more. S21, S11, S22, NF and mu are those of stage 2, with Q1's
+assumed couplings beside the block, so they lie a little under the sign-off
+figures of the README. The search drives the tightest rows towards their
+limits: S21 at slow_cap_high has 0.17 dB left in stage 2, and
+s21_temperature 0.06 dB.
+
+The sizing is provisional. The search runs on the schematic, and no
+schematic-to-extraction shift has been measured on the block yet, because
+the top cell is not laid out. When it is, the shift of each row becomes a
+guard band of that row in the search, as described under "Stages", and the
+sizing is searched again.
 
 ## The stretch rows left unmet
 
-vce_peak is the stretch row that every feasible trial misses by most. On the
-chosen design the collector swings to 2.23 V at ICP1dB (fast_cap_low). Its
-best figure on a feasible trial is 2.13 V on trial 186, estimated from the
-corrected bound and not verified, and the verified designs lie between 2.226
-and 2.234 V. The rows that moved against it from trial 132 to trial 186 are
-the supply current (2.69 to 2.24 mA at the slow corners), S21 (12.93 to
-12.71 dB at slow_cap_high), NF (1.53 to 1.62 dB), S22 (-13.56 to -11.83 dB),
-the IIP3 (-2.08 dBm measured on trial 132, -2.89 dBm screened by hand on
-trial 186), the lowest current at -20 C (2.23 to 1.85 mA) and ICP1dB
-(-10.97 to -12.58 dBm): the peak falls only as the current and the gain fall,
-as
-"Loire architecture" (section "Budgets") works out for a class-A collector
-at 1.2 V. Every design the study measured peaks about 0.63 V above the
-1.6 V row, so no design of this topology inside the binding rows comes
-near it. The row stays open in `signoff/pending` with its figure; it is not
-marked out of reach, because that needs three recorded attempts of its own.
+vce_peak is the only stretch row that the chosen design misses: its
+collector swings to 2.220 V at ICP1dB (fast_cap_low). doc/stretch_rows.md
+records the row as out of reach with three kinds of attempt, so the search
+leaves it out of the sum. Its best figure on a feasible trial of this study
+is 2.178 V (trial 66, estimated from the corrected bound and not verified),
+where the supply current at the slow corners (2.499 to 2.348 mA), S21,
+NF, IIP3 (-2.10 to -2.83 dBm), the cold current, S22, the bypass loss and
+ICP1dB moved against it. The peak falls only as the current and the gain
+fall.
 
-supply_current_temperature is the other stretch row left unmet: the chosen
-design reaches 4.14 mA at the fast corners at 85 C and 1.26 V. Its best high
-end on a feasible trial is 3.45 mA, on the same trial 186, whose low end then
-falls to 1.85 mA at -20 C, under the row's 2.0 mA, with the same rows moving
-against it as above. The reference is PTAT and the Vbe/R term that would
-flatten it is not drawn in `lna_bias`, so the search can move it only
-through Rptat, the pair's ratio and the mirror ratio, which also set the
-current at 27 C. The other stretch rows hold on the chosen design.
+supply_current_temperature is met: 2.071 to 3.835 mA over the corners and
+extremes in stage 1 of the study. The reference stays PTAT. Lengthening
+Rptat from 8.2 to 8.57 um at the same width moved both ends of the window
+inside the row. doc/stretch_rows.md gives the runs behind that, and why no
+Vbe/R term was added.
 
 ## Baseline
 

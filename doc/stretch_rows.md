@@ -2,13 +2,17 @@
 
 The gain stage of the LNA is Q1 with its emitter on the degeneration spiral
 and its collector on the off-chip Lc from the 1.2 V supply. Its base is fed
-from the mirror node VB through Rb1, and VB is decoupled by Cdec. On the
-committed sizing this stage meets every binding row and the icp1db stretch
-row, and misses the vce_peak stretch row at every corner. This page explains
-why, gives the attempts made to meet vce_peak with their figures and runs,
-and records the row as out of reach.
+from the mirror node VB through Rb1, and VB is decoupled by Cdec. Every
+attempt below starts from the base sizing, the sizing of commit 873ce5f
+(trial 132 of the earlier study). On it this stage meets every binding row
+and the icp1db stretch row, and misses the vce_peak stretch row at every
+corner. The sizing committed since (trial 74 of the study in doc/sizing.md)
+behaves the same way, with a peak of 1.86 to 2.22 V at ICP1dB in that
+study's verification. This page explains why, gives the attempts made to
+meet vce_peak with their figures and runs, and records the row as out of
+reach. It then shows how the supply_current_temperature row was met.
 
-| Row | Limit | Committed sizing, worst corner |
+| Row | Limit | Base sizing, worst corner |
 | --- | --- | --- |
 | vce_peak (stretch) | peak Vce of Q1 at ICP1dB at most 1.6 V | 2.232 V (fast_cap_low) |
 | icp1db (stretch) | ICP1dB at least -14 dBm | -10.97 dBm (slow_cap_high) |
@@ -31,7 +35,7 @@ rises with the input swing, so the supply current rises instead of holding
 at its bias value. The collector then swings until it reaches saturation,
 with a trough near 0.09 V, and the peak settles near twice the collector's
 dc voltage. Compression therefore comes from the voltage at the collector,
-not from the current. The committed sizing reaches ICP1dB only at -9.1 to
+not from the current. The base sizing reaches ICP1dB only at -9.1 to
 -11.0 dBm, and its peak Vce there is 1.90 to 2.23 V ("Design review of the
 LNA plan", finding R31).
 
@@ -60,7 +64,7 @@ current-limited stage can therefore meet vce_peak only by giving up icp1db.
 ## Attempts
 
 `python -m loire.peak_vce attempts` builds each attempt into its own folder
-under `build/peak_vce` from the committed sizing, with `corners.build_fresh`,
+under `build/peak_vce` from the base sizing, with `corners.build_fresh`,
 and then edits the built netlists or benches. It runs the project's p1db,
 dc, sp and noise benches at every corner and the iip3 bench at the two slow
 corners, one ngspice thread a run, and reads ICP1dB and the peak Vce with
@@ -70,12 +74,12 @@ record per attempt, `doc/vce_peak/attempt_N.md`, with what was changed, the
 command, the commit and the table of that attempt. `read_attempts` in
 `loire/peak_vce.py` reads the CSV back and refuses a missing figure, a failed
 run and a garbled line. The iip3 bench was not run at typical and at the
-fast corners, because the sign-off run of the committed sizing finds its
+fast corners, because the sign-off run of the base sizing finds its
 lowest IIP3 at the slow corners; those cells read "not run".
 
 | Attempt | Record | Kind | What was changed |
 | --- | --- | --- | --- |
-| committed sizing | attempt_0.md | reference | nothing |
+| base sizing | attempt_0.md | reference | nothing |
 | Re 15 ohm, 2 x 8 pF | attempt_1.md | dc-stabilised emitter | rppd Re between the spiral and GND, bypassed by two 8 pF cap_cmim, 8 x Re in Qref's emitter, spiral d 110 um |
 | Re 30 ohm, 4 x 8 pF | attempt_5.md | dc-stabilised emitter | as above with four 8 pF cap_cmim and spiral d 93 um |
 | Re 60 ohm, 4 x 8 pF | attempt_6.md | dc-stabilised emitter | as above |
@@ -89,7 +93,7 @@ current is 3.026 mA with Re 30 ohm against 3.007 mA on the committed
 sizing. The spiral grows because the bypass capacitor takes part of the
 degeneration's reactance at 2.14 GHz (0.346 nH for 16 pF, 0.173 nH for
 32 pF), and the larger spiral returns it. The collector loads of 105 and
-76 ohm (175 ohm on the committed sizing) are the parallel resistance at COL
+76 ohm (175 ohm on the base sizing) are the parallel resistance at COL
 at 2.14 GHz from `collector_load`, a hand calculation of the package, C1,
 C2, Rstab/Cstab and Rfb/Cfb that leaves out Q1's own output capacitance.
 
@@ -97,7 +101,7 @@ The worst figures over the five corners, as the command printed them:
 
 | Attempt | Current, mA | S21, dB | S11, dB | S22, dB | NF, dB | mu | IIP3, dBm | ICP1dB, dBm | Peak Vce, V | Binding rows missed | Stretch rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| committed sizing | 2.69 to 3.40 | 13.11 (slow_cap_high) | -12.75 (fast_cap_high) | -13.28 (slow_cap_high) | 1.53 (slow_cap_low) | 1.0084 (slow_cap_high) | -2.08 (slow_cap_high) | -10.97 (slow_cap_high) | 2.232 (fast_cap_low) | none | vce_peak |
+| base sizing | 2.69 to 3.40 | 13.11 (slow_cap_high) | -12.75 (fast_cap_high) | -13.28 (slow_cap_high) | 1.53 (slow_cap_low) | 1.0084 (slow_cap_high) | -2.08 (slow_cap_high) | -10.97 (slow_cap_high) | 2.232 (fast_cap_low) | none | vce_peak |
 | stabilised emitter, Re 15 ohm, 2 x 8 pF | 2.68 to 3.41 | 12.45 (slow_cap_high) | -11.98 (fast_cap_high) | -12.25 (slow_cap_high) | 1.67 (slow_cap_low) | 1.0066 (slow_cap_high) | -5.58 (slow_cap_high) | -14.81 (slow_cap_high) | 1.996 (fast_cap_low) | iip3 | icp1db, vce_peak |
 | stabilised emitter, Re 30 ohm, 4 x 8 pF | 2.70 to 3.41 | 12.91 (slow_cap_high) | -12.53 (fast_cap_high) | -12.96 (slow_cap_high) | 1.56 (slow_cap_low) | 1.0055 (fast_cap_low) | -6.99 (slow_cap_high) | -16.40 (slow_cap_high) | 1.829 (fast_cap_low) | iip3 | icp1db, vce_peak |
 | stabilised emitter, Re 60 ohm, 4 x 8 pF | 2.66 to 3.35 | 12.87 (slow_cap_high) | -12.67 (fast_cap_high) | -12.93 (slow_cap_high) | 1.55 (slow_cap_low) | -1.1101 (fast_cap_low) | -7.79 (slow_cap_high) | -17.59 (slow_cap_high) | 1.663 (fast_cap_low) | iip3, stability | icp1db, vce_peak |
@@ -114,7 +118,7 @@ file and the first lines of the CSV files name their batch.
 
 | Attempts | Command | Commit |
 | --- | --- | --- |
-| committed sizing, Re 15 ohm, base feed, Lc fed 100 ohm | `taskset -c 4-6 python -m loire.peak_vce attempts --jobs 3 --only reference re_15 base_feed lc_feed` | c424818 |
+| base sizing, Re 15 ohm, base feed, Lc fed 100 ohm | `taskset -c 4-6 python -m loire.peak_vce attempts --jobs 3 --only reference re_15 base_feed lc_feed` | c424818 |
 | Re 30 ohm, 4 x 8 pF | `taskset -c 7 python -m loire.peak_vce attempts --jobs 1 --only re32_30` | 0e207bb |
 | Re 60 ohm, both lowered loads, Lc fed 130 and 170 ohm | `taskset -c 4-7 python -m loire.peak_vce attempts --jobs 4 --only lc_feed_130 lc_feed_170 re32_60 load_105 load_76` | d93698a |
 
@@ -182,7 +186,7 @@ for any row.
 The feed resistor of Lc is the knob that trades the two stretch rows
 against each other while every binding row holds. The table is
 `doc/vce_peak/tradeoff.csv`, written by the same command from the runs above,
-and the 0 ohm row is the committed sizing.
+and the 0 ohm row is the base sizing.
 
 | Lc feed | Peak Vce, fast_cap_low | Highest peak Vce | ICP1dB, slow_cap_high | ICP1dB, slow_cap_low | IIP3, slow_cap_high | IIP3, slow_cap_low | Lowest S21 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -263,12 +267,59 @@ dc level holds every binding row, and the feed resistor then trades the peak
 against ICP1dB. At 130 ohm, where the two cross, the peak is 1.610 V and
 ICP1dB -14.04 dBm, so both miss together. With 170 ohm vce_peak is met at
 1.455 V with every binding row held, and icp1db is lost at -15.45 dBm
-(fast_cap_low). That is a met stretch row traded for a missed one, which the
-stretch ranking of doc/sizing.md must judge before such a design is
-committed, and it needs a change of the specification's package, because
-the fed Lc lies outside the block. The committed sizing keeps icp1db and
-leaves vce_peak at 2.232 V.
+(fast_cap_low). That is a met stretch row traded for a missed one. By the
+stretch ranking of doc/sizing.md it sums 1.45 (icp1db short by 1.45 dB)
+against 0.395 for the sizing it started from (vce_peak short by 0.63 V of
+1.6 V), so it ranks below it, and it would also need a change of the
+specification's package, because the fed Lc lies outside the block. No
+attempt therefore became the committed sizing. Every attempt was made on
+the sizing of commit 873ce5f (trial 132 of the earlier study), which keeps
+icp1db and leaves vce_peak at 2.232 V.
+
+The row is recorded as out of reach in `signoff/pending`, and `loire size`
+then leaves it out of the summed shortfall, so it no longer masks the rows
+that a design can move.
 
 ## Supply current over temperature
 
-This section is written with the supply_current_temperature study.
+The supply_current_temperature row asks for 2.0 to 4.0 mA at every corner
+at -20 and 85 C with 1.14 and 1.26 V. The reference is a PTAT current, the
+pair's delta-Vbe over Rptat, so the supply current rises by about 358/300
+from 27 to 85 C on top of the process spread. The sizing of commit 873ce5f
+drew 2.229 to 4.145 mA over those 20 extremes, a ratio of 1.86 inside a
+window of 2.0, so the spread fits and the window only has to be centred.
+
+| Rptat | Extremes (mA) | Hand IIP3 screen at slow_cap_high | iip3 bench at slow_cap_high | Run |
+| --- | --- | --- | --- | --- |
+| 8.2 um (commit 873ce5f) | 2.229 to 4.145 | passes | -2.084 dBm | trial 0 of the study |
+| 8.5 um | 2.157 to 4.010 | -2.976 dBm, passes by 0.02 dB | not run | probe of stages 1 to 3 of the search with the stage code of commit 873ce5f |
+| 8.57 um (edge start) | 2.140 to 3.980 | passes | -2.158 dBm; stopped at abstol 1e-12 | trial 2 of the study; probes of the iip3 bench on commit 80e06f4 |
+| 8.875 um (centred start) | 2.072 to 3.855 | -3.066 dBm, fails by 0.07 dB | -2.208 dBm | trial 1 of the study; probe of the iip3 bench on commit 80e06f4 |
+
+The hot end falls under 4.0 mA from about 8.55 um, and the hand IIP3
+screen of the search fails from about 8.6 um. The window that centring
+alone leaves is narrow on this sizing. It is narrow for the screen only: the
+iip3 bench keeps 0.79 dB of margin at the fully centred point, while the
+screen takes 0.22 dB off a hand figure that already reads 0.64 dB low
+there. `loire size` therefore starts from both the centred point and the
+edge point (doc/sizing.md, "Starting points"). The study behind the
+committed sizing kept the edge start's Rptat of 8.57 um and moved the rest
+of the block around it. Its chosen design, trial 74, drew 2.071 to
+3.835 mA over the extremes with every binding row held, S21 at the extremes
+of 12.06 dB or more, and the start-up check passed at every corner and
+extreme.
+
+Centring alone therefore holds the row, and no Vbe/R term was added to
+`lna_bias`. A resistor from the pair's base to ground, the plain way to add
+a Vbe/R current, does not flatten this cell. The PMOS mirror forces equal
+currents I into both branches, so that resistor takes Vbe/R from the diode
+branch, and the loop solves I Rptat = VT ln(N (1 - Vbe / (R I))). As the
+temperature rises, Vbe falls and the logarithm grows, so the current rises
+faster than VT instead of slower. This was worked by hand and not
+simulated. A true added Vbe/R current needs a second self-biased loop with
+its own start-up, or an amplifier, within the 1.14 V supply. Another way is
+to build part of Rptat from rsil, whose temperature coefficient is
+3,100 ppm/K against 170 ppm/K for rppd in the kit's models. Neither is
+built. Either would give the row more margin than centring, at some cost to
+s21_temperature at 85 C, because gm falls as 1/T at a constant current.
+

@@ -4,10 +4,9 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 
 | Case | What was seen | Where it stands |
 | --- | --- | --- |
-| supply_current_temperature (stretch row) | 4.00 mA at 1.14 V and 4.14 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the block's schematic in the sign-off run of the committed sizing; 4 of 20 values outside the window | The reference is PTAT by design, so the current rises about 19 % from 27 C to 85 C on top of the fast corner's 13 %. The binding rows at 27 C hold. The Vbe/R term that would flatten it is not drawn, so `loire size` cannot size it (doc/sizing.md). |
 | Mismatch sigma against the plan's budget | 4.8 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 12 of Nx 2; 4.2 % with Q1 as 24 units of Nx 1 and 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.75 to 3.30 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `benches/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
-| Start-up current at the fast corners when hot (`tests/test_startup.py`, four cases) | 4.26 mA at 1.14 V and 4.43 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing, above the 4.0 mA of the window. The rc-extracted cells gave 4.08 mA at 1.26 V and 3.93 mA at 1.14 V when the test still ran them | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The four cases of the schematic, the netlist that sign-off now runs the block on, are marked xfail (strict); with the extracted netlist the test marks the two at 1.26 V. |
+| Start-up current at the fast corners when hot (`tests/test_startup.py`, four cases) | 4.08 mA at 1.14 V and 4.24 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing (trial 74), above the 4.0 mA of the window. The start-up deck holds `lna_bias` and `lna_gain` without the spiral, whose dc resistance in Q1's emitter takes the block's current down: the dc bench of the block reads 3.84 mA there, inside the supply_current_temperature row. The sizing before it gave 4.26 and 4.43 mA. The rc-extracted cells gave 4.08 mA at 1.26 V and 3.93 mA at 1.14 V when the test still ran them | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The four cases of the schematic, the netlist that sign-off now runs the block on, are marked xfail (strict); with the extracted netlist the test marks the two at 1.26 V. |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
@@ -28,19 +27,22 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Qref of 2 units in `lna_bias` | A layout probe with Qref of 2 units failed LVS in signoff, as it does on the layout generator before this change; 3, 4, 5 and 9 units pass | The stability search may pick Q1 as 16 units of Nx 1 with Qref of 2 (it did not choose it). A sizing with Qref of 2 units cannot be laid out until the generator is mended. |
 | Lowest mu below 10 GHz at the sweep's start | At every corner the lowest mu below 10 GHz of the committed sizing lies at 50 MHz, the first point of the sweep that the stability row names | The row is judged from 50 MHz as the specification writes it; the bench does not show whether mu falls further below 50 MHz. |
 | Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | The bench lies 0.13 dB from the reference, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
-| vce_peak (stretch row) | 1.96 to 2.23 V at ICP1dB over the corners in the sign-off run, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | The gain of 13.8 to 14.9 dB puts 2.0 to 3.8 dBm at the output at ICP1dB (-11.6 to -9.8 dBm), which needs the swing (R5, R16). The plan expected icp1db to be the unmet row; here icp1db is met and vce_peak is not, because the collector swings past 1.6 V instead of compressing there. The row stays on the pending list for the optimiser's analysis. |
+| vce_peak (stretch row) | 1.86 to 2.22 V at ICP1dB over the corners in the study behind the committed sizing, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | Recorded as out of reach in `signoff/pending`: three kinds of attempt in doc/stretch_rows.md, each with its record in `doc/vce_peak`, hold the binding rows and icp1db at best at 1.725 V, and only with Lc fed from an off-chip node 100 ohm below the supply. The attempts ran on the sizing before the committed one (commit 873ce5f), not on trial 74. |
 | Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 219 to 768 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; the test refuses a reference whose tone levels or tolerances differ from those in `loire/benches.py`, but a change of a bench's grid or settling alone is caught only by the comparison itself. |
 | Accuracy and settling at two corners only | The iip3 and p1db reference runs are at typical, and the bypass runs at typical and fast_cap_low. The slow corners have larger resistors and a longer bias time constant, and the iip3 bench's 130 ns of settling was set 30 ns past the last excursion at typical in high-gain mode. The hand time constant that sets the reference's settling is that of the high-gain bias network, not of the block with BYP high | Not measured at the other corners. In bypass the reference runs settled to 0.1 dB after 40 ns at typical and 35 ns at fast_cap_low, and the bypass bench settles for 70 ns; it reads 0.05 to 0.06 dB over the reference at both corners, against 0.01 to 0.02 dB under it with 130 ns (doc/large_signal.md). |
 | Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.1 to 86.8 dB under the block's products in the comparisons after the sign-off run | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
 | Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
-| Large-signal runs that stop on other sizings (doc/sizing.md) | In the study behind the committed sizing, the two-tone run of the iip3 bench stopped with "Timestep too small" at fast_cap_low on trial 57, and that of the bypass bench on trial 132, the chosen design. The bench tolerances were chosen on the earlier sizing | Trial 57 was dropped because its iip3 row is unmeasured at that corner, and the cause of its stop is not isolated. The bypass stop came from abstol 1e-12 in the first picosecond of a run and is mended in the bench (doc/large_signal.md). A bypass run that stops still fails both bypass rows in sign-off; the search's verification keeps its S21. |
+| Large-signal runs that stop on other sizings (doc/sizing.md) | In the earlier study, the two-tone run of the iip3 bench stopped with "Timestep too small" at fast_cap_low on trial 57, and that of the bypass bench on trial 132. A run of `loire size` on commit 0c42db6 dropped the edge start (Rptat 8.57 um) because its iip3 run stopped the same way at slow_cap_high, and in the study behind the committed sizing the p1db run of trial 106 stopped at slow_cap_low | The iip3 and bypass benches now take abstol 1e-11, where the edge start reads -2.158 dBm and the sizing before it -2.084 dBm at both tolerances (R37). The cause of trial 57's and trial 106's stops is not isolated. A stopped p1db run leaves icp1db and vce_peak unmeasured and keeps the design; a stopped iip3 run drops it. |
 | Start of a bypass run and its abstol (doc/large_signal.md) | With BYP high the Newton test on the supply and ground-return currents rests on abstol. At 2^13 points and abstol 1e-12, 37 of 1,395 starts (three sizings, five corners, three pairs, -35 to -5 dBm) stopped within 0.56 ps, and none at abstol 1e-11. At 2^14 points none stopped at 1e-12 or 1e-11 | The bench takes abstol 1e-11, but on its own grid the sweep does not show how much margin that adds. |
 | Bypass bench at 2^14 points | With 130 ns of settling the bench's runs took 247 to 282 s of CPU a corner on the committed sizing, against 133 s for the same deck at 2^13 points, about 670 s more over a sign-off run. With 70 ns of settling they took about 175 s a corner (877 s for the five corners in one `signoff sim`), still above the earlier bench | The -30 dBm run needs the finer grid; -15 and -25 dBm at 2^13 points would keep the cost, but -15 dBm lies 0.1 dB under the figures of -20 to -30 dBm and -25 dBm at 2^13 points reads 0.19 dB low at fast_cap_low. |
 | Floor of the bypass bench | No deck with linear elements in place of the switch and Q1 is run at the bypass bench's grid and tolerances, as "Loire architecture" (section "Package and benches") asks of a two-tone bench | The bypass floor is judged only by the grid study: at -30 dBm, 2^14 points lie within 0.04 dB of 2^15 at typical and fast_cap_low, and of 2^16 at typical. |
 | Compression bound as a screen | The class-A bound read ICP1dB 3.7 to 6.5 dB under the p1db bench and the peak Vce 0.35 to 0.58 V under it on the seven verified designs, because the collector current rises with the drive | `loire size` moves each corner's estimate by the mean error the verified designs showed there; until a design is verified, the ranking of the first round rests on the bound alone. |
 | Rows held only at verification | Start-up, S21 over the mismatch samples and sp and noise at the temperature and supply extremes run in stage 4 only, for the chosen designs, so a trial is ranked without them | Every verified design held them; a trial that would miss them is found only when it is chosen. |
-| Several workers and repeatability | With more than one worker a trial's parent depends on which trials have finished, so only a study with `--jobs 1` repeats trial for trial. `tests/test_optimise.py` checks repeatability on one worker | The committed study ran on six workers; its storage keeps every trial's values. |
+| Several workers and repeatability | With more than one worker a trial's parent depends on which trials have finished, so only a study with `--jobs 1` repeats trial for trial. `tests/test_optimise.py` checks repeatability on one worker. Before the file lock of R36, two workers on one SQLite file could run the same enqueued start, so the earlier study may hold starts that ran twice | The committed study ran on eight workers with the lock; its storage keeps every trial's values and `designs/lna/trials.csv` every trial's figures. |
 | Area of the top cell | The model's spiral keep-out, capacitor and resistor outlines and 15 % routing allowance are not checked against a drawn top cell, which does not exist yet; only `lna_bias` and `lna_gain` are (within 0.01 %) | The area objective ranks designs on this model. The core_area row stays pending until the block is laid out. |
+| Hand IIP3 screen against the centred reference | The centred start (Rptat 8.875 um) failed the hand IIP3 screen at slow_cap_high, -2.846 dBm less the 0.22 dB margin, while the iip3 bench reads -2.208 dBm on it there. The margin is the largest hand-minus-measured error seen plus 0.3 dB, and the hand figure reads low at that corner on every verified design | The search keeps the edge start, which passes the screen; the centred point is never verified, so the screen alone keeps the supply_current_temperature margin at about 4 % of the row. |
+| Stretch rows measured only at stage 4 | s21_temperature, nf_temperature and bypass_iip3 are unknown until a design is verified, and an unmeasured row does not count against a design in the choice. In the study behind the committed sizing, six designs near 44,520 um2 looked free of shortfall until stage 4, missed s21_temperature at 11.88 to 11.93 dB, and were verified one after another before trial 74 was chosen | The trials took 31 minutes of the study's 76 and verification the rest, 45 minutes of it after the last trial. The search has no estimate of S21 at the extremes before stage 4. |
+| Flatter reference | No Vbe/R term and no positive-temperature-coefficient share of Rptat is drawn in `lna_bias`; the supply_current_temperature row is held by centring Rptat alone (doc/stretch_rows.md) | The committed sizing keeps 0.07 mA at the cold end and 0.16 mA at the hot end in the study. A later change of the current's spread (the extracted block, the mirror) can take that margin. |
 | Couplings beside each trial | Q1's couplings in stage 2 are the drawn array's of 24 units of Nx 1, doubled and scaled with the emitter count, not extracted from each trial's layout. The committed Q1 is 12 units of Nx 2 | `tests/test_couplings.py` holds the extraction of the committed array to the scaled values. |
 | dc runs at slow_cap_high, 85 C, 1.14 V | On trials 119, 121 and 181 of the study, ngspice stopped with an error in the dc run at that extreme; the run folders were removed, so the message is not kept | The trials failed stage 1 and were not chosen. The committed sizing runs there in sign-off. |
 | Layout generators outside the search's bounds | `lna_bias` fails with one PTAT unit, with one Qref unit, with mirror fingers under about 2.2 um wide or with Cdec under about 6 um a side, and `lna_gain` with one Q1 unit; Qref of 2 units fails LVS | The search keeps Qref at 3 units or more and does not vary the PTAT units or the mirror's finger width, and Cdec starts at 15 um. |
