@@ -519,29 +519,38 @@ Sign-off runs each bench at every corner as one ngspice run, which for the
 two-tone benches holds the six transients of three pairs at two inputs, and
 gives every run a core of its own. The runs below are `.ci/run` on clean
 clones with an empty HOME on this machine: pinned to two cores
-(`taskset -c 0,1`) on commits 345f01a and f5b5e0f with the other cores idle,
+(`taskset -c 0,1`) on commit 5851d26, the committed sizing (trial 74), and on
+commits 345f01a and f5b5e0f, the sizing before it, with the other cores idle,
 and on all eight cores on commit 7a8dbb4, which adds two layout tests to
 345f01a. The bench table
 gives wall seconds from `python -m loire.large_signal times`, which `.ci/run`
 prints after the sign-off run.
 
-| Bench | Runs | Two cores: longest, all runs (s) | Eight cores |
-| --- | --- | --- | --- |
-| iip3 | 5 | 127, 586 | 142, 691 |
-| bypass | 5 | 176, 860 | 175, 854 |
-| p1db | 5 | 179, 832 | 183, 882 |
-| sp | 65 | 4, 175 | 6, 188 |
-| dc | 65 | 12, 57 | 4, 52 |
-| noise | 25 | 2, 16 | 4, 25 |
-
-| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Eight cores (7a8dbb4) |
+| Bench | Runs | Two cores, 5851d26: longest, all runs (s) | Two cores, 345f01a | Eight cores, 7a8dbb4 |
 | --- | --- | --- | --- | --- |
-| Install, budget, equations, netlists and layouts | 71 s | 66 s | 74 s | 79 s |
-| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 5 min 12 s |
-| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 7 min 10 s (spec 402 s) |
-| Comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 9 s |
-| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 25 s |
-| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 15 min 15 s |
+| iip3 | 5 | 147, 705 | 127, 586 | 142, 691 |
+| bypass | 5 | 170, 769 | 176, 860 | 175, 854 |
+| p1db | 5 | 193, 873 | 179, 832 | 183, 882 |
+| sp | 65 | 6, 180 | 4, 175 | 6, 188 |
+| dc | 65 | 11, 61 | 12, 57 | 4, 52 |
+| noise | 25 | 1, 12 | 2, 16 | 4, 25 |
+
+| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Two cores (5851d26) | Eight cores (7a8dbb4) |
+| --- | --- | --- | --- | --- | --- |
+| Install, budget, equations, netlists and layouts | 71 s | 66 s | 74 s | 72 s | 79 s |
+| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 9 min 19 s | 5 min 12 s |
+| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 22 min 13 s (spec 1303 s) | 7 min 10 s (spec 402 s) |
+| Comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 7 s | 9 s |
+| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 23 s | 1 min 25 s |
+| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 15 min 15 s |
+
+The two-core run of commit 5851d26 took 34 min 20 s, 20 s over the 34
+minutes that the plan's CI budget asks for now (`tests/misses.md`). Against
+f5b5e0f, pytest took 61 s more, of which the tests added with the stretch-row
+work are about 25 s on two cores (the four-worker study, the verified round
+of the stand-in, the trial tables and the centring runs), and the sign-off
+run 51 s more, almost all in the iip3 bench, whose runs on trial 74 took
+705 CPU-seconds against 586 on the sizing before it.
 
 Every run ended green with `SIGNOFF OPEN lna`. Commit f5b5e0f adds only
 documents to 7a8dbb4. Its pytest took 18 % longer than that of 345f01a, of
@@ -744,8 +753,9 @@ measured on its schematic.
 | S21 with BYP high, lowest in the band | -3.85 dB | -4.34 to -3.48 dB | |
 | IIP3 with BYP high, -20 dBm per tone | 28.60 dBm | 27.46 to 29.62 dBm | |
 
-These are the figures of the sign-off run made here on the views of trial 74
-before they were committed. Every
+These are the figures of the sign-off run of the committed sizing (trial 74)
+made here before commit 5851d26, whose two-core `.ci/run` ("Run times")
+printed the same values for every row it prints. Every
 stretch row but vce_peak is met. The supply current stays inside the
 supply_current_temperature row at every corner and extreme (2.07 to
 3.84 mA), because the study centred the PTAT reference (Rptat 8.57 um), and

@@ -6,7 +6,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | --- | --- | --- |
 | Mismatch sigma against the plan's budget | 4.8 % over the 40 samples of the sign-off run on the block's schematic, with Qref as 3 units and Q1 as 12 of Nx 2; 4.2 % with Q1 as 24 units of Nx 1 and 3.9 % with the previous 8 and 8 units, and 5.5 % on the rc-extracted cells of an earlier sizing without the spiral, against a budget of 4 % | The mc_supply_current row holds on the schematic (2.75 to 3.30 mA). The figure on the laid-out block comes with its layout. |
 | Start-up deck and ngspice's time step | With the trapezoidal rule or 20 ns steps, ngspice stopped with "timestep too small" on the restart edge after bypass at several corners, and with Gear at 5 ns it stopped at slow_cap_low, 85 C, at both 1.14 and 1.26 V | `benches/startup.sp` runs with Gear integration and 2 ns steps, where every case of `tests/test_startup.py` simulates. |
-| Start-up current at the fast corners when hot (`tests/test_startup.py`, four cases) | 4.08 mA at 1.14 V and 4.24 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing (trial 74), above the 4.0 mA of the window. The start-up deck holds `lna_bias` and `lna_gain` without the spiral, whose dc resistance in Q1's emitter takes the block's current down: the dc bench of the block reads 3.84 mA there, inside the supply_current_temperature row. The sizing before it gave 4.26 and 4.43 mA. The rc-extracted cells gave 4.08 mA at 1.26 V and 3.93 mA at 1.14 V when the test still ran them | The bias starts and restarts in every case; the current is the supply_current_temperature stretch row (R14). The four cases of the schematic, the netlist that sign-off now runs the block on, are marked xfail (strict); with the extracted netlist the test marks the two at 1.26 V. |
+| Start-up current at the fast corners when hot (`tests/test_startup.py`, four cases) | 4.08 mA at 1.14 V and 4.24 mA at 1.26 V at fast_cap_high and fast_cap_low, 85 C, on the schematic cells of the committed sizing (trial 74), above the 4.0 mA of the window. The start-up deck holds `lna_bias` and `lna_gain` without the spiral, whose dc resistance in Q1's emitter takes the block's current down: the dc bench of the block reads 3.84 mA there, inside the supply_current_temperature row. The sizing before it gave 4.26 and 4.43 mA. The rc-extracted cells gave 4.08 mA at 1.26 V and 3.93 mA at 1.14 V when the test still ran them | The bias starts and restarts in every case. The window is the binding supply_current row's, and the block itself meets the supply_current_temperature stretch row (R14). The four cases of the schematic, the netlist that sign-off now runs the block on, are marked xfail (strict); with the extracted netlist the test marks the two at 1.26 V. |
 | Reference current in `tests/test_dc.py` | The test reads the rppd model's internal branch current (`n.xbias.xrptat.nr1#flow(b_re1)`), whose name exists only in the schematic netlist | The comparison with VT ln(N) / Rptat runs on the schematic only; sign-off checks the supply current on the extracted netlists. |
 | LEF view | signoff's lef check has nothing to judge for these cells (no LEF is handed over), so the locked row lna:lef was dropped | No LEF is written yet; `loire:view:lef` on the pending list holds it open. |
 | Wire resistance | The cells are extracted with wiring resistance (parasitics "rc"), but Magic extracts none in the wires to an npn13G2, so the emitter and base routes of Q1 carry no resistance in the extracted netlist | Comes with the own extraction of the top cell, with a test that a narrowed emitter route changes the simulated current (R13). |
@@ -51,4 +51,5 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Start-up on the extracted cells | The start-up cases run on the netlist that sign-off runs the block's benches on, which is the schematic while the top cell has no layout, so the wiring resistance of the extracted `lna_bias` and `lna_gain` is no longer in any start-up run (before, all 25 cases also ran on them and started) | The test reads `signoff/lna.toml` and takes the extracted cells as soon as the top cell has a layout. |
 | Comparisons after the sign-off run | The reference runs are made on the block's schematic, and `pytest -m signoff_run` refuses a sign-off run whose rows were measured on another netlist | When the top cell is laid out, sign-off runs its extracted netlist, and the comparison fails until `python -m loire.large_signal reference` is run on that netlist, which it cannot do yet. |
 | Sign-off time on two cores | The sign-off step of the two-core `.ci/run` of commit 345f01a took 21.7 minutes (spec 1267 s, of which 2,278 CPU-seconds are the three large-signal benches), against the 17 minutes that the plan's CI budget gives it now | The whole run took 31.3 minutes, inside the 34 asked, because pytest came down to 7.0 minutes. The bypass bench at 2^14 points costs 860 CPU-seconds of it ("Bypass bench at 2^14 points" above). |
+| Whole CI run on two cores | The two-core `.ci/run` of commit 5851d26 (the committed sizing, trial 74) took 34 min 20 s on a clean clone with an empty HOME, against the 34 minutes asked; pytest took 9 min 19 s and the sign-off run 22 min 13 s (spec 1303 s, the iip3 bench 705 CPU-seconds) | Runs of unchanged code on this machine have differed by more than a minute (7 min 2 s and 8 min 19 s of pytest on 345f01a and f5b5e0f). No bench was shortened to win the 20 s back, because each bench's grid is held by its accuracy test against the reference runs. |
 | p1db levels of a current-limited stage (doc/stretch_rows.md) | The p1db bench steps -40, -30, -20 and -16 dBm before its 1 dB steps, so an attempt that compresses under -16 dBm is interpolated across 4 dB, and one that compresses near -19 dBm already loses more than 0.05 dB at -30 dBm, where the bench refuses it as not small-signal (the 76 ohm load of `python -m loire.peak_vce attempts` at slow_cap_high) | The committed sizing compresses above -11 dBm, where the steps are 0.5 dB. The attempts' ICP1dB under -16 dBm is read with that coarser bracket; no verdict of the study turns on it, because those attempts miss icp1db by 2 dB or more. |
