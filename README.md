@@ -519,7 +519,8 @@ Sign-off runs each bench at every corner as one ngspice run, which for the
 two-tone benches holds the six transients of three pairs at two inputs, and
 gives every run a core of its own. The runs below are `.ci/run` on clean
 clones with an empty HOME on this machine: pinned to two cores
-(`taskset -c 0,1`) on commit 5851d26, the committed sizing (trial 74), and on
+(`taskset -c 0,1`) on commits 5851d26 and f503c63, the committed sizing
+(trial 74; f503c63 changes only the README and the misses), and on
 commits 345f01a and f5b5e0f, the sizing before it, with the other cores idle,
 and on all eight cores on commit 7a8dbb4, which adds two layout tests to
 345f01a. The bench table
@@ -535,17 +536,19 @@ prints after the sign-off run.
 | dc | 65 | 11, 61 | 12, 57 | 4, 52 |
 | noise | 25 | 1, 12 | 2, 16 | 4, 25 |
 
-| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Two cores (5851d26) | Eight cores (7a8dbb4) |
-| --- | --- | --- | --- | --- | --- |
-| Install, budget, equations, netlists and layouts | 71 s | 66 s | 74 s | 72 s | 79 s |
-| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 9 min 19 s | 5 min 12 s |
-| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 22 min 13 s (spec 1303 s) | 7 min 10 s (spec 402 s) |
-| Comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 7 s | 9 s |
-| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 23 s | 1 min 25 s |
-| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 15 min 15 s |
+| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Two cores (5851d26) | Two cores (f503c63) | Eight cores (7a8dbb4) |
+| --- | --- | --- | --- | --- | --- | --- |
+| Install, budget, equations, netlists and layouts | 71 s | 66 s | 74 s | 72 s | 76 s | 79 s |
+| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 9 min 19 s | 9 min 45 s | 5 min 12 s |
+| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 22 min 13 s (spec 1303 s) | 20 min 26 s (spec 1192 s) | 7 min 10 s (spec 402 s) |
+| Comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 7 s | 6 s | 9 s |
+| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 23 s | 1 min 20 s | 1 min 25 s |
+| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 32 min 53 s | 15 min 15 s |
 
 The two-core run of commit 5851d26 took 34 min 20 s, 20 s over the 34
-minutes that the plan's CI budget asks for now (`tests/misses.md`). Against
+minutes that the plan's CI budget asks for now, and that of f503c63, with
+the same code, 32 min 53 s (`tests/misses.md`). The sign-off runs' benches
+summed 2,600 and 2,378 CPU-seconds on the same decks. Against
 f5b5e0f, pytest took 61 s more, of which the tests added with the stretch-row
 work are about 25 s on two cores (the four-worker study, the verified round
 of the stand-in, the trial tables and the centring runs), and the sign-off
