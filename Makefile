@@ -4,7 +4,8 @@ PYTHON_VERSION ?= python3.11
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-LAYOUT_CELLS := lna_bias lna_gain
+# Each layout as generator:cell
+LAYOUTS := lna_bias:lna_bias lna_gain:lna_gain spiral:inductor2_le
 
 .PHONY: budget equations setup size netlist layout run test pytest signoff check views lock clean
 
@@ -40,8 +41,9 @@ netlist: setup
 layout:
 	mkdir -p build/gds build/tmp
 	scratch=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
-	for cell in $(LAYOUT_CELLS); do \
-	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r loire/layout/$$cell.py -rd out=$$scratch/$$cell.gds \
+	for pair in $(LAYOUTS); do \
+	  generator=$${pair%%:*}; cell=$${pair#*:}; \
+	  TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r loire/layout/$$generator.py -rd out=$$scratch/$$cell.gds \
 	    && mv -f $$scratch/$$cell.gds build/gds/$$cell.gds && echo "layout: $$cell -> build/gds/$$cell.gds" \
 	    || { rm -rf $$scratch; exit 1; }; \
 	done; \

@@ -14,6 +14,7 @@ from .sizing import SIZING, SizingError, load
 
 # Cells in netlisting order, each after the cells it instantiates
 CELLS = {
+    "inductor2_le": ["LA", "LB", "GND"],
     "lna_bias": ["VDD", "GND", "BYP", "VB"],
     "lna_gain": ["VB", "B", "COL", "E", "GND"],
     "lna": ["VDD", "GND", "RFIN", "RFOUT", "COL", "BYP"],

@@ -43,6 +43,25 @@ TOPMETAL2_THICKNESS = 3.0e-6
 TOPMETAL2_AREA_CAPACITANCE = 3.233e-6
 TOPMETAL2_FRINGE_CAPACITANCE = 31.175e-12
 
+# TopMetal1, the layer of the crossings and feeds: sheet resistance RSTM1 and its temperature
+# coefficient, SG13G2 Process Specification, section 2.13
+TOPMETAL1_SHEET = 18e-3
+TOPMETAL1_TC1 = 3700e-6
+
+# TopVia2 between TopMetal1 and TopMetal2: RTV2 at typical, section 2.14 of the same document,
+# and its size, space and enclosure by either metal, SG13G2 Layout Rules, section 5.24, in um
+TOPVIA2_OHMS = 1.1
+TOPVIA2_SIZE = 0.90
+TOPVIA2_SPACE = 1.06
+TOPVIA2_ENCLOSURE = 0.50
+
+# Drawing of the spiral by loire/layout/spiral.py, in um. IND reaches KEEPOUT beyond the outer
+# turn on every side, as the kit's inductor PCell draws it, and the feeds cross it to the pins on
+# its edge. The TopMetal1 feeds are FEED_SCALE trace widths wide where they fit.
+KEEPOUT = 30.0
+FEED_SCALE = 2.0
+DRAWING_GRID = 0.005
+
 # Band centre of the LNA specification (2110 to 2170 MHz)
 BAND_CENTRE = 2.14e9
 
@@ -129,6 +148,189 @@ class Spiral:
         """Trace length, each turn an octagon on its mean inscribed diameter."""
         diameters = (self.d + self.w + 2 * turn * (self.w + self.s) for turn in range(self.nr_r))
         return sum(8 * diameter * math.tan(math.pi / 8) for diameter in diameters)
+
+
+# Drawing
+
+
+def grid(value):
+    """A length in um on the drawing grid."""
+    return round(round(value / DRAWING_GRID) * DRAWING_GRID, 4)
+
+
+def intercept(apothem):
+    """Where the octagon of this apothem meets the x axis along its diagonal sides (|x| + |y| = c),
+    in um, on twice the drawing grid, so that a cut normal to a diagonal side meets both its edges
+    on the grid."""
+    step = 2 * DRAWING_GRID
+    return round(round(apothem * math.sqrt(2) / step) * step, 4)
+
+
+def grid_up(value):
+    """A length in um rounded up to the drawing grid."""
+    return round(math.ceil(value / DRAWING_GRID - 1e-6) * DRAWING_GRID, 4)
+
+
+def via_count(length):
+    """TopVia2 cuts in a row along length um of TopMetal1 under TopMetal2."""
+    pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
+    return max(0, math.floor((length - 2 * TOPVIA2_ENCLOSURE + TOPVIA2_SPACE) / pitch + 1e-6))
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    """Where loire/layout/spiral.py draws the spiral's pieces, in um, about the spiral's centre.
+
+    Turn k runs between the octagons of apothem inner(k) and inner(k) + w. Turns k and k + 1
+    cross at the top for an even k and at the bottom for an odd k: the path from the inner
+    turn's left end to the outer turn's right end stays on TopMetal2, the other drops to a
+    TopMetal1 bridge. The outer turn is closed where it has no crossing, and the inner turn
+    opens at the bottom into two feeds that run down to the pins on the edge of IND, LA on the
+    left. The feeds are TopMetal2 for one turn and TopMetal1 under the outer turns otherwise.
+    """
+    w: float
+    s: float
+    d: float
+    turns: int
+
+    @classmethod
+    def of(cls, spiral):
+        return cls(grid(spiral.w * 1e6), grid(spiral.s * 1e6), grid(spiral.d * 1e6), spiral.nr_r)
+
+    def __post_init__(self):
+        if self.feed_width < self.w:
+            raise SpiralError(f"the inner turn of d = {self.d:g} um has no room for a feed {self.w:g} um wide "
+                              f"beside its crossings (w = {self.w:g} um, s = {self.s:g} um, {self.turns} turns)")
+
+    @property
+    def pitch(self):
+        return self.w + self.s
+
+    def inner(self, turn):
+        return grid(self.d / 2 + turn * self.pitch)
+
+    def flat(self, apothem):
+        """Half the length of the octagon's straight top and bottom side at this apothem."""
+        return round(intercept(apothem) - grid(apothem), 4)
+
+    @property
+    def outer(self):
+        """Apothem of the outer turn's outer edge."""
+        return self.inner(self.turns - 1) + self.w
+
+    @property
+    def keepout(self):
+        """Apothem of IND."""
+        return self.outer + KEEPOUT
+
+    @property
+    def gap(self):
+        """Half the gap that a crossing opens in a turn: the TopMetal2 diagonal clears the turn it
+        leaves by s."""
+        return grid_up(self.w / math.sqrt(2) + self.s * (math.sqrt(2) - 0.5)) + DRAWING_GRID
+
+    def pad_end(self, turn, top):
+        """Where a pad along the turn ends: after the straight side and the diagonal for a top
+        bridge, the feeds and a one-turn spiral; one trace width beyond the gap for a bottom bridge,
+        so that the feeds pass beside it."""
+        return None if top else self.gap + self.w
+
+    @property
+    def feed_gap(self):
+        """Half the gap at the bottom of the inner turn, between the feeds."""
+        if self.turns < 3:
+            return grid(self.s / 2)
+        return self.gap + self.w + self.s
+
+    @property
+    def feed_width(self):
+        if self.turns == 1:
+            return self.w
+        room = self.flat(self.inner(0)) - self.feed_gap
+        return grid(min(FEED_SCALE * self.w, room))
+
+    def crossings(self):
+        """The turns that cross, and whether at the top."""
+        return [(turn, turn % 2 == 0) for turn in range(self.turns - 1)]
+
+    @property
+    def feed_length(self):
+        """Each feed from the inner turn's middle to the edge of IND."""
+        return self.keepout - self.inner(0) - self.w / 2
+
+    def pad_vias(self, apothem, start, end=None):
+        """TopVia2 cuts of a pad that runs from x = start to the right along the top of the turn of
+        this inner apothem, in the first quadrant: a row along the straight side, then a stepped
+        run down the diagonal, unless end (x) stops the pad on the straight side.
+
+        Each cut keeps the enclosure from both edges of the turn and from its end at start."""
+        size, space, margin = TOPVIA2_SIZE, TOPVIA2_SPACE, TOPVIA2_ENCLOSURE
+        root = math.sqrt(2)
+        inner_c = intercept(apothem)
+        outer_c = intercept(apothem + self.w)
+        bottom = grid(apothem + self.w / 2 - size / 2)
+        limit = end - margin if end is not None else math.inf
+        cuts = []
+
+        # Along the straight side, while the cut clears the diagonal of the outer edge
+        x = grid_up(start + margin)
+        while x + size <= limit + 1e-9 and (outer_c - x - bottom - 2 * size) / root >= margin - 1e-9:
+            cuts.append((x, bottom, grid(x + size), grid(bottom + size)))
+            x = grid(x + size + space)
+        if end is not None:
+            return cuts
+
+        # Down the diagonal, centred on it, each cut a step right and down from the last, the
+        # first one far enough from the last cut on the straight side
+        def spaced(box):
+            if not cuts:
+                return box[0] >= grid_up(start + margin)
+            last = cuts[-1]
+            return math.hypot(max(0.0, box[0] - last[2]), max(0.0, last[1] - box[3])) >= space - 1e-9
+
+        # The pad ends where the diagonal meets the straight side below it
+        floor = inner_c - grid(apothem)
+
+        def inside(box):
+            clear_inner = (box[0] + box[1] - inner_c) / root
+            clear_outer = (outer_c - box[2] - box[3]) / root
+
+            # The pad's end normal to the diagonal, margin beyond the cut, must meet the inner
+            # edge before the straight side begins
+            end = box[2] - box[1] + margin * root + 2 * DRAWING_GRID
+            return min(clear_inner, clear_outer, box[1] - floor) >= margin - 1e-9 and end <= inner_c - 2 * floor
+
+        centre = (inner_c + outer_c) / 2
+        step = grid_up(size + space / root)
+        x = cuts[-1][0] if cuts else grid_up(start + margin)
+        while True:
+            y = grid(centre - x - size)
+            box = (x, y, grid(x + size), grid(y + size))
+            if box[1] - floor < margin - 1e-9:
+                break
+            if not spaced(box):
+                x = grid(x + DRAWING_GRID)
+                continue
+            if not inside(box):
+                if cuts and box[0] > cuts[-1][2]:
+                    break
+                x = grid(x + DRAWING_GRID)
+                continue
+            cuts.append(box)
+            x = grid(x + step)
+        return cuts
+
+    def vias(self):
+        """TopVia2 cuts of each connection to TopMetal1: the two feeds, then each bridge's two ends."""
+        if self.turns == 1:
+            return []
+        feed = len(self.pad_vias(self.inner(0), self.feed_gap))
+        bridges = []
+        for turn, top in self.crossings():
+            inner = self.pad_vias(self.inner(turn), self.gap, self.pad_end(turn, top))
+            outer = self.pad_vias(self.inner(turn + 1), self.gap, self.pad_end(turn, top))
+            bridges += [len(inner), len(outer)]
+        return [feed, feed] + bridges
 
 
 # Inductance
