@@ -53,3 +53,4 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Sign-off time on two cores | The sign-off step of the two-core `.ci/run` of commit 345f01a took 21.7 minutes (spec 1267 s, of which 2,278 CPU-seconds are the three large-signal benches), against the 17 minutes that the plan's CI budget gives it now | The whole run took 31.3 minutes, inside the 34 asked, because pytest came down to 7.0 minutes. The bypass bench at 2^14 points costs 860 CPU-seconds of it ("Bypass bench at 2^14 points" above). |
 | Whole CI run on two cores | The two-core `.ci/run` of commit 5851d26 (the committed sizing, trial 74) took 34 min 20 s on a clean clone with an empty HOME, against the 34 minutes asked; pytest took 9 min 19 s and the sign-off run 22 min 13 s (spec 1303 s, the iip3 bench 705 CPU-seconds). The same code on commit f503c63 took 32 min 53 s (pytest 9 min 45 s, sign-off 20 min 26 s, spec 1192 s, the iip3 bench 647 CPU-seconds) | Runs of unchanged code on this machine have differed by more than a minute (7 min 2 s and 8 min 19 s of pytest on 345f01a and f5b5e0f). No bench was shortened to win the 20 s back, because each bench's grid is held by its accuracy test against the reference runs. |
 | p1db levels of a current-limited stage (doc/stretch_rows.md) | The p1db bench steps -40, -30, -20 and -16 dBm before its 1 dB steps, so an attempt that compresses under -16 dBm is interpolated across 4 dB, and one that compresses near -19 dBm already loses more than 0.05 dB at -30 dBm, where the bench refuses it as not small-signal (the 76 ohm load of `python -m loire.peak_vce attempts` at slow_cap_high) | The committed sizing compresses above -11 dBm, where the steps are 0.5 dB. The attempts' ICP1dB under -16 dBm is read with that coarser bracket; no verdict of the study turns on it, because those attempts miss icp1db by 2 dB or more. |
+| Shield coverage of a one-turn spiral (`tests/test_shield.py`, one case) | With one turn the feeds are TopMetal2 and run down through the keep-out to the edge of IND, so the convex hull of the TopMetal2 inside IND reaches 30 um below the outer turn, where the shield has no fingers. `python -m loire.shield` reads 83.4 % on the committed sizing drawn with one turn, against 92.8 % over the outer turn's octagon alone | The committed spiral has two turns and TopMetal1 feeds, where the hull is the outer turn (93.0 %). The case is marked xfail (strict) until the check leaves the feeds out of the hull. |
