@@ -7,7 +7,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Each layout as generator:cell
 LAYOUTS := lna_bias:lna_bias lna_gain:lna_gain spiral:inductor2_le
 
-.PHONY: budget equations setup size netlist layout run test pytest signoff check views lock clean
+.PHONY: budget equations setup size netlist layout extracted run test pytest signoff check views lock clean
 
 # Set up the virtual environment
 setup: $(VENV)/installed
@@ -49,12 +49,16 @@ layout:
 	done; \
 	rm -rf $$scratch
 
+# The spiral cell's own extracted netlist for signoff's pex, from the GDS that make layout drew
+extracted: setup
+	$(PYTHON) -m loire.spiral_netlist
+
 # Main job: views from the sizing file, then the dc bench at typical
 run: netlist layout
 	$(PYTHON) -m loire dc
 
 # Tests: pytest, then the whole sign-off run
-test: netlist layout
+test: netlist layout extracted
 	$(MAKE) pytest
 	$(MAKE) signoff
 

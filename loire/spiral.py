@@ -35,17 +35,21 @@ REFERENCE_C = 27.0
 # kit's layer stack
 TOPMETAL2_THICKNESS = 3.0e-6
 
-# TopMetal2 to substrate, per area and per edge length. Section 2.17 of the
-# process specification has no TopMetal2-to-substrate row, so these are the
-# nominal topmetal2-to-substrate values of the kit's Magic extraction rules
-# (3.233 aF/um2 and 31.175 aF/um). A parallel plate through the 12.3 um of
-# oxide (er 4.1) below TopMetal2 in the kit's layer stack gives 2.96 aF/um2.
-TOPMETAL2_AREA_CAPACITANCE = 3.233e-6
-TOPMETAL2_FRINGE_CAPACITANCE = 31.175e-12
+# Heights above the Metal1 shield's top in the layer stack, from the thicknesses of SG13G2
+# Process Specification, section 2.16 (Metal1 420 nm on 640 nm of ILD, TopMetal1 2000 nm on
+# 850 nm over Metal5, TopMetal2 3000 nm on 2800 nm over TopMetal1), and the oxide's relative
+# permittivity of 4.1 in its section 1.1. Section 2.17 gives area capacitances only, and none from
+# TopMetal2 to Metal1; a plate over 9.77 um of this oxide is 3.716 aF/um2.
+TOPMETAL2_OVER_METAL1 = 9.77e-6
+TOPMETAL1_OVER_METAL1 = 4.97e-6
+TOPMETAL1_THICKNESS = 2.0e-6
+OXIDE_PERMITTIVITY = 4.1
+EPSILON_0 = 8.8541878128e-12
 
-# TopMetal1, the layer of the crossings and feeds: sheet resistance RSTM1 and its temperature
-# coefficient, SG13G2 Process Specification, section 2.13
+# TopMetal1, the layer of the crossings and feeds: sheet resistance RSTM1 (typical and worst) and
+# its temperature coefficient, SG13G2 Process Specification, section 2.13
 TOPMETAL1_SHEET = 18e-3
+TOPMETAL1_SHEET_WORST = 21e-3
 TOPMETAL1_TC1 = 3700e-6
 
 # TopVia2 between TopMetal1 and TopMetal2: RTV2 at typical, section 2.14 of the same document,
@@ -60,6 +64,9 @@ TOPVIA2_ENCLOSURE = 0.50
 # its edge. The TopMetal1 feeds are FEED_SCALE trace widths wide where they fit.
 KEEPOUT = 30.0
 FEED_SCALE = 2.0
+
+# Turns that the subcircuit counts the bridges' cuts of
+MAX_TURNS = 4
 DRAWING_GRID = 0.005
 
 # Band centre of the LNA specification (2110 to 2170 MHz)
@@ -118,8 +125,8 @@ class Spiral:
         for name in ("w", "s", "d"):
             if getattr(self, name) <= 0:
                 raise SpiralError(f"{name} = {getattr(self, name):g} m must be above zero")
-        if self.nr_r < 1 or self.nr_r != int(self.nr_r):
-            raise SpiralError(f"nr_r = {self.nr_r:g} must be a whole number of turns, 1 or more")
+        if self.nr_r < 1 or self.nr_r != int(self.nr_r) or self.nr_r > MAX_TURNS:
+            raise SpiralError(f"nr_r = {self.nr_r:g} must be a whole number of turns from 1 to {MAX_TURNS}")
         object.__setattr__(self, "nr_r", int(self.nr_r))
 
         # The PCell widens a d below its minimum without a word; here it is an error
@@ -128,6 +135,9 @@ class Spiral:
             raise SpiralError(f"d = {self.d * 1e6:.6g} um is below the kit's minimum inner diameter "
                               f"{smallest:.6g} um for w = {self.w * 1e6:g} um, s = {self.s * 1e6:g} um "
                               f"and {self.nr_r} turns")
+
+        # The drawing needs room for its feeds beside the crossings
+        Plan.of(self)
 
     @classmethod
     def of(cls, params):
@@ -169,12 +179,6 @@ def intercept(apothem):
 def grid_up(value):
     """A length in um rounded up to the drawing grid."""
     return round(math.ceil(value / DRAWING_GRID - 1e-6) * DRAWING_GRID, 4)
-
-
-def via_count(length):
-    """TopVia2 cuts in a row along length um of TopMetal1 under TopMetal2."""
-    pitch = TOPVIA2_SIZE + TOPVIA2_SPACE
-    return max(0, math.floor((length - 2 * TOPVIA2_ENCLOSURE + TOPVIA2_SPACE) / pitch + 1e-6))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -230,9 +234,9 @@ class Plan:
         return grid_up(self.w / math.sqrt(2) + self.s * (math.sqrt(2) - 0.5)) + DRAWING_GRID
 
     def pad_end(self, turn, top):
-        """Where a pad along the turn ends: after the straight side and the diagonal for a top
-        bridge, the feeds and a one-turn spiral; one trace width beyond the gap for a bottom bridge,
-        so that the feeds pass beside it."""
+        """Where a bridge's pad along the turn ends: None for a top bridge, whose pad runs along the
+        straight side and down the diagonal as the feeds' pads do; one trace width past the gap
+        for a bottom bridge, so that the feeds pass beside it."""
         return None if top else self.gap + self.w
 
     @property
@@ -352,44 +356,147 @@ def inductance(spiral):
     return wheeler_inductance(spiral.nr_r, spiral.d_out, spiral.d)
 
 
+# Conductor of the drawn spiral
+
+
+@dataclasses.dataclass(frozen=True)
+class Conductor:
+    """Lengths in m along the drawn spiral's path (loire.spiral.Plan), as the model counts them.
+
+    TopMetal2 runs on every turn's octagon at its mean diameter, the crossings' diagonals taken
+    as the turn they replace; a one-turn spiral's feeds are TopMetal2 too. The TopMetal1 bridges
+    run from one turn's end to the next one's, and the TopMetal1 feeds from the inner turn's
+    middle to the edge of IND. The TopVia2 cuts of each pad are its usable length over the cut
+    pitch, along the straight side and down the diagonal, which comes within a cut or two of
+    the drawing.
+    """
+    topmetal2: float
+    topmetal1_bridges: float
+    topmetal1_feeds: float
+    feed_width: float
+    vias: tuple
+
+    @classmethod
+    def of(cls, spiral):
+        w, s, n = spiral.w, spiral.s, spiral.nr_r
+        pitch = w + s
+        side = math.sqrt(2) - 1
+        gap = w / math.sqrt(2) + s * (math.sqrt(2) - 0.5)
+        inner = [spiral.d / 2 + turn * pitch for turn in range(n)]
+        feed = (n - 1) * pitch + w / 2 + KEEPOUT * 1e-6
+        feed_gap = s / 2 if n < 3 else gap + w + s
+        if n == 1:
+            return cls(spiral.length + 2 * feed, 0.0, 0.0, w, ())
+        bridge = 2 * (gap - pitch / 2) + pitch * math.sqrt(2)
+        feed_width = min(FEED_SCALE * w, inner[0] * side - feed_gap)
+
+        def cuts(apothem, start):
+            enclosure, space = 2 * TOPVIA2_ENCLOSURE * 1e-6, TOPVIA2_SPACE * 1e-6
+            pitch_flat = (TOPVIA2_SIZE + TOPVIA2_SPACE) * 1e-6
+            pitch_diagonal = (TOPVIA2_SIZE + TOPVIA2_SPACE / math.sqrt(2)) * math.sqrt(2) * 1e-6
+            flat = (apothem * side - start - enclosure + space) / pitch_flat
+            return max(1.0, flat + (2 * apothem * side - enclosure) / pitch_diagonal)
+
+        short = max(1.0, math.floor((w - 2 * TOPVIA2_ENCLOSURE * 1e-6 + TOPVIA2_SPACE * 1e-6)
+                                    / ((TOPVIA2_SIZE + TOPVIA2_SPACE) * 1e-6)))
+        vias = [cuts(inner[0], feed_gap)] * 2
+        for turn in range(n - 1):
+            if turn % 2 == 0:
+                vias += [cuts(inner[turn], gap), cuts(inner[turn + 1], gap)]
+            else:
+                vias += [short, short]
+        return cls(spiral.length, (n - 1) * bridge, 2 * feed, feed_width, tuple(vias))
+
+
+def conductor(spiral):
+    return Conductor.of(spiral)
+
+
 # Series resistance
+
+
+def _corner(typical, worst, rsh_rppd):
+    # The kit has no res corner of its own for the top metals, so rsh_rppd stands in
+    return typical + (rsh_rppd - RPPD_SHEET_OHMS) / RPPD_CORNER_STEP_OHMS * (worst - typical)
 
 
 def sheet_resistance(rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
     """TopMetal2 sheet resistance at the res corner of rsh_rppd and at temp_c, in ohm."""
-    # The kit has no res corner of its own for TopMetal2, so rsh_rppd stands in
-    spread = TOPMETAL2_SHEET_WORST - TOPMETAL2_SHEET
-    corner = TOPMETAL2_SHEET + (rsh_rppd - RPPD_SHEET_OHMS) / RPPD_CORNER_STEP_OHMS * spread
+    corner = _corner(TOPMETAL2_SHEET, TOPMETAL2_SHEET_WORST, rsh_rppd)
     return corner * (1 + TOPMETAL2_TC1 * (temp_c - REFERENCE_C))
 
 
-def skin_depth(sheet, frequency):
-    return math.sqrt(sheet * TOPMETAL2_THICKNESS / (math.pi * frequency * MU0))
+def topmetal1_sheet_resistance(rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
+    """TopMetal1 sheet resistance at the res corner of rsh_rppd and at temp_c, in ohm."""
+    corner = _corner(TOPMETAL1_SHEET, TOPMETAL1_SHEET_WORST, rsh_rppd)
+    return corner * (1 + TOPMETAL1_TC1 * (temp_c - REFERENCE_C))
 
 
-def skin_factor(sheet, frequency):
-    """R_ac / R_dc of a TopMetal2 trace: t / (delta (1 - exp(-t / delta)))."""
-    ratio = TOPMETAL2_THICKNESS / skin_depth(sheet, frequency)
+def skin_depth(sheet, frequency, thickness=TOPMETAL2_THICKNESS):
+    return math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
+
+
+def skin_factor(sheet, frequency, thickness=TOPMETAL2_THICKNESS):
+    """R_ac / R_dc of a trace: t / (delta (1 - exp(-t / delta)))."""
+    ratio = thickness / skin_depth(sheet, frequency, thickness)
     return ratio / (1 - math.exp(-ratio))
 
 
+def resistance_parts(spiral, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
+    """dc resistance in ohm of the TopMetal2, the TopMetal1 and the TopVia2 cuts along the path.
+
+    The cuts take RTV2 at typical at every corner and temperature: the process specification
+    gives no temperature coefficient for them."""
+    path = conductor(spiral)
+    sheet2 = sheet_resistance(rsh_rppd, temp_c)
+    sheet1 = topmetal1_sheet_resistance(rsh_rppd, temp_c)
+    topmetal1 = path.topmetal1_bridges / spiral.w
+    if path.topmetal1_feeds:
+        topmetal1 += path.topmetal1_feeds / path.feed_width
+    return {"TopMetal2": sheet2 * path.topmetal2 / spiral.w, "TopMetal1": sheet1 * topmetal1,
+            "TopVia2": TOPVIA2_OHMS * sum(1 / count for count in path.vias)}
+
+
+def dc_resistance(spiral, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
+    return sum(resistance_parts(spiral, rsh_rppd, temp_c).values())
+
+
 def series_resistance(spiral, frequency=BAND_CENTRE, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
-    sheet = sheet_resistance(rsh_rppd, temp_c)
-    return sheet * spiral.length / spiral.w * skin_factor(sheet, frequency)
+    """Series resistance at frequency: each metal's dc part times its skin factor, and the cuts."""
+    parts = resistance_parts(spiral, rsh_rppd, temp_c)
+    sheet2 = sheet_resistance(rsh_rppd, temp_c)
+    sheet1 = topmetal1_sheet_resistance(rsh_rppd, temp_c)
+    return (parts["TopMetal2"] * skin_factor(sheet2, frequency)
+            + parts["TopMetal1"] * skin_factor(sheet1, frequency, TOPMETAL1_THICKNESS) + parts["TopVia2"])
 
 
-# Capacitance to the substrate
+# Capacitance to the shield
+
+
+def line_capacitance(width, thickness, height):
+    """Capacitance per length in F/m of a line over a ground plane, in the layer stack's oxide.
+
+    Sakurai and Tamaru's expression, C / eps = 1.15 w / h + 2.80 (t / h)^0.222, which counts
+    both edges' fringe; neighbouring turns shield part of it, which this leaves out."""
+    return EPSILON_0 * OXIDE_PERMITTIVITY * (1.15 * width / height + 2.80 * (thickness / height) ** 0.222)
+
+
+def shield_capacitance(spiral):
+    """The spiral's capacitance to the Metal1 shield under it, in F.
+
+    TopMetal2 lies TOPMETAL2_OVER_METAL1 above the shield and TopMetal1 TOPMETAL1_OVER_METAL1."""
+    path = conductor(spiral)
+    topmetal2 = line_capacitance(spiral.w, TOPMETAL2_THICKNESS, TOPMETAL2_OVER_METAL1) * path.topmetal2
+    bridges = line_capacitance(spiral.w, TOPMETAL1_THICKNESS, TOPMETAL1_OVER_METAL1) * path.topmetal1_bridges
+    feeds = 0.0
+    if path.topmetal1_feeds:
+        feeds = line_capacitance(path.feed_width, TOPMETAL1_THICKNESS, TOPMETAL1_OVER_METAL1) * path.topmetal1_feeds
+    return topmetal2 + bridges + feeds
 
 
 def port_capacitance(spiral):
-    """Half the spiral's capacitance to the substrate, on each port.
-
-    Both edges of every turn count as fringe, which overstates it where the
-    spacing is small against the 12 um of oxide below TopMetal2.
-    """
-    area = spiral.length * spiral.w
-    edges = 2 * spiral.length
-    return (area * TOPMETAL2_AREA_CAPACITANCE + edges * TOPMETAL2_FRINGE_CAPACITANCE) / 2
+    """Half the spiral's capacitance to the shield, on each port."""
+    return shield_capacitance(spiral) / 2
 
 
 # Pi model
@@ -397,7 +504,7 @@ def port_capacitance(spiral):
 
 @dataclasses.dataclass(frozen=True)
 class Model:
-    """L in series with R from LA to LB, and c_port from each of them to SUB (SI units).
+    """L in series with R from LA to LB, and c_port from each of them to SUB, the shield (SI units).
 
     R is dc_resistance, plus the skin effect's excess across an inductor, so
     that the series resistance is resistance at the band centre and
@@ -427,9 +534,8 @@ class Model:
 
 
 def model(spiral, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
-    sheet = sheet_resistance(rsh_rppd, temp_c)
     return Model(inductance(spiral), series_resistance(spiral, BAND_CENTRE, rsh_rppd, temp_c), port_capacitance(spiral),
-                 sheet * spiral.length / spiral.w)
+                 dc_resistance(spiral, rsh_rppd, temp_c))
 
 
 # ngspice subcircuit
@@ -438,19 +544,27 @@ def model(spiral, rsh_rppd=RPPD_SHEET_OHMS, temp_c=REFERENCE_C):
 def subcircuit():
     """The kit's inductor as an ngspice subcircuit of the same equations."""
     defaults = " ".join(f"{name}={value:g}" for name, value in SYMBOL_DEFAULTS)
-    spread = TOPMETAL2_SHEET_WORST - TOPMETAL2_SHEET
+    um = 1e-6
+    flat_pitch = (TOPVIA2_SIZE + TOPVIA2_SPACE) * um
+    diagonal_pitch = (TOPVIA2_SIZE + TOPVIA2_SPACE / math.sqrt(2)) * math.sqrt(2) * um
+    enclosure, space = 2 * TOPVIA2_ENCLOSURE * um, TOPVIA2_SPACE * um
+    permittivity = EPSILON_0 * OXIDE_PERMITTIVITY
     return f"""\
 * Generated by loire/spiral.py; do not edit this file. Change loire/spiral.py
 * and run python -m loire.spiral to write it again.
 *
-* TopMetal2 octagonal spiral of the kit's inductor symbol: L and R in series
-* from LA to LB, half the capacitance to the substrate on each port. R is the
-* dc resistance, and the skin effect's excess at {BAND_CENTRE / 1e9:g} GHz sits across an
-* inductor of {SKIN_REACTANCE:g} times its reactance there.
-* The sheet resistance follows rsh_rppd of the kit's res corner, so
-* cornerRES.lib must be loaded. The kit's minimum inner diameter is checked
-* by loire/spiral.py, not here.
-.subckt inductor LA LB SUB {defaults}
+* The kit's inductor symbol as the octagonal spiral that loire/layout/spiral.py
+* draws: TopMetal2 turns, TopMetal1 bridges and feeds, TopVia2 cuts between them.
+* L and R in series from LA to LB, and half the capacitance to the Metal1
+* shield under it on each port, to SUB (the shield and the substrate are GND).
+* R is the dc resistance, and the skin effect's excess at {BAND_CENTRE / 1e9:g} GHz sits across
+* an inductor of {SKIN_REACTANCE:g} times its reactance there. shield=0 leaves the
+* capacitance out, for a netlist whose extraction holds it.
+* The sheet resistances follow rsh_rppd of the kit's res corner, so
+* cornerRES.lib must be loaded. The cuts of bridges are counted for up to
+* {MAX_TURNS} turns, which loire/spiral.py allows; it also checks the kit's
+* minimum inner diameter, which this does not.
+.subckt inductor LA LB SUB {defaults} shield=1
 
 * Modified Wheeler inductance
 .param d_out = {{d + 2 * nr_r * w + 2 * (nr_r - 1) * s}}
@@ -458,23 +572,50 @@ def subcircuit():
 .param fill = {{(d_out - d) / (d_out + d)}}
 .param l_spiral = {{{WHEELER_K1:.12g} * {MU0:.12g} * nr_r * nr_r * d_avg / (1 + {WHEELER_K2:.12g} * fill)}}
 
-* Trace length, the sum of the turns' octagons on their mean diameters
+* Conductor: the turns' octagons on their mean diameters, the bridges and the
+* feeds through the keep-out to the edge of IND
 .param length = {{8 * (sqrt(2) - 1) * (nr_r * (d + w) + nr_r * (nr_r - 1) * (w + s))}}
+.param pitch = {{w + s}}
+.param side = {{sqrt(2) - 1}}
+.param gap = {{w / sqrt(2) + s * (sqrt(2) - 0.5)}}
+.param feed = {{(nr_r - 1) * pitch + w / 2 + {KEEPOUT * um:.12g}}}
+.param feed_gap = {{nr_r < 3 ? s / 2 : gap + w + s}}
+.param feed_width = {{nr_r < 2 ? w : min({FEED_SCALE:.12g} * w, d / 2 * side - feed_gap)}}
+.param topmetal2 = {{nr_r < 2 ? length + 2 * feed : length}}
+.param bridges = {{(nr_r - 1) * (2 * (gap - pitch / 2) + pitch * sqrt(2))}}
+.param feeds = {{nr_r < 2 ? 0 : 2 * feed}}
 
-* Sheet resistance at the res corner and at the circuit temperature
-.param sheet = {{{TOPMETAL2_SHEET:.12g} + (rsh_rppd - {RPPD_SHEET_OHMS:.12g}) / {RPPD_CORNER_STEP_OHMS:.12g} * {spread:.12g}}}
-.func sheet_at(celsius) {{sheet * (1 + {TOPMETAL2_TC1:.12g} * (celsius - {REFERENCE_C:.12g}))}}
+* TopVia2 cuts of a pad along a turn's straight side and down its diagonal,
+* and of a bottom bridge's short pad
+.func cuts(apothem, start) {{max(1, (apothem * side - start - {enclosure:.12g} + {space:.12g}) / {flat_pitch:.12g} + (2 * apothem * side - {enclosure:.12g}) / {diagonal_pitch:.12g})}}
+.param short = {{max(1, floor((w - {enclosure:.12g} + {space:.12g}) / {flat_pitch:.12g}))}}
+.param a0 = {{d / 2}}
+.param a1 = {{d / 2 + pitch}}
+.param a2 = {{d / 2 + 2 * pitch}}
+.param a3 = {{d / 2 + 3 * pitch}}
+.param inverse_cuts = {{(nr_r > 1 ? 2 / cuts(a0, feed_gap) + 1 / cuts(a0, gap) + 1 / cuts(a1, gap) : 0) + (nr_r > 2 ? 2 / short : 0) + (nr_r > 3 ? 1 / cuts(a2, gap) + 1 / cuts(a3, gap) : 0)}}
 
-* Skin effect: t / delta = sqrt(pi f mu0 t / sheet)
-.param skin = {{sqrt({math.pi:.12g} * {BAND_CENTRE:.12g} * {MU0:.12g} * {TOPMETAL2_THICKNESS:.12g})}}
-.func ratio_at(celsius) {{skin / sqrt(sheet_at(celsius))}}
+* Sheet resistances at the res corner and at the circuit temperature
+.param sheet2 = {{{TOPMETAL2_SHEET:.12g} + (rsh_rppd - {RPPD_SHEET_OHMS:.12g}) / {RPPD_CORNER_STEP_OHMS:.12g} * {TOPMETAL2_SHEET_WORST - TOPMETAL2_SHEET:.12g}}}
+.param sheet1 = {{{TOPMETAL1_SHEET:.12g} + (rsh_rppd - {RPPD_SHEET_OHMS:.12g}) / {RPPD_CORNER_STEP_OHMS:.12g} * {TOPMETAL1_SHEET_WORST - TOPMETAL1_SHEET:.12g}}}
+.func sheet2_at(celsius) {{sheet2 * (1 + {TOPMETAL2_TC1:.12g} * (celsius - {REFERENCE_C:.12g}))}}
+.func sheet1_at(celsius) {{sheet1 * (1 + {TOPMETAL1_TC1:.12g} * (celsius - {REFERENCE_C:.12g}))}}
 
-* Capacitance to the substrate, half on each port
-.param c_port = {{(length * w * {TOPMETAL2_AREA_CAPACITANCE:.12g} + 2 * length * {TOPMETAL2_FRINGE_CAPACITANCE:.12g}) / 2}}
+* Skin effect of each metal: t / delta = sqrt(pi f mu0 t / sheet)
+.func ratio2_at(celsius) {{sqrt({math.pi * BAND_CENTRE * MU0 * TOPMETAL2_THICKNESS:.12g} / sheet2_at(celsius))}}
+.func ratio1_at(celsius) {{sqrt({math.pi * BAND_CENTRE * MU0 * TOPMETAL1_THICKNESS:.12g} / sheet1_at(celsius))}}
+.func factor2_at(celsius) {{ratio2_at(celsius) / (1 - exp(-ratio2_at(celsius)))}}
+.func factor1_at(celsius) {{ratio1_at(celsius) / (1 - exp(-ratio1_at(celsius)))}}
+
+* Capacitance to the shield, Sakurai and Tamaru's line over a plane, half on each port
+.func line(width, thickness, height) {{{permittivity:.12g} * (1.15 * width / height + 2.80 * pwr(thickness / height, 0.222))}}
+.param c_port = {{shield * (line(w, {TOPMETAL2_THICKNESS:.12g}, {TOPMETAL2_OVER_METAL1:.12g}) * topmetal2 + line(w, {TOPMETAL1_THICKNESS:.12g}, {TOPMETAL1_OVER_METAL1:.12g}) * bridges + line(feed_width, {TOPMETAL1_THICKNESS:.12g}, {TOPMETAL1_OVER_METAL1:.12g}) * feeds) / 2}}
 
 * dc resistance, and the skin effect's excess across its inductor
-.func dc_at(celsius) {{sheet_at(celsius) * length / w}}
-.func excess_at(celsius) {{dc_at(celsius) * (ratio_at(celsius) / (1 - exp(-ratio_at(celsius))) - 1) * {(1 + SKIN_REACTANCE ** 2) / SKIN_REACTANCE ** 2:.12g}}}
+.func dc2_at(celsius) {{sheet2_at(celsius) * topmetal2 / w}}
+.func dc1_at(celsius) {{sheet1_at(celsius) * (bridges / w + feeds / feed_width)}}
+.func dc_at(celsius) {{dc2_at(celsius) + dc1_at(celsius) + {TOPVIA2_OHMS:.12g} * inverse_cuts}}
+.func excess_at(celsius) {{(dc2_at(celsius) * (factor2_at(celsius) - 1) + dc1_at(celsius) * (factor1_at(celsius) - 1)) * {(1 + SKIN_REACTANCE ** 2) / SKIN_REACTANCE ** 2:.12g}}}
 rs LA skin r = {{dc_at(temper)}}
 rx skin mid r = {{excess_at(temper)}}
 lx skin mid {{{SKIN_REACTANCE:.12g} * excess_at({REFERENCE_C:.12g}) / {2 * math.pi * BAND_CENTRE:.12g}}}

@@ -6,10 +6,10 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
-from loire import klayout, shield
+from conftest import CASES, ROOT, spiral_cell
+from loire import shield
 from loire.shield import ShieldError
-from loire.sizing import dump, load
+from loire.sizing import load
 from loire.spiral import Plan, Spiral, grid, intercept
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -81,11 +81,7 @@ class Copy:
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("shield") / "inductor2_le.gds"
-    print(f"shield: drawing inductor2_le into {out}")
-    done = klayout.run("-r", "loire/layout/spiral.py", "-rd", f"out={out}")
-    assert done.returncode == 0, done.stdout + done.stderr
-    return out
+    return spiral_cell(tmp_path_factory)
 
 
 @pytest.fixture(scope="module")
@@ -279,13 +275,8 @@ def test_two_spirals_fail_on_the_worse(built, thinned, tmp_path, order):
 
 
 @pytest.mark.xfail(strict=True, reason="a one-turn spiral's TopMetal2 feeds widen the hull down to IND's edge")
-def test_one_turn_spiral_passes(tmp_path):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text(dump(load(SIZING).changed({("spiral", "turns"): 1}), "Sizing of the one-turn shield test"))
-    out = tmp_path / "one_turn.gds"
-    print(f"shield: drawing a one-turn inductor2_le into {out}")
-    done = klayout.run("-r", "loire/layout/spiral.py", "-rd", f"out={out}", "-rd", f"sizing={sizing}")
-    assert done.returncode == 0, done.stdout + done.stderr
+def test_one_turn_spiral_passes(tmp_path_factory):
+    out = spiral_cell(tmp_path_factory, "one turn")
     done = command(out)
     print(done.stdout + done.stderr)
     assert done.returncode == 0

@@ -78,18 +78,53 @@ def test_series_resistance_by_hand(probe):
     length = 8 * math.tan(math.radians(22.5)) * (156e-6 + 174e-6)
     assert probe.length == pytest.approx(length, rel=1e-12)
 
-    # 11 mohm per square over 1093.5 um / 6 um squares
-    dc = 11e-3 * length / 6e-6
-    assert dc == pytest.approx(2.0048, rel=1e-4)
+    # TopMetal2: 11 mohm per square over 1093.5 um / 6 um squares
+    topmetal2 = 11e-3 * length / 6e-6
+    assert topmetal2 == pytest.approx(2.0048, rel=1e-4)
 
-    # delta = sqrt(rho / (pi f mu0)) with rho = 11 mohm x 3 um
-    delta = math.sqrt(11e-3 * 3e-6 / (math.pi * 2.14e9 * 4e-7 * math.pi))
-    factor = 3e-6 / delta / (1 - math.exp(-3e-6 / delta))
+    # TopMetal1 at 18 mohm per square. The crossing opens a gap of half width
+    # 6 / sqrt 2 + 3 (sqrt 2 - 0.5) = 6.9853 um, and its bridge runs 2 (6.9853 - 4.5)
+    # + 9 sqrt 2 = 17.699 um at 6 um. Each feed runs 9 + 3 + 30 = 42 um from the inner
+    # turn's middle to IND, at twice the trace width, 12 um.
+    gap = 6 / math.sqrt(2) + 3 * (math.sqrt(2) - 0.5)
+    bridge = 2 * (gap - 4.5) + 9 * math.sqrt(2)
+    assert bridge == pytest.approx(17.699, abs=1e-3)
+    topmetal1 = 18e-3 * (bridge / 6 + 2 * 42 / 12)
+    assert topmetal1 == pytest.approx(0.17910, rel=1e-4)
+
+    # TopVia2 at 1.1 ohm a cut. A pad from x0 along the top of a turn of apothem a
+    # holds (a tan 22.5 - x0 - 1.0 + 1.06) / 1.96 cuts on the straight side and
+    # (2 a tan 22.5 - 1.0) / (0.9 sqrt 2 + 1.06) down the diagonal: 41.32 cuts at
+    # each feed (a 75 um, x0 1.5 um), 38.52 and 43.62 at the bridge's ends (a 75 and
+    # 84 um, x0 the gap)
+    side = math.tan(math.radians(22.5))
+
+    def cuts(apothem, start):
+        return (apothem * side - start - 1.0 + 1.06) / 1.96 + (2 * apothem * side - 1.0) / (0.9 * math.sqrt(2) + 1.06)
+
+    assert cuts(75, 1.5) == pytest.approx(41.32, abs=0.01)
+    assert cuts(75, gap) == pytest.approx(38.52, abs=0.01)
+    assert cuts(84, gap) == pytest.approx(43.62, abs=0.01)
+    vias = 1.1 * (2 / cuts(75, 1.5) + 1 / cuts(75, gap) + 1 / cuts(84, gap))
+    assert vias == pytest.approx(0.10702, rel=1e-3)
+
+    parts = spiral.resistance_parts(probe)
+    print(f"dc: TopMetal2 {parts['TopMetal2']:.4f}, TopMetal1 {parts['TopMetal1']:.4f}, "
+          f"TopVia2 {parts['TopVia2']:.4f} ohm")
+    assert parts["TopMetal2"] == pytest.approx(topmetal2, rel=1e-12)
+    assert parts["TopMetal1"] == pytest.approx(topmetal1, rel=1e-9)
+    assert parts["TopVia2"] == pytest.approx(vias, rel=1e-9)
+
+    # Skin effect of each metal: delta = sqrt(rho / (pi f mu0)), rho = sheet x thickness
+    def factor(sheet, thickness):
+        delta = math.sqrt(sheet * thickness / (math.pi * 2.14e9 * 4e-7 * math.pi))
+        return thickness / delta / (1 - math.exp(-thickness / delta))
+
     found = spiral.series_resistance(probe)
-    print(f"length {length * 1e6:.1f} um, R_dc {dc:.4f} ohm, delta {delta * 1e6:.3f} um, "
-          f"skin factor {factor:.4f}, R at 2.14 GHz {found:.4f} ohm")
-    assert found == pytest.approx(dc * factor, rel=1e-12)
-    assert found == pytest.approx(3.8973, rel=1e-4)
+    hand = topmetal2 * factor(11e-3, 3e-6) + topmetal1 * factor(18e-3, 2e-6) + vias
+    print(f"skin factors {factor(11e-3, 3e-6):.4f} and {factor(18e-3, 2e-6):.4f}, R at 2.14 GHz {found:.4f} ohm")
+    assert found == pytest.approx(hand, rel=1e-9)
+    assert found == pytest.approx(4.2839, rel=1e-4)
 
 
 def test_skin_factor_closed_form():
@@ -118,12 +153,24 @@ def test_sheet_resistance_follows_the_res_corner_and_temperature():
 
 
 def test_port_capacitance_by_hand(probe):
-    # 3.233 aF/um2 over 6 um x 1093.5 um, and 31.175 aF/um along both edges
-    length_um = 8 * math.tan(math.pi / 8) * 330
-    total = 3.233e-18 * 6 * length_um + 31.175e-18 * 2 * length_um
+    # Sakurai and Tamaru's line over a plane, eps (1.15 w / h + 2.80 (t / h)^0.222),
+    # in oxide of 4.1: TopMetal2 (t 3 um) 9.77 um over the shield, TopMetal1 (t 2 um)
+    # 4.97 um over it
+    eps = 8.8541878128e-12 * 4.1
+    length = 8 * math.tan(math.pi / 8) * 330e-6
+    topmetal2 = eps * (1.15 * 6 / 9.77 + 2.80 * (3 / 9.77) ** 0.222) * length
+    gap = 6 / math.sqrt(2) + 3 * (math.sqrt(2) - 0.5)
+    bridge = (2 * (gap - 4.5) + 9 * math.sqrt(2)) * 1e-6
+    bridges = eps * (1.15 * 6 / 4.97 + 2.80 * (2 / 4.97) ** 0.222) * bridge
+    feeds = eps * (1.15 * 12 / 4.97 + 2.80 * (2 / 4.97) ** 0.222) * 2 * 42e-6
+    total = topmetal2 + bridges + feeds
     found = spiral.port_capacitance(probe)
-    print(f"area {6 * length_um:.0f} um2, to the substrate {total * 1e15:.2f} fF, on each port {found * 1e15:.2f} fF")
-    assert found == pytest.approx(total / 2, rel=1e-12)
+    print(f"to the shield: TopMetal2 {topmetal2 * 1e15:.2f} fF, bridge {bridges * 1e15:.2f} fF, "
+          f"feeds {feeds * 1e15:.2f} fF; on each port {found * 1e15:.2f} fF")
+    assert found == pytest.approx(total / 2, rel=1e-9)
+
+    # One line's area term by hand: 4.1 eps0 / 9.77 um is 3.716 aF/um2
+    assert eps / 9.77e-6 * 1e-12 == pytest.approx(3.716e-18, rel=1e-3)
 
 
 # Subcircuit in ngspice
@@ -158,11 +205,13 @@ def test_subcircuit_gives_the_model_l_and_q(tmp_path, probe):
 
 def test_subcircuit_takes_the_worst_case_sheet(tmp_path, probe):
     figures = simulate.run(deck("wcs"), tmp_path / "wcs")
-    length = 8 * math.tan(math.pi / 8) * 330e-6
-    hand = 14.5e-3 * length / 6e-6
+    typical = spiral.resistance_parts(probe)
+    hand = typical["TopMetal2"] * 14.5 / 11 + typical["TopMetal1"] * 21 / 18 + typical["TopVia2"]
     print(f"dc R at res_wcs: {figures['single_r']:.4f} ohm in ngspice, {hand:.4f} ohm by hand")
     assert figures["single_r"] == pytest.approx(hand, rel=NGSPICE_TOLERANCE)
-    skin = hand * spiral.skin_factor(14.5e-3, 2.14e9)
+    parts = spiral.resistance_parts(probe, rsh_rppd=286.0)
+    skin = (parts["TopMetal2"] * spiral.skin_factor(14.5e-3, 2.14e9)
+            + parts["TopMetal1"] * spiral.skin_factor(21e-3, 2.14e9, 2e-6) + parts["TopVia2"])
     assert spiral.series_resistance(probe, rsh_rppd=286.0) == pytest.approx(skin, rel=1e-12)
 
 
@@ -183,7 +232,7 @@ def test_subcircuit_text():
     text = spiral.subcircuit()
     lines = text.splitlines()
     assert "Generated by loire/spiral.py" in lines[0] and "do not edit" in lines[0]
-    assert ".subckt inductor LA LB SUB w=1e-05 s=1e-05 d=0.000222 nr_r=2" in lines
+    assert ".subckt inductor LA LB SUB w=1e-05 s=1e-05 d=0.000222 nr_r=2 shield=1" in lines
     assert lines[-1] == ".ends inductor"
 
     # ngspice takes |x|^y for a negative x
@@ -222,10 +271,23 @@ def test_minimum_inner_diameter_by_hand():
 
 
 @pytest.mark.parametrize("turns, below_um, at_um", [(1, 36.24, 36.25), (2, 62.77, 62.78), (3, 106.12, 106.13)])
-def test_diameter_just_below_the_minimum_fails_and_just_above_passes(turns, below_um, at_um):
+def test_diameter_just_below_the_minimum_fails(turns, below_um, at_um):
     with pytest.raises(SpiralError, match=r"^d = .* below the kit's minimum inner diameter"):
         Spiral(6e-6, 3e-6, below_um * 1e-6, turns)
+
+
+@pytest.mark.parametrize("turns, at_um", [(1, 36.25), (2, 62.78)])
+def test_diameter_at_the_minimum_passes(turns, at_um):
     assert Spiral(6e-6, 3e-6, at_um * 1e-6, turns).d == pytest.approx(at_um * 1e-6)
+
+
+def test_three_turns_need_room_for_the_feeds_beyond_the_kit_minimum():
+    # The feeds pass beside the bottom bridge: half gap 6 / sqrt 2 + 3 (sqrt 2 - 0.5) = 6.99
+    # um, its pad 6 um, a space of 3 um and a feed 6 um wide need 22.0 um of the inner turn's
+    # straight side, (sqrt 2 - 1) d / 2 = 21.98 um at the kit's 106.13 um
+    with pytest.raises(SpiralError, match="no room for a feed 6 um wide"):
+        Spiral(6e-6, 3e-6, 106.13e-6, 3)
+    assert Spiral(6e-6, 3e-6, 106.3e-6, 3).nr_r == 3
 
 
 # Faulty parameters
@@ -258,10 +320,14 @@ def test_non_positive_size_fails(name, value):
         Spiral.of({**PROBE, name: value})
 
 
-@pytest.mark.parametrize("turns", [0, -2, 0.999, 2.5])
-def test_turn_count_below_one_or_not_whole_fails(turns):
-    with pytest.raises(SpiralError, match="^nr_r = .* whole number of turns, 1 or more"):
+@pytest.mark.parametrize("turns", [0, -2, 0.999, 2.5, 5])
+def test_turn_count_out_of_range_or_not_whole_fails(turns):
+    with pytest.raises(SpiralError, match="^nr_r = .* whole number of turns from 1 to 4"):
         Spiral.of({**PROBE, "d": 400e-6, "nr_r": turns})
+
+
+def test_four_turns_are_the_most():
+    assert Spiral.of({**PROBE, "d": 400e-6, "nr_r": 4}).nr_r == 4
 
 
 def test_parameters_as_the_netlist_gives_them():

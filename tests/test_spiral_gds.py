@@ -5,9 +5,8 @@ import math
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
-from loire import klayout
-from loire.sizing import dump, load
+from conftest import CASES, ROOT, SPIRAL_CHANGES, spiral_cell
+from loire.sizing import load
 from loire.spiral import Plan, Spiral, grid, intercept
 from loire.spiral_gds import GDS_HEADER, SpiralGdsError, dimensions, main, read
 
@@ -18,27 +17,14 @@ SIZING = ROOT / "designs/lna/sizing.toml"
 # apothem are rounded by up to 2.5 nm, so w, s and d read within one grid step of the sizing.
 TOLERANCE = 0.005
 
-# Changed cells: each value differs from the committed one by far more than TOLERANCE
-CHANGES = {"d": {("spiral", "d_um"): 76.5}, "turns": {("spiral", "turns"): 3}, "w": {("spiral", "w_um"): 3.4},
-           "one turn": {("spiral", "turns"): 1}}
-
-_built = {}
+# Changed cells (conftest.SPIRAL_CHANGES): each value differs from the committed one by far more
+# than TOLERANCE
+CHANGES = SPIRAL_CHANGES
 
 
 def built(factory, name="committed"):
-    """The spiral cell drawn by the generator from the committed sizing, or from it with one
-    change of CHANGES, built once per test session."""
-    if name not in _built:
-        folder = factory.mktemp(f"spiral_{name.replace(' ', '_')}")
-        sizing = folder / "sizing.toml"
-        changes = CHANGES.get(name, {})
-        sizing.write_text(dump(load(SIZING).changed(changes), f"Spiral cell of the GDS reader's tests, {name}"))
-        out = folder / "inductor2_le.gds"
-        done = klayout.run("-r", "loire/layout/spiral.py", "-rd", f"out={out}", "-rd", f"sizing={sizing}")
-        assert done.returncode == 0, done.stdout + done.stderr
-        print(f"spiral_gds: built the {name} cell in {out}")
-        _built[name] = out
-    return _built[name]
+    """The spiral cell drawn from the committed sizing, or from it with one change of CHANGES."""
+    return spiral_cell(factory, name)
 
 
 def sized(name="committed"):
