@@ -2,8 +2,8 @@
 
 import pytest
 
-from conftest import ROOT, spiral_cell
-from loire import area, spiral, spiral_netlist
+from conftest import ROOT, SPIRAL_CHANGES, spiral_cell
+from loire import area, spiral, spiral_gds, spiral_netlist
 from loire.sizing import load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -12,6 +12,12 @@ SIZING = ROOT / "designs/lna/sizing.toml"
 # Magic's extraction (issue 25)
 AREA_TOLERANCE = 0.05
 CAPACITANCE_TOLERANCE = 0.30
+RESISTANCE_TOLERANCE = 0.10
+
+# Sheet resistances at typical (SG13G2 Process Specification, section 2.13) and a TopVia2 cut
+# (section 2.14), for the drawn path by hand
+SHEETS = {"TopMetal2": 11e-3, "TopMetal1": 18e-3}
+CUT_OHMS = 1.1
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +58,21 @@ def test_shunt_capacitance_against_magic(cell):
     print(f"spiral to shield: {model * 1e15:.2f} fF in the model, {magic * 1e15:.2f} fF from Magic, "
           f"ratio {model / magic:.3f}")
     assert model == pytest.approx(magic, rel=CAPACITANCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("name", ["committed", "one turn", "turns"])
+def test_dc_resistance_against_the_drawn_path(tmp_path_factory, name):
+    drawn = spiral_gds.read(spiral_cell(tmp_path_factory, name))[0]
+    coil = load(SIZING).changed(SPIRAL_CHANGES[name]).spiral
+    model = spiral.resistance_parts(spiral.Spiral(coil.w_um * 1e-6, coil.s_um * 1e-6, coil.d_um * 1e-6, coil.turns))
+    hand = {layer: sheet * drawn.squares(layer) for layer, sheet in SHEETS.items()}
+    hand["TopVia2"] = CUT_OHMS * sum(1 / cuts for cuts in drawn.cuts)
+    for part in model:
+        print(f"{name}: {part} {model[part]:.4f} ohm in the model, {hand[part]:.4f} ohm along the drawn path")
+        assert model[part] == pytest.approx(hand[part], rel=RESISTANCE_TOLERANCE, abs=1e-9)
+    total, drawn_total = sum(model.values()), sum(hand.values())
+    print(f"{name}: dc resistance {total:.4f} ohm in the model, {drawn_total:.4f} ohm drawn")
+    assert total == pytest.approx(drawn_total, rel=RESISTANCE_TOLERANCE)
 
 
 def test_own_netlist_holds_the_drawn_inductor(netlist, cell):
