@@ -266,6 +266,19 @@ def test_centred_starts_place_rptat_by_the_measured_exponent(exponent):
         {name: value for name, value in search.space.params_of(base).items() if name != "rptat.l_um"}
 
 
+def test_drawn_lengths_land_on_the_drawing_grid():
+    # Four digits of 8.744 um fall between the 5 nm grid points; the trial takes 8.745 um
+    base = load(SIZING)
+    params = {**search.space.params_of(base), "rptat.l_um": 8.7441, "rb1.l_um": 9.9987, "cdec.w_um": 15.003,
+              "powerdown.node_off_w_um": 1.2341}
+    sizing = search.space.sizing_of(params, base)
+    found = (sizing.rptat.l_um, sizing.rb1.l_um, sizing.cdec.w_um, sizing.cdec.l_um, sizing.powerdown.node_off_w_um)
+    print(f"optimise: drawn lengths {found}")
+    assert found == (8.745, 10.0, 15.0, 15.0, 1.235)
+    for name, params, _ in search.space.centred_starts(base, None, 1, measure=_fake_currents(1.0, {"a": 2.3, "b": 4.1}))[1]:
+        assert round(params["rptat.l_um"] / 0.005, 6) % 1 == 0, f"{name} start: Rptat {params['rptat.l_um']} um"
+
+
 def test_centred_starts_leave_out_an_edge_that_is_not_needed():
     base = load(SIZING)
     _, starts = search.space.centred_starts(base, None, 1, measure=_fake_currents(1.0, {"a": 2.1, "b": 3.9}))

@@ -80,7 +80,11 @@ VARIABLES = (
     Variable("offchip.lc_nh", 1.0, 15.0),
 )
 BY_NAME = {variable.name: variable for variable in VARIABLES}
-GRID_KEYS = {"spiral.w_um", "spiral.s_um", "spiral.d_um"}
+# Lengths that the layouts draw as given, snapped to the 5 nm drawing grid after the four digits
+# of the sizing file: under 10 um four digits alone can fall between grid points (an Rptat of
+# 8.744 um failed the kit's off-grid rule)
+GRID_KEYS = {"spiral.w_um", "spiral.s_um", "spiral.d_um", "rptat.l_um", "rb1.l_um", "cdec.w_um",
+             "powerdown.node_off_w_um"}
 
 
 def _four_digits(value):
@@ -205,7 +209,7 @@ def centred_starts(base, folder, jobs, limits=spec.LIMITS, measure=None):
             return stages.extreme_currents(sizing, Path(folder) / name, jobs, limits)
     before = measure(base, "base")
     scale = stages.centring_scale(before.values(), limits)
-    guess = base.changed({("rptat", "l_um"): _four_digits(stages.scaled_rptat_um(base, scale))})
+    guess = base.changed({("rptat", "l_um"): devices.on_grid(_four_digits(stages.scaled_rptat_um(base, scale)))})
     after = measure(guess, "guess")
     exponent = stages.current_exponent(before.values(), after.values(), stages.rptat_ohms(base),
                                        stages.rptat_ohms(guess))
@@ -217,7 +221,7 @@ def centred_starts(base, folder, jobs, limits=spec.LIMITS, measure=None):
         if factor is None or factor == 1.0:
             continue
         params = params_of(base)
-        length = _four_digits(stages.scaled_rptat_um(base, factor, exponent))
+        length = devices.on_grid(_four_digits(stages.scaled_rptat_um(base, factor, exponent)))
         params[variable.name] = min(variable.high, max(variable.low, length))
         starts.append((name, params, (low * factor, high * factor)))
     return before, starts
