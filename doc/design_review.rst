@@ -16,7 +16,7 @@ R31 to R35 on the stretch rows, the ranking of the search, the extraction
 guard band and the CI budget; R31 rests on a probe in a scratch copy, and
 R32 to R35 on a reviewer's short runs and arithmetic, of which the centred
 reference of R32 was rerun at two corners. R36 and R37 came from the runs
-of the stretch-row work. This table keeps each finding with
+of the stretch-row work, and R38 from drawing the spiral. This table keeps each finding with
 its failing case, the fix that was taken, and the test or sign-off run that
 covers it. A finding whose test comes with a part that is not built yet names
 that part, which stays open in ``signoff/pending`` until it lands.
@@ -114,9 +114,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - An own extracted netlist takes inductor2 from the kit's KLayout LVS deck
        and wiring capacitance from KLayout-PEX or from Magic on a copy with the
        spiral cut.
-     - A test that the netlist holds inductor2 between Q1's emitter and GND and
-       that a shortened spiral changes its parameters. Comes with the spiral,
-       not built yet.
+     - For the spiral cell, ``tests/test_spiral_cell.py``: the own netlist
+       holds the inductor between LA and LB with the geometry read from the
+       GDS, and a cell drawn with another d gives that d. The own netlist takes
+       Magic on a copy with the outer turn cut, not KLayout-PEX. The test on
+       Q1's emitter comes with the top cell, not built yet.
    * - R8
      - A noiseless through connection reads 3.0 dB, because the total output
        noise includes the 50 ohm load.
@@ -243,9 +245,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
        schematic uses the inductor device class, and the block names its own
        extracted netlist. The layout probe's bridged spiral passed the deck
        and the drc, lvs and pex checks of ``signoff``.
-     - The lvs check of ``signoff`` on the block, and a test that the extracted
-       inductor carries the drawn geometry. Comes with the spiral drawn in the
-       kit's inductor2 topology in the top cell's layout, not built yet.
+     - The lvs check of ``signoff`` on the spiral cell ``inductor2_le``, whose
+       deck reads w, s, d and nr_r, and the fault short_spiral, which it
+       catches. ``tests/test_spiral_cell.py`` holds the own netlist's inductor
+       to the drawn geometry. The block's lvs comes with the top cell's
+       layout, not built yet.
    * - R18
      - Magic writes the kit's Nx 8 PCell as one ``npn13g2`` with no Nx, which
        carries 0.59 mA where Nx 8 carries 4.92 mA at the same Vbe, so an own
@@ -520,3 +524,18 @@ that part, which stays open in ``signoff/pending`` until it lands.
        -2.084 dBm at both tolerances.
      - The accuracy test of ``tests/test_large_signal.py`` against the
        reference runs, which were run again at the new tolerance.
+   * - R38
+     - The spiral model counted the TopMetal2 turns only. As drawn, the
+       TopMetal1 feeds through the keep-out and the bridge and the TopVia2
+       cuts add 0.48 ohm at dc and 0.63 ohm at 2.14 GHz to the 1.89 ohm of the
+       turns, and the shield raises the capacitance from 41 to 63 fF. On the
+       sizing of issue 24, S21 at slow_cap_high, 85 C and 1.14 V fell from
+       12.06 to 11.82 dB, under the stretch row s21_temperature.
+     - medium
+     - The model counts the drawn conductor (``loire.spiral.Plan``), the pads
+       carry rows of cuts along the turns' sides and diagonals, and the
+       sizing was searched again with the new model.
+     - ``tests/test_spiral_cell.py`` holds the model's dc resistance, part by
+       part, to the drawn path within 10 % at one, two and three turns, and
+       its capacitance to Magic's within 30 %; the sign-off run holds
+       s21_temperature.

@@ -1,18 +1,4 @@
-"""The spiral cell's own extracted netlist, for signoff's pex.
-
-Magic does not recognise the kit's inductor and reads the spiral as one wire from LA to LB, so
-signoff refuses to extract the cell. This builds the netlist that signoff then takes instead:
-Magic's capacitances of a copy of the built GDS, with the recognition layers taken off and the
-outer turn cut at the middle of the path, so that LA and LB keep their halves of the spiral; and
-the inductor itself, with w, s, d and turns read back from the built GDS by loire.spiral_gds. The
-inductor carries shield=0, since the extraction holds its capacitance.
-
-The copy is extracted with capacitance only: Magic would read the spiral's halves as wires with
-resistance too, which the inductor's own model already holds. The wiring beyond IND (3.5 um of
-each feed) therefore has no resistance in the netlist.
-
-    python -m loire.spiral_netlist [--gds build/gds/inductor2_le.gds] [--out build/pex/inductor2_le.spice]
-"""
+"""Own extracted netlist of the spiral cell."""
 
 import argparse
 import re
@@ -58,6 +44,13 @@ CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$")
 
 class NetlistError(RuntimeError):
     pass
+
+
+# Magic reads the spiral as one wire from LA to LB, so signoff will not extract the cell. The
+# netlist takes Magic's capacitances from a copy without the recognition layers, cut at the middle
+# of the path, and the inductor with its geometry read from the GDS and shield=0. The copy is
+# extracted for capacitance only, since the inductor's model holds the spiral's resistance; the
+# 3.5 um of each feed beyond IND therefore carries none.
 
 
 def _layout(gds):

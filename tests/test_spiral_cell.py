@@ -3,7 +3,7 @@
 import pytest
 
 from conftest import ROOT, SPIRAL_CHANGES, spiral_cell
-from loire import area, spiral, spiral_gds, spiral_netlist
+from loire import area, spiral, spiral_gds, spiral_netlist, spiral_report
 from loire.sizing import load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -114,3 +114,18 @@ def test_a_file_that_is_not_a_gds_fails(tmp_path):
     path.write_text("not a GDS\n")
     with pytest.raises(Exception, match="GDS|stream|format"):
         spiral_netlist.build(path, tmp_path / "out.spice", tmp_path / "pex", tag="_test")
+
+
+def test_report_table_by_hand():
+    found = {"geometry": (3.255, 2.205, 75.89, 2), "L": (0.70e-9, 0.64e-9), "R dc": (2.4, 2.3),
+             "R at 2.14 GHz": (4.3, None), "C to the shield": (63e-15, 59e-15)}
+    text = spiral_report.table(found)
+    print(text)
+    assert "| L | 0.7 nH | 0.64 nH (filament sum) | 1.094 |" in text
+    assert "| R at 2.14 GHz | 4.3 ohm | none | |" in text
+    assert "| C to the shield | 63 fF | 59 fF (Magic) | 1.068 |" in text
+
+
+def test_report_of_a_missing_file_fails(tmp_path, capsys):
+    assert spiral_report.main([str(tmp_path / "absent.gds"), "--folder", str(tmp_path)]) == 1
+    assert "loire.spiral_report:" in capsys.readouterr().err

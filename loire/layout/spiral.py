@@ -1,9 +1,4 @@
-# Degeneration spiral layout: an octagonal TopMetal2 spiral with TopMetal1 bridges, drawn here with
-# klayout.db in the topology that the kit's KLayout LVS deck reads as an inductor (SG13G2 Layout
-# Rules, section 6.12), over a patterned Metal1 shield and inside a ptap ring, both on GND.
-#
-# The spiral is centred on the origin. loire.spiral.Plan says where each piece goes, so that the
-# model's resistance counts the same bridges, feeds and cuts that are drawn here.
+# Degeneration spiral cell
 
 import math
 import sys
@@ -41,6 +36,9 @@ CHOP = 0.2
 
 BIG = 1e4
 
+# Draw the spiral about the origin in the topology that the kit's KLayout LVS deck reads as an
+# inductor, every crossing on a TopMetal1 bridge. loire.spiral.Plan places the pieces, so that the
+# model counts the same bridges, feeds and cuts.
 output, sizing = options(CELL)
 coil = sizing.spiral
 plan = Plan.of(Spiral(coil.w_um * 1e-6, coil.s_um * 1e-6, coil.d_um * 1e-6, coil.turns))

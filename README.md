@@ -9,17 +9,18 @@ locked limits file `signoff/lna.limits.toml`.
 Today Loire prints the receiver budget and the hand design of the gain stage,
 including its IIP3 and compression bound, searches the sizes of the LNA for
 the smallest block that meets its binding rows (`loire size`), and builds the
-LNA from the sizing file `designs/lna/sizing.toml` that the search writes. The two central cells, `lna_bias` (the
-supply-independent bias with its bypass power-down) and `lna_gain` (the gain
-transistor Q1 with its base resistor), have schematics and layouts. The block
-`lna` adds the degeneration spiral, simulated with Loire's own model, and the
-RF devices, and has a schematic only. Its dc, S-parameter, noise, two-tone,
-bypass and compression benches run in sign-off at every corner, and the dc and
-S-parameter benches also over mismatch. On its schematic the block is stable
-from 50 MHz to 20 GHz and meets the s21, s11, nf, stability and iip3 rows;
-doc/sizing.md gives the search that sized it, doc/stability.md the stability
-study it started from, and doc/large_signal.md the study of the large-signal
-benches. The spiral's layout and the layout of `lna` come later;
+LNA from the sizing file `designs/lna/sizing.toml` that the search writes.
+Three cells have schematics and layouts: `lna_bias` (the supply-independent
+bias with its bypass power-down), `lna_gain` (the gain transistor Q1 with its
+base resistor) and `inductor2_le` (the degeneration spiral over its shield and
+inside its ground ring, doc/spiral.md). The block `lna` adds the spiral, the
+RF devices and the bypass switch, and has a schematic only. Its dc,
+S-parameter, noise, two-tone, bypass and compression benches run in sign-off
+at every corner, and the dc and S-parameter benches also over mismatch. On its
+schematic the block is stable from 50 MHz to 20 GHz and meets the s21, s11,
+nf, stability and iip3 rows; doc/sizing.md gives the search that sized it,
+doc/stability.md the stability study it started from, and doc/large_signal.md
+the study of the large-signal benches. The layout of `lna` comes later;
 `signoff/pending` lists what is not built or not met yet.
 
 ## Quick start
@@ -28,8 +29,8 @@ On a fresh machine, from the repository's root:
 
 | Command | What it does |
 | --- | --- |
-| `make run` | Sets up the Python environment, renders the xschem schematics and the KLayout layouts of both cells from the sizing file, and runs the dc bench at the typical corner, printing its figures. |
-| `make test` | Sets up the Python environment, builds every netlist and layout from source, runs pytest and then `signoff run signoff/lna.toml` whole. |
+| `make run` | Sets up the Python environment, renders the xschem schematics and the KLayout layouts of the three cells from the sizing file, and runs the dc bench at the typical corner, printing its figures. |
+| `make test` | Sets up the Python environment, builds every netlist and layout from source and the spiral cell's own extracted netlist (`make extracted`), runs pytest and then `signoff run signoff/lna.toml` whole. |
 
 `make test` is what CI runs (`.ci/run`), after `make budget` and after
 drawing the layouts twice at once, which shows that two builds on one machine
@@ -57,8 +58,10 @@ Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`, and any
 other verdict is a failure.
 
-The Python packages are numpy, scipy, optuna, jinja2, spicelib and pytest,
-all installed from PyPI as named.
+The Python packages are numpy, scipy, optuna, jinja2, spicelib, pytest and
+klayout (the standalone klayout.db, which reads the GDS in the shield check,
+the spiral reader and the extraction copies), all installed from PyPI as
+named.
 
 ## Cells
 
@@ -87,6 +90,16 @@ base-current drop across Rb1.
 | COL | collector of Q1, to the off-chip Lc |
 | E | emitter of Q1, to the degeneration spiral |
 | GND | ground and substrate |
+
+`inductor2_le` is the degeneration spiral Le as drawn: an octagonal TopMetal2
+spiral with TopMetal1 bridges, over a Metal1 shield of four combs and inside a
+ptap ring (doc/spiral.md).
+
+| Port | Function |
+| --- | --- |
+| LA | the spiral's left feed, to Q1's emitter |
+| LB | the spiral's right feed, to GND in the block |
+| GND | ring, shield and substrate |
 
 `lna` is the block. It holds `lna_bias` and `lna_gain`, the degeneration
 spiral Le (the kit's inductor symbol, simulated with Loire's own model), and
@@ -118,31 +131,42 @@ The kit has no ngspice model for its inductor, so `loire/spiral.py` writes the
 subcircuit `inductor` (terminals LA, LB and the substrate, parameters w, s, d
 and nr_r of the kit's inductor symbol) to `build/spice/inductor.spice`. The
 same device name serves the schematic, LVS and sign-off, where
-`signoff/lna.toml` includes the file for every simulation.
+`signoff/lna.toml` includes the file for every simulation. The model follows
+the spiral as `loire/layout/spiral.py` draws it, bridges, feeds and TopVia2
+cuts included (doc/spiral.md, "Model").
 
 | Element | Model |
 | --- | --- |
 | L | modified Wheeler expression of "Simple Accurate Expressions for Planar Spiral Inductances" (section II, octagon: K1 2.25, K2 3.55) |
-| R | TopMetal2 at 11 mohm/sq, 7.5 and 14.5 mohm/sq at the best and worst res corners and 3800 ppm/K (SG13G2 Process Specification, section 2.13), over the octagonal trace length, with the skin effect of the 3 um thickness at 2.14 GHz |
-| C | TopMetal2 to substrate per area and per edge, half on each port |
+| R | TopMetal2 turns at 11 mohm/sq, TopMetal1 bridges and feeds at 18 mohm/sq (SG13G2 Process Specification, section 2.13), each with its own skin effect at 2.14 GHz, and 1.1 ohm a TopVia2 cut (section 2.14) |
+| C | to the Metal1 shield, a line over a plane through the layer stack of section 2.16, half on each port |
 
 The res corner is read from the kit's rsh_rppd (234, 260 and 286 ohm), which
-maps onto the three TopMetal2 sheet values. Section 2.17 of the process
-specification gives no TopMetal2-to-substrate capacitance, so the
-capacitances are the nominal values of the kit's Magic extraction rules. The
-series R is the dc resistance, with the skin effect's excess at 2.14 GHz
-across an inductor of ten times its reactance there, so the bias sees the dc
-value and the band centre the skin-effect value. The model leaves out the
-leads and the underpass. A geometry below the kit's smallest inner diameter for its
-turns (the rule of the kit's inductor PCell) is an error.
+maps onto the three sheet values of each top metal. The series R is the dc
+resistance, with the skin effect's excess at 2.14 GHz across an inductor of
+ten times its reactance there, so the bias sees the dc value and the band
+centre the skin-effect value. A geometry below the kit's smallest inner
+diameter for its turns (the rule of the kit's inductor PCell), with more than
+four turns, or whose inner turn leaves no room for the feeds is an error. The
+parameter shield=0 leaves the capacitance out, for the cell's own extracted
+netlist, whose extraction holds it.
 
 `tests/test_spiral.py` checks the inductance by hand and against the paper's
 current-sheet expression (1.41 against 1.43 nH at w 6 um, s 3 um, d 150 um
 and 2 turns, where a swapped inner and outer diameter or a doubled turn count
-misses by 92 % and 294 %), the resistance and skin factor by hand, and the
-subcircuit's L and Q in an ngspice `.ac` run within 1 %. The sizing file's
-spiral (w 5.81 um, s 3.18 um, d 75.89 um, 2 turns) gives 0.649 nH, 1.14 ohm at
-dc and 2.21 ohm at 2.14 GHz.
+misses by 92 % and 294 %), the resistance, skin factors and capacitance by
+hand, and the subcircuit's L, Q and dc resistance in ngspice within 1 %.
+
+## Spiral cell
+
+![inductor2_le as built from the committed sizing](doc/spiral/inductor2_le.png)
+
+The picture is drawn from the built GDS with the kit's layer colours by
+`klayout -zz -r doc/spiral/render.py -rd gds=build/gds/inductor2_le.gds -rd png=doc/spiral/inductor2_le.png`.
+TopMetal2 turns and the TopMetal1 bridge at the top, the Metal1 combs under
+them, the feeds down through IND's keep-out, and the ptap ring.
+
+SPIRAL_FIGURES
 
 ## Flow
 
