@@ -389,7 +389,9 @@ def _next(current, here, toward, sections, used, pads_touching, grown, grown_pad
     for section in sections:
         if id(section) in used:
             continue
-        tolerance = max(current.width, section.width)
+        # A feed meets its turn at the corner of the two centre lines, half a width beyond both
+        # sections' ends, so the score reaches the width itself; the grid adds a few nm
+        tolerance = max(current.width, section.width) + 0.002
         direction = section.direction
         cross = heading[0] * direction[1] - heading[1] * direction[0]
         if abs(cross) < 1e-6:

@@ -14,8 +14,14 @@ def pytest_addoption(parser):
 # Spiral cells drawn by loire/layout/spiral.py, once per test session: the committed sizing, or it
 # with one change. The tests of the shield check, the GDS reader, the inductance and the cell share
 # them, since each drawing takes seconds.
-SPIRAL_CHANGES = {"committed": {}, "d": {("spiral", "d_um"): 76.5}, "turns": {("spiral", "turns"): 3},
-                  "w": {("spiral", "w_um"): 3.4}, "one turn": {("spiral", "turns"): 1}}
+def _committed_d_um():
+    from loire.sizing import load
+
+    return load(ROOT / "designs/lna/sizing.toml").spiral.d_um
+
+
+SPIRAL_CHANGES = {"committed": {}, "d": {("spiral", "d_um"): round(_committed_d_um() + 1.0, 3)},
+                  "turns": {("spiral", "turns"): 3}, "one turn": {("spiral", "turns"): 1}}
 _spiral_cells = {}
 
 

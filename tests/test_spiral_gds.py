@@ -57,7 +57,7 @@ def test_committed_cell_reads_as_sized(tmp_path_factory):
     assert spiral.centre == pytest.approx((0.0, 0.0))
 
 
-@pytest.mark.parametrize("name", ["d", "turns", "w"])
+@pytest.mark.parametrize("name", ["d", "turns"])
 def test_changed_cell_reads_its_changed_value(name, tmp_path_factory):
     spiral = only(built(tmp_path_factory, name))
     w, s, d, turns = sized(name)

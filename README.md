@@ -166,7 +166,28 @@ The picture is drawn from the built GDS with the kit's layer colours by
 TopMetal2 turns and the TopMetal1 bridge at the top, the Metal1 combs under
 them, the feeds down through IND's keep-out, and the ptap ring.
 
-SPIRAL_FIGURES
+On the committed sizing (trial 111: w 3.255 um, s 2.205 um, d 73.19 um,
+two turns), `python -m loire.spiral_report` printed the figures below on
+commit SPIRAL_COMMIT. The model's L is the modified Wheeler figure, the
+second calculation a sum of partial self and mutual inductances over the
+centre lines read from the GDS (`loire/inductance.py`); its R against the
+squares and TopVia2 cuts of the drawn path; its C against Magic's capacitance
+of the whole spiral to the shield (`signoff extract` of a copy without the
+inductor's recognition layers).
+
+| Figure | Model | Second calculation or extraction | Ratio |
+| --- | --- | --- | --- |
+| L | 0.6724 nH | 0.613 nH (filament sum) | 1.097 |
+| R dc | 2.324 ohm | 2.265 ohm (drawn path) | 1.026 |
+| R at 2.14 GHz | 4.204 ohm | none | |
+| C to the shield | 61.42 fF | 56.98 fF (Magic) | 1.078 |
+
+The kit's LVS deck reads the drawn spiral as inductor w 3.255 um, s 2.199 um,
+d 73.202 um, nr_r 2, and the shield check reads 92.9 % coverage with the ring
+closed and on GND. The cell measures 155.68 x 156.65 um (24,387 um2), 2.0 %
+over the square of 23,907 um2 that `loire/area.py` assumes for the spiral
+(5 % asked, so the area model is kept). doc/spiral.md gives the drawing, the
+sign-off and the model.
 
 ## Flow
 
@@ -736,12 +757,13 @@ rows it misses and the best feasible area so far. A stretch row that
 the sum. CI runs two trials into `build/size` and checks that a
 sizing file is written; sign-off holds the committed sizing to the table.
 
-The committed sizing is trial 74 of a study of 120 trials on eight workers
-(`loire size --trials 120 --jobs 8 --rounds 3 --verify 2`, 76 minutes on
-commit bf2437d), started from trial 132 of the study before it. It took the
-block from 49,472 to 45,012 um2 by the area model, verified nine designs
-with the large-signal benches, and meets every stretch row but vce_peak.
-doc/sizing.md gives its stages, front and chosen design.
+The committed sizing is trial 111 of a study of 120 trials on seven workers
+(`loire size --trials 120 --jobs 7 --rounds 3 --verify 2`, 62 minutes on
+commit 3daa17e), started from trial 74 of the study before it, with the
+spiral model of the drawn spiral cell. It took the block from 45,012 to
+43,162 um2 by the area model, verified five designs with the large-signal
+benches, and meets every stretch row but vce_peak. doc/sizing.md gives its
+stages, front and chosen design.
 
 `benchmarks/size_baseline.py --trials 60 --jobs 2`, run on this machine
 beside the earlier study from its starting sizing, printed:

@@ -162,110 +162,104 @@ a margin that is too wide can still be corrected.
 
 ## The study behind the committed sizing
 
-The committed sizing is trial 74 of one uninterrupted study on this machine,
-run on commit bf2437d from the sizing before it (trial 132 of the earlier
+The committed sizing is trial 111 of one uninterrupted study on this machine,
+run on commit 3daa17e from the sizing before it (trial 74 of the earlier
 study) and the screening file that study wrote:
 
-    loire size --trials 120 --jobs 8 --rounds 3 --verify 2
+    loire size --trials 120 --jobs 7 --rounds 3 --verify 2
 
-It ran from 15:34 to 16:50 on eight cores, 76 minutes in all, with
+It ran from 20:34 to 21:36 on seven cores, 62 minutes in all, with
 `signoff/pending` recording vce_peak as out of reach (doc/stretch_rows.md).
-A trial that reached stage 3 took 74 s of one worker (median). The study's
-report, from which the tables below are taken, was written to
-`build/size/report.md`, and `designs/lna/trials.csv` holds every trial.
+It is the first study with the spiral model of the drawn spiral cell
+(doc/spiral.md): TopMetal1 bridges and feeds, TopVia2 cuts and the
+capacitance to the shield. On that model the sizing before it missed
+s21_temperature (11.82 dB at slow_cap_high, 85 C and 1.14 V), which is why
+the study was run. It is also the first in which Rptat, Rb1, Cdec and the
+power-down switch are snapped to the 5 nm drawing grid. A run of the same
+command on the commit before chose an Rptat of 8.744 um, which the kit's
+DRC deck refused as off the grid, and was discarded. The study's report, from
+which the tables below are taken, was written to `build/size/report.md`, and
+`designs/lna/trials.csv` holds every trial.
 
 | Stage | Trials that reached it | Runs |
 | --- | --- | --- |
-| 1: dc, mismatch and extremes | 117 (3 more were refused by the netlister) | 7,579 |
-| 2: sp, noise and bypass sp | 115 | 1,725 |
-| 3: hand IIP3 and compression bound | 84 | unit-device runs only |
-| 4: verification | 9 designs | 1,080 |
+| 1: dc, mismatch and extremes | 120 | 7,800 |
+| 2: sp, noise and bypass sp | 120 | 1,800 |
+| 3: hand IIP3 and compression bound | 72 | unit-device runs only |
+| 4: verification | 5 designs | 600 |
 
-60 of the 120 trials passed stage 3. Of the others, 28 failed s21, 24 the
-hand IIP3 screen, 3 stability and 2 stopped on an ngspice error (trials 28
-and 48). The four starts ran as expected. The sizing as given (trial 0)
-passed with 2.229 to 4.145 mA at the extremes. The centred start (trial 1,
-Rptat 8.875 um, 2.072 to 3.855 mA) failed the hand IIP3 screen at
-slow_cap_high, where it read -2.846 dBm less a margin of 0.22 dB, although
-the iip3 bench reads -2.208 dBm on it there. The edge start (trial 2,
-Rptat 8.57 um, 2.140 to 3.980 mA) passed. 94 of the 120 trials kept its
-Rptat of 8.57 um, the chosen design among them. The hand design (trial 3) failed s21.
+59 of the 120 trials passed stage 3. Of the others, 44 failed s21, 13 the
+hand IIP3 screen, 3 stability and 1 nf. The sizing as given (trial 0) failed
+s21 in stage 2 on the new model. The centred start (trial 1) moved Rptat
+from 8.57 to 8.33 um, which takes the current at the extremes from 2.035 to
+3.734 mA to about 2.086 to 3.828 mA, and passed stage 3. No edge start was
+run, because the base's current already fitted the row. The hand design
+(trial 2) failed s21.
 
-The nine verified designs all held every binding row. The verification
-printed IIP3 of -2.12 to -1.65 dBm at the worst corner and S21 over the
-mismatch samples of 12.65 to 13.90 dB. One p1db run stopped, on trial 106
-at slow_cap_low, so its icp1db and vce_peak rows are unmeasured. Six
-designs near 44,520 um2 (trials 94, 105, 106, 108, 109 and 115) missed
-s21_temperature at 11.88 to 11.93 dB. Trial 119, at 40,995 um2, missed the
-hot current instead. The hand IIP3 margins ended at 0.26 dB (typical),
-0.22 dB (slow_cap_high), -0.76 dB (slow_cap_low), 1.66 dB (fast_cap_high)
-and 1.31 dB (fast_cap_low).
+The five verified designs all held every binding row. Trials 39 and 58
+missed s21_temperature at 11.94 and 11.95 dB, trials 68, 111 and 119 met it
+at 12.06 to 12.16 dB. The hand IIP3 margins ended at 0.77 dB (typical),
+0.22 dB (slow_cap_high), -0.59 dB (slow_cap_low), 2.91 dB (fast_cap_high)
+and 2.22 dB (fast_cap_low).
 
 The Pareto front of the trials that may be chosen, with vce_peak left out
 of the sum:
 
 | Trial | Area (um2) | Summed scaled shortfall | Rows missed | Order of choice | Verified |
 | --- | --- | --- | --- | --- | --- |
-| 110 | 39,611 | 0.141 | supply_current_temperature_max | 6 | no |
-| 111 | 39,749 | 0.141 | supply_current_temperature_max | 5 | no |
-| 119 | 40,995 | 0.139 | supply_current_temperature_max | 4 | yes |
-| 115 | 44,521 | 0.124 | s21_temperature | 3 | yes |
-| 116 | 44,522 | 0.034 | supply_current_temperature_max | 2 | no |
-| 74 | 45,012 | 0.000 | none | 1 | yes |
+| 110 | 37,989 | 0.019 | supply_current_temperature_max | 4 | no |
+| 109 | 41,080 | 0.005 | supply_current_temperature_max | 3 | no |
+| 119 | 42,104 | 0.002 | supply_current_temperature_max | 2 | yes |
+| 111 | 43,162 | 0.000 | none | 1 | yes |
 
-Trial 74 is the front's best and meets every stretch row left in the sum,
-so every design that misses one of them comes after it. Trial 116 lies
-within the 0.1 tolerance and is 490 um2 smaller. It misses the hot current
-by 0.14 mA, and the second rule bars it. The choice reached trial 74 only
-after the last round. Each of the six designs near 44,520 um2 was the
-smallest with no measured shortfall until stage 4 measured its
-s21_temperature, so the study verified them one after another.
+Trial 111 is the front's best and meets every stretch row left in the sum.
+Trials 119, 109 and 110 lie within the 0.1 tolerance and are smaller, but
+each misses the hot current, which trial 111 meets, so the second rule bars
+them.
 
-Trial 74 is 9 % smaller than the sizing it started from (49,472 um2). Rptat
-is 8.57 um where it was 8.2 um, which is the edge start's centring of the
-reference. The spiral is narrower (w 3.255 um, s 2.205 um). Cdec grows to
-49.49 um a side. Cstab falls to 4.33 pF, Mbyp to 45.7 um and Rg rises to
-14.29 kohm. Its figures in the study, with the large-signal benches of
-stage 4:
+Trial 111 is 4 % smaller than the sizing it started from (45,012 um2).
+Rptat is 8.33 um where it was 8.57 um, the centred start's. The PTAT ratio
+rises to 8 and the mirror ratio falls to 14. The spiral keeps w 3.255 um and
+s 2.205 um with d 73.19 um. Cdec falls to 44.87 um a side, Cstab to 3.31 pF
+and Mbyp to 31.2 um in three fingers, and Rg rises to 15.07 kohm. Its
+figures in the study, with the large-signal benches of stage 4:
 
 | Corner | Current (mA) | S21 (dB) | S11 (dB) | S22 (dB) | NF (dB) | mu | Hand IIP3 (dBm) | IIP3 (dBm) | ICP1dB (dBm) | Peak Vce (V) | Bypass S21 (dB) | Bypass IIP3 (dBm) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| typical | 2.786 | 12.84 | -14.85 | -16.27 | 1.44 | 1.009 | -0.10 | 0.21 | -9.33 | 2.135 | -3.85 | 28.60 |
-| slow_cap_high | 2.499 | 12.17 | -12.97 | -12.25 | 1.57 | 1.007 | -2.68 | -2.10 | -10.68 | 1.855 | -3.48 | 27.46 |
-| slow_cap_low | 2.499 | 12.68 | -17.16 | -17.16 | 1.59 | 1.012 | -2.68 | -1.31 | -10.62 | 2.077 | -4.13 | 27.81 |
-| fast_cap_high | 3.163 | 13.05 | -12.48 | -15.98 | 1.31 | 1.008 | 3.08 | 2.11 | -8.59 | 2.162 | -3.66 | 29.55 |
-| fast_cap_low | 3.163 | 13.33 | -16.02 | -19.59 | 1.33 | 1.011 | 3.30 | 2.68 | -10.29 | 2.220 | -4.34 | 29.62 |
+| typical | 2.799 | 12.84 | -14.54 | -16.28 | 1.45 | 1.008 | 0.01 | -0.14 | -9.36 | 2.128 | -3.94 | 26.14 |
+| slow_cap_high | 2.523 | 12.19 | -12.68 | -12.22 | 1.57 | 1.007 | -2.62 | -2.23 | -10.79 | 1.847 | -3.60 | 24.59 |
+| slow_cap_low | 2.523 | 12.70 | -16.75 | -17.08 | 1.59 | 1.011 | -2.63 | -1.42 | -10.70 | 2.070 | -4.22 | 25.25 |
+| fast_cap_high | 3.159 | 13.03 | -12.37 | -16.13 | 1.33 | 1.007 | 3.28 | 1.45 | -8.61 | 2.153 | -3.77 | 27.24 |
+| fast_cap_low | 3.159 | 13.30 | -15.93 | -19.79 | 1.34 | 1.010 | 3.50 | 2.25 | -10.28 | 2.216 | -4.42 | 27.68 |
 
-Over the extremes it drew 2.071 to 3.835 mA, and S21 there stayed at
-12.06 dB or more. S21, S11, S22, NF and mu are those of stage 2, with Q1's
-assumed couplings beside the block, so they lie a little under the sign-off
-figures of the README. The search drives the tightest rows towards their
-limits: S21 at slow_cap_high has 0.17 dB left in stage 2, and
-s21_temperature 0.06 dB.
+S21 at the extremes stayed at 12.06 dB or more, and S21 over the mismatch
+samples at 12.80 dB or more. S21, S11, S22, NF and mu are those of stage 2,
+with Q1's assumed couplings beside the block, so they lie a little under the
+sign-off figures of the README. The search drives the tightest rows towards
+their limits: s21_temperature has 0.06 dB left, as in the study before.
 
-The sizing is provisional. The search runs on the schematic, and no
-schematic-to-extraction shift has been measured on the block yet, because
-the top cell is not laid out. When it is, the shift of each row becomes a
-guard band of that row in the search, as described under "Stages", and the
-sizing is searched again.
+The sizing is provisional. The search runs on the schematic, with the spiral
+as its model, and no schematic-to-extraction shift has been measured on the
+block yet, because the top cell is not laid out. When it is, the shift of
+each row becomes a guard band of that row in the search, as described under
+"Stages", and the sizing is searched again.
 
 ## The stretch rows left unmet
 
 vce_peak is the only stretch row that the chosen design misses: its
-collector swings to 2.220 V at ICP1dB (fast_cap_low). doc/stretch_rows.md
+collector swings to 2.216 V at ICP1dB (fast_cap_low). doc/stretch_rows.md
 records the row as out of reach with three kinds of attempt, so the search
 leaves it out of the sum. Its best figure on a feasible trial of this study
-is 2.178 V (trial 66, estimated from the corrected bound and not verified),
-where the supply current at the slow corners (2.499 to 2.348 mA), S21,
-NF, IIP3 (-2.10 to -2.83 dBm), the cold current, S22, the bypass loss and
-ICP1dB moved against it. The peak falls only as the current and the gain
-fall.
+is 2.195 V (trial 10, 45,013 um2), where the supply current at the slow
+corners (2.523 to 2.457 mA), S21, NF, IIP3 (-2.23 to -2.94 dBm), the cold
+current, S22 and ICP1dB moved against it. The peak falls only as the
+current and the gain fall.
 
-supply_current_temperature is met: 2.071 to 3.835 mA over the corners and
-extremes in stage 1 of the study. The reference stays PTAT. Lengthening
-Rptat from 8.2 to 8.57 um at the same width moved both ends of the window
-inside the row. doc/stretch_rows.md gives the runs behind that, and why no
-Vbe/R term was added.
+supply_current_temperature is met: 2.090 to 3.828 mA over the corners and
+extremes in stage 1 of the study. The reference stays PTAT, centred by Rptat
+alone.
+doc/stretch_rows.md gives the runs behind that, and why no Vbe/R term was
+added.
 
 ## Baseline
 

@@ -41,8 +41,8 @@ TopMetal1 pad under the turn. A cut is 1.1 ohm (SG13G2 Process Specification,
 section 2.14), so one cut at each end of a bridge would add about as much as
 the TopMetal1 itself. The pads of the feeds and of the top bridges therefore
 run along the turn's straight side and down its diagonal, with the cuts on
-the diagonal stepped by 1.65 um in x and y. The committed spiral has 21 and
-23 cuts at the bridge's ends and 21 at each feed. A bottom bridge, which
+the diagonal stepped by 1.65 um in x and y. The spiral of d 75.89 um had 20
+and 23 cuts at the bridge's ends and 21 at each feed. A bottom bridge, which
 exists from three turns on, keeps a pad of one trace width beside the feeds,
 and so one cut at each end.
 
@@ -162,12 +162,14 @@ The tests hold the model to the drawing:
 | `tests/test_spiral_gds.py` | the reader's w, s, d and turns against the sizing, and a cell drawn with one value changed | 5 nm |
 | `tests/test_shield.py` | the shield check on the built cell and on damaged copies | pass and fail as named |
 
-At the committed geometry of issue 25's start (w 3.255 um, s 2.205 um, d
-75.89 um, two turns), the filament sum gave 0.639 nH against the model's
-0.701 nH (9.6 % apart, 14 % without the feeds), the drawn path 2.316 ohm at
-dc against the model's 2.376 ohm, and Magic 58.8 fF against the model's 63.1
-fF. The Wheeler figure sits near the edge of the 10 % asked, at three turns
-too (9.7 %), so the model may overstate L by several per cent at this size.
+The figures of the committed spiral are in the README ("Spiral cell"). At the
+geometry that the spiral had before the sizing was searched again (w 3.255
+um, s 2.205 um, d 75.89 um, two turns), the filament sum gave 0.639 nH
+against the model's 0.701 nH (9.6 % apart, 14 % without the feeds), the drawn
+path 2.316 ohm at dc against the model's 2.376 ohm, and Magic 58.8 fF against
+the model's 63.1 fF. The Wheeler figure sits near the edge of the 10 % asked,
+at three turns too (9.7 %), so the model may overstate L by several per cent
+at this size.
 
 ## Effect on the block
 
@@ -179,4 +181,5 @@ slow_cap_high, 85 C and 1.14 V read S21 of 11.82 dB against 12.06 dB before,
 which misses the stretch row s21_temperature. A run with the added resistance
 at RF only (the dc path as before) read 11.87 dB, and one with the old
 capacitance 11.83 dB, so the loss at RF costs most of it and the capacitance
-almost nothing. The sizing was searched again with the new model (doc/sizing.md).
+almost nothing. The sizing was searched again with the new model (doc/sizing.md),
+and its trial 111 meets s21_temperature with 0.06 dB to spare.

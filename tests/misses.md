@@ -54,10 +54,10 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Whole CI run on two cores | The two-core `.ci/run` of commit 5851d26 (the committed sizing, trial 74) took 34 min 20 s on a clean clone with an empty HOME, against the 34 minutes asked; pytest took 9 min 19 s and the sign-off run 22 min 13 s (spec 1303 s, the iip3 bench 705 CPU-seconds). The same code on commit f503c63 took 32 min 53 s (pytest 9 min 45 s, sign-off 20 min 26 s, spec 1192 s, the iip3 bench 647 CPU-seconds) | Runs of unchanged code on this machine have differed by more than a minute (7 min 2 s and 8 min 19 s of pytest on 345f01a and f5b5e0f). No bench was shortened to win the 20 s back, because each bench's grid is held by its accuracy test against the reference runs. |
 | p1db levels of a current-limited stage (doc/stretch_rows.md) | The p1db bench steps -40, -30, -20 and -16 dBm before its 1 dB steps, so an attempt that compresses under -16 dBm is interpolated across 4 dB, and one that compresses near -19 dBm already loses more than 0.05 dB at -30 dBm, where the bench refuses it as not small-signal (the 76 ohm load of `python -m loire.peak_vce attempts` at slow_cap_high) | The committed sizing compresses above -11 dBm, where the steps are 0.5 dB. The attempts' ICP1dB under -16 dBm is read with that coarser bracket; no verdict of the study turns on it, because those attempts miss icp1db by 2 dB or more. |
 | Shield coverage of a one-turn spiral (`tests/test_shield.py`, one case) | With one turn the feeds are TopMetal2 and run down through the keep-out to the edge of IND, so the convex hull of the TopMetal2 inside IND reaches 30 um below the outer turn, where the shield has no fingers. `python -m loire.shield` reads 83.4 % on the committed sizing drawn with one turn, against 92.8 % over the outer turn's octagon alone | The committed spiral has two turns and TopMetal1 feeds, where the hull is the outer turn (93.0 %). The case is marked xfail (strict) until the check leaves the feeds out of the hull. |
-| Wheeler against the filament sum (`tests/test_inductance.py`) | The modified Wheeler figure lies 9.6 % above the sum of partial inductances over the drawn centre lines at two turns and 9.7 % at three (2.0 % at one turn), against the 10 % asked; without the feeds the two-turn sum is 14 % under Wheeler | Both pass. The filament sum has no correction at the corners and puts every filament in one plane, and no field solver was run, so which figure is nearer the spiral is not settled; the model may overstate L by several per cent at this size. |
+| Wheeler against the filament sum (`tests/test_inductance.py`) | The modified Wheeler figure lies 9.7 % above the sum of partial inductances over the drawn centre lines on the committed spiral (9.6 % at d 75.89 um, 9.7 % at three turns and 2.0 % at one), against the 10 % asked; without the feeds the two-turn sum is 14 % under Wheeler | Both pass. The filament sum has no correction at the corners and puts every filament in one plane, and no field solver was run, so which figure is nearer the spiral is not settled; the model may overstate L by several per cent at this size. |
 | Bottom bridges of three or more turns | A bottom bridge's pads end one trace width past the gap so that the feeds pass beside them, which leaves one TopVia2 cut (1.1 ohm) at each end: 2.2 ohm in series at three turns, which the model counts | The committed spiral has two turns and no bottom bridge. A three-turn design pays for it in the search through the model. |
 | Ring and keep-out not simulated | The ptap ring closes around the spiral 30.5 um outside the outer turn, so it carries an eddy current, and the 30 um keep-out is the kit PCell's, not a figure derived here | No field solver is on this machine; the effect on L and Q is not known. |
-| Spiral's own netlist | The copy is extracted for capacitance only, so the 3.5 um of each feed beyond IND has no resistance; Magic's capacitances sit on LA and LB as lumped values (24.8 and 33.8 fF, and 12.2 fF between the halves, on the sizing of issue 24) | The inductor's model holds the spiral's own resistance. The capacitance's spread along the spiral is not modelled. |
+| Spiral's own netlist | The copy is extracted for capacitance only, so the 3.5 um of each feed beyond IND has no resistance; Magic's capacitances sit on LA and LB as lumped values (24.1 and 32.8 fF, and 12.0 fF between the halves, on the committed sizing) | The inductor's model holds the spiral's own resistance. The capacitance's spread along the spiral is not modelled. |
 | Widths as drawn | The model and the drawn path use drawn widths; SG13G2 Process Specification, section 2.13, gives line-width deltas of -140 nm for TopMetal2 and -100 nm for TopMetal1 at target, which would raise the resistance by about 4 % | Not applied, as signoff's extraction does not apply them either. |
 | TopVia2 at every corner | The cuts take RTV2 at target (1.1 ohm) at every corner and temperature; the process specification gives 0.5 to 2.2 ohm | At 2.2 ohm the committed spiral's cuts would add 0.21 ohm. |
 | Shield's metal density | The shield covers 93 % of the outer turn's hull with Metal1 and 43.8 % of the cell's box; the density rules are not run on a cell that is not a finished tile | The top cell's sign-off will judge density. |
