@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
+
 # SG13G2 layers as layer and datatype
 ACTIV = (1, 0)
 CONT = (6, 0)
@@ -21,7 +23,6 @@ NEEDED = {"Activ": ACTIV, "Cont": CONT, "Metal1": METAL1, "pSD": PSD, "IND": IND
 
 LEAST_COVERAGE = 90.0
 GROUND = "GND"
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class ShieldError(Exception):
@@ -43,22 +44,10 @@ class Figure:
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ShieldError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise ShieldError(f"{path}: not a GDS file (it does not start with a GDS header record)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ShieldError(f"{path}: unreadable GDS ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ShieldError(f"{path}: {len(tops)} top cells, one expected")
-    tops[0].flatten(True)
-    return layout, tops[0]
+        return gds.read_top(path, flatten=True)
+    except gds.GdsError as error:
+        raise ShieldError(str(error)) from None
 
 
 def layer(layout, spec):

@@ -4,9 +4,10 @@ import argparse
 import dataclasses
 import math
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from . import gds
 
 # Layers of the spiral cell, as layer and datatype
 IND = (27, 0)
@@ -27,7 +28,7 @@ SHORTEST_EDGE = 0.5
 SHORTEST_SECTION = 0.1
 
 # GDSII stream files begin with a HEADER record: length 6, record type 0, data type 2
-GDS_HEADER = b"\x00\x06\x00\x02"
+GDS_HEADER = gds.HEADER
 
 
 class SpiralGdsError(ValueError):
@@ -100,21 +101,10 @@ class DrawnSpiral:
 
 def read(path):
     """Every spiral in the GDS: each IND polygon of the flattened top cell that holds TopMetal2."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiralGdsError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise SpiralGdsError(f"{path}: not a GDS file (no GDSII header record)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpiralGdsError(f"{path}: unreadable GDS ({error})") from None
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        raise SpiralGdsError(f"{path}: {len(tops)} top cells, one expected")
-    top = tops[0]
+        layout, top = gds.read_top(path)
+    except gds.GdsError as error:
+        raise SpiralGdsError(str(error)) from None
 
     def region(layer):
         index = layout.find_layer(*layer)

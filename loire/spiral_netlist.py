@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT, spiral_gds
+from .gds import GdsError, read_top
 
 CELL = "inductor2_le"
 GDS = ROOT / "build/gds" / f"{CELL}.gds"
@@ -53,19 +54,14 @@ class NetlistError(RuntimeError):
 # 3.5 um of each feed beyond IND therefore carries none.
 
 
-def _layout(gds):
+def _layout(path):
     import klayout.db as db
 
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise NetlistError(f"{gds}: not a readable GDS ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise NetlistError(f"{gds}: {len(tops)} top cells, not one")
-    tops[0].flatten(True)
-    return db, layout, tops[0]
+        layout, top = read_top(path, flatten=True)
+    except GdsError as error:
+        raise NetlistError(str(error)) from None
+    return db, layout, top
 
 
 def copy(gds, folder, name, coil, cut):

@@ -168,7 +168,7 @@ them, the feeds down through IND's keep-out, and the ptap ring.
 
 On the committed sizing (trial 111: w 3.255 um, s 2.205 um, d 73.19 um,
 two turns), `python -m loire.spiral_report` printed the figures below on
-commit SPIRAL_COMMIT. The model's L is the modified Wheeler figure, the
+commit 82b8da6. The model's L is the modified Wheeler figure, the
 second calculation a sum of partial self and mutual inductances over the
 centre lines read from the GDS (`loire/inductance.py`); its R against the
 squares and TopVia2 cuts of the drawn path; its C against Magic's capacitance
@@ -564,7 +564,8 @@ Sign-off runs each bench at every corner as one ngspice run, which for the
 two-tone benches holds the six transients of three pairs at two inputs, and
 gives every run a core of its own. The runs below are `.ci/run` on clean
 clones with an empty HOME on this machine: pinned to two cores
-(`taskset -c 0,1`) on commits 5851d26 and f503c63, the committed sizing
+(`taskset -c 0,1`) on commit 82b8da6, the committed sizing (trial 111) with
+the spiral cell, on commits 5851d26 and f503c63, the sizing before it
 (trial 74; f503c63 changes only the README and the misses), and on
 commits 345f01a and f5b5e0f, the sizing before it, with the other cores idle,
 and on all eight cores on commit 7a8dbb4, which adds two layout tests to
@@ -572,27 +573,32 @@ and on all eight cores on commit 7a8dbb4, which adds two layout tests to
 gives wall seconds from `python -m loire.large_signal times`, which `.ci/run`
 prints after the sign-off run.
 
-| Bench | Runs | Two cores, 5851d26: longest, all runs (s) | Two cores, 345f01a | Eight cores, 7a8dbb4 |
-| --- | --- | --- | --- | --- |
-| iip3 | 5 | 147, 705 | 127, 586 | 142, 691 |
-| bypass | 5 | 170, 769 | 176, 860 | 175, 854 |
-| p1db | 5 | 193, 873 | 179, 832 | 183, 882 |
-| sp | 65 | 6, 180 | 4, 175 | 6, 188 |
-| dc | 65 | 11, 61 | 12, 57 | 4, 52 |
-| noise | 25 | 1, 12 | 2, 16 | 4, 25 |
+| Bench | Runs | Two cores, 82b8da6: longest, all runs (s) | Two cores, 5851d26 | Two cores, 345f01a | Eight cores, 7a8dbb4 |
+| --- | --- | --- | --- | --- | --- |
+| iip3 | 5 | 112, 528 | 147, 705 | 127, 586 | 142, 691 |
+| bypass | 5 | 168, 788 | 170, 769 | 176, 860 | 175, 854 |
+| p1db | 5 | 177, 791 | 193, 873 | 179, 832 | 183, 882 |
+| sp | 65 | 18, 161 | 6, 180 | 4, 175 | 6, 188 |
+| dc | 65 | 19, 65 | 11, 61 | 12, 57 | 4, 52 |
+| noise | 25 | 1, 15 | 1, 12 | 2, 16 | 4, 25 |
 
-| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Two cores (5851d26) | Two cores (f503c63) | Eight cores (7a8dbb4) |
-| --- | --- | --- | --- | --- | --- | --- |
-| Install, budget, equations, netlists and layouts | 71 s | 66 s | 74 s | 72 s | 76 s | 79 s |
-| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 9 min 19 s | 9 min 45 s | 5 min 12 s |
-| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 22 min 13 s (spec 1303 s) | 20 min 26 s (spec 1192 s) | 7 min 10 s (spec 402 s) |
-| Comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 7 s | 6 s | 9 s |
-| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 23 s | 1 min 20 s | 1 min 25 s |
-| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 32 min 53 s | 15 min 15 s |
+| Step of `.ci/run` | Two cores, before (17ed0e5) | Two cores (345f01a) | Two cores (f5b5e0f) | Two cores (5851d26) | Two cores (f503c63) | Two cores (82b8da6) | Eight cores (7a8dbb4) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| Install, budget, equations, netlists, layouts and the spiral's own netlist | 71 s | 66 s | 74 s | 72 s | 76 s | 77 s | 79 s |
+| pytest | 29 min 3 s | 7 min 2 s | 8 min 19 s | 9 min 19 s | 9 min 45 s | 8 min 55 s | 5 min 12 s |
+| `signoff run signoff/lna.toml` | 24 min 31 s (spec 1420 s) | 21 min 43 s (spec 1267 s) | 21 min 22 s (spec 1240 s) | 22 min 13 s (spec 1303 s) | 20 min 26 s (spec 1192 s) | 20 min 51 s (spec 1178 s) | 7 min 10 s (spec 402 s) |
+| Shield check and comparisons with the sign-off run (`pytest -m signoff_run`) | | 7 s | 6 s | 7 s | 6 s | 11 s | 9 s |
+| `loire size` smoke run, printed figures and couplings | 1 min 37 s | 1 min 20 s | 1 min 5 s | 1 min 23 s | 1 min 20 s | 1 min 45 s | 1 min 25 s |
+| Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 32 min 53 s | 33 min 0 s | 15 min 15 s |
 
-The two-core run of commit 5851d26 took 34 min 20 s, 20 s over the 34
-minutes that the plan's CI budget asks for now, and that of f503c63, with
-the same code, 32 min 53 s (`tests/misses.md`). The sign-off runs' benches
+The two-core run of commit 82b8da6, with the spiral cell, took 33 min 0 s
+against the 36 minutes asked for it. Its sign-off run added drc, lvs and pex
+of `inductor2_le` and the faults short_spiral and missing_shield (the faults
+check took 73 s), and its pytest the spiral cell's tests (about 40 s on one
+core); the iip3 bench's runs on trial 111 took 528 CPU-seconds against 705
+on trial 74. The two-core run of commit 5851d26 took 34 min 20 s, 20 s over
+the 34 minutes that the plan's CI budget asked for then, and that of
+f503c63, with the same code, 32 min 53 s (`tests/misses.md`). The sign-off runs' benches
 summed 2,600 and 2,378 CPU-seconds on the same decks. Against
 f5b5e0f, pytest took 61 s more, of which the tests added with the stretch-row
 work are about 25 s on two cores (the four-worker study, the verified round
@@ -786,44 +792,45 @@ measured on its schematic.
 
 | Figure | Typical | Corners | 40 mismatch samples at typical |
 | --- | --- | --- | --- |
-| Supply current, BYP low | 2.79 mA | 2.50 to 3.16 mA | 2.55 to 3.05 mA, sigma 4.7 % |
-| Bypass current, BYP high | 1.0 nA | 0.3 to 4.4 nA | |
-| S21, lowest in the band | 13.01 dB | 12.34 to 13.50 dB | 12.80 to 13.27 dB |
-| S11, highest in the band | -15.07 dB | -17.86 to -12.40 dB | |
-| S22, highest in the band | -15.75 dB | -18.30 to -12.01 dB | |
-| NF, highest in the band | 1.44 dB | 1.31 to 1.59 dB | |
-| Lowest mu, 50 MHz to 20 GHz | 1.0131 | 1.0087 to 1.0187 | |
-| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.31 to 3.37 mA | 2.07 to 3.84 mA | |
-| S21 over -20 to 85 C and 1.14 to 1.26 V | 12.78 to 13.21 dB | 12.06 to 13.65 dB | |
-| NF over -20 to 85 C and 1.14 to 1.26 V | 1.22 to 1.70 dB | 1.11 to 1.87 dB | |
-| IIP3, lowest of the three pairs | 0.21 dBm | -2.10 to 2.68 dBm | |
-| ICP1dB at 2140 MHz | -9.33 dBm | -10.68 to -8.59 dBm | |
-| Peak Vce at ICP1dB | 2.14 V | 1.86 to 2.22 V | |
-| S21 with BYP high, lowest in the band | -3.85 dB | -4.34 to -3.48 dB | |
-| IIP3 with BYP high, -20 dBm per tone | 28.60 dBm | 27.46 to 29.62 dBm | |
+| Supply current, BYP low | 2.80 mA | 2.52 to 3.16 mA | 2.57 to 3.05 mA, sigma 4.5 % |
+| Bypass current, BYP high | 1.0 nA | 0.3 to 4.3 nA | |
+| S21, lowest in the band | 13.00 dB | 12.35 to 13.46 dB | 12.80 to 13.24 dB |
+| S11, highest in the band | -14.76 dB | -17.37 to -12.31 dB | |
+| S22, highest in the band | -15.79 dB | -18.47 to -11.99 dB | |
+| NF, highest in the band | 1.44 dB | 1.32 to 1.59 dB | |
+| Lowest mu, 50 MHz to 20 GHz | 1.0124 | 1.0093 to 1.0164 | |
+| Supply current over -20 to 85 C and 1.14 to 1.26 V | 2.32 to 3.39 mA | 2.09 to 3.83 mA | |
+| S21 over -20 to 85 C and 1.14 to 1.26 V | 12.76 to 13.21 dB | 12.06 to 13.62 dB | |
+| NF over -20 to 85 C and 1.14 to 1.26 V | 1.23 to 1.71 dB | 1.12 to 1.88 dB | |
+| IIP3, lowest of the three pairs | -0.14 dBm | -2.23 to 2.25 dBm | |
+| ICP1dB at 2140 MHz | -9.36 dBm | -10.79 to -8.61 dBm | |
+| Peak Vce at ICP1dB | 2.13 V | 1.85 to 2.22 V | |
+| S21 with BYP high, lowest in the band | -3.94 dB | -4.42 to -3.60 dB | |
+| IIP3 with BYP high, -20 dBm per tone | 26.14 dBm | 24.59 to 27.68 dBm | |
 
-These are the figures of the sign-off run of the committed sizing (trial 74)
-made here before commit 5851d26, whose two-core `.ci/run` ("Run times")
-printed the same values for every row it prints. Every
-stretch row but vce_peak is met. The supply current stays inside the
-supply_current_temperature row at every corner and extreme (2.07 to
-3.84 mA), because the study centred the PTAT reference (Rptat 8.57 um), and
+These are the figures of the sign-off run in the two-core `.ci/run` of
+commit 82b8da6 (the committed sizing, trial 111; "Run times"). Every stretch
+row but vce_peak is met. The supply current stays inside the
+supply_current_temperature row at every corner and extreme (2.09 to
+3.83 mA), because the study centred the PTAT reference (Rptat 8.33 um), and
 the S21 over temperature holds with 0.06 dB to spare at slow_cap_high, 85 C
-and 1.14 V. The collector swings to 1.86 to 2.22 V at ICP1dB, so vce_peak is
+and 1.14 V. The collector swings to 1.85 to 2.22 V at ICP1dB, so vce_peak is
 missed; doc/stretch_rows.md records it as out of reach with three kinds of
-attempt. The bypass rows are met at every corner, with 0.66 dB of loss to
-spare at fast_cap_low and 12.5 dB of IIP3 at slow_cap_high. The iip3 row
-holds with 0.9 dB to spare at slow_cap_high, and S21 with 0.34 dB there.
+attempt. The bypass rows are met at every corner, with 0.58 dB of loss to
+spare at fast_cap_low and 9.6 dB of IIP3 at slow_cap_high. The iip3 row
+holds with 0.77 dB to spare at slow_cap_high, and S21 with 0.35 dB there.
 Sign-off computes the linearity-efficiency goal only from the laid-out
-block; from the schematic figures it is 0.31 at typical (1.05 mW of IIP3
-over 3.34 mW from the supply). `tests/misses.md` lists the known weaknesses.
+block. `tests/misses.md` lists the known weaknesses.
 
-The cells are laid out and extracted with wiring resistance (parasitics "rc").
+The cells are laid out and extracted with wiring resistance (parasitics "rc"),
+except the spiral cell, whose own netlist takes capacitance only (doc/spiral.md).
+The figures are those of the same run.
 
 | Cell | Area | Wiring |
 | --- | --- | --- |
-| `lna_bias` | 2396 um2 | 247 fF, 309 resistors |
-| `lna_gain` | 851 um2 | 84 fF, 14 resistors |
+| `lna_bias` | 2571 um2 | 253 fF, 260 resistors |
+| `lna_gain` | 851 um2 | 84 fF, 13 resistors |
+| `inductor2_le` | 24387 um2 | 69 fF, no resistors |
 
 Q1 lies in two rows with the bases to the middle. Each row's emitters are
 stacked from Metal2 to TopMetal2 over the emitter strips alone, and the rows

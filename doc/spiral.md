@@ -41,8 +41,8 @@ TopMetal1 pad under the turn. A cut is 1.1 ohm (SG13G2 Process Specification,
 section 2.14), so one cut at each end of a bridge would add about as much as
 the TopMetal1 itself. The pads of the feeds and of the top bridges therefore
 run along the turn's straight side and down its diagonal, with the cuts on
-the diagonal stepped by 1.65 um in x and y. The spiral of d 75.89 um had 20
-and 23 cuts at the bridge's ends and 21 at each feed. A bottom bridge, which
+the diagonal stepped by 1.65 um in x and y. The committed spiral has 19 and
+22 cuts at the bridge's ends and 20 at each feed. A bottom bridge, which
 exists from three turns on, keeps a pad of one trace width beside the feeds,
 and so one cut at each end.
 
