@@ -592,7 +592,10 @@ prints after the sign-off run.
 | Whole run | 56 min 22 s | 31 min 18 s | 32 min 6 s | 34 min 20 s | 32 min 53 s | 33 min 0 s | 15 min 15 s |
 
 The two-core run of commit 82b8da6, with the spiral cell, took 33 min 0 s
-against the 36 minutes asked for it. Its sign-off run added drc, lvs and pex
+against the 36 minutes asked for it, and that of c495245, which only moves
+the GDS reading into `loire/gds.py` and changes documents, 35 min 21 s
+(pytest 9 min 34 s, sign-off 22 min 9 s, spec 1274 s), which shows how far
+runs of the same benches spread here. Its sign-off run added drc, lvs and pex
 of `inductor2_le` and the faults short_spiral and missing_shield (the faults
 check took 73 s), and its pytest the spiral cell's tests (about 40 s on one
 core); the iip3 bench's runs on trial 111 took 528 CPU-seconds against 705
