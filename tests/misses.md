@@ -51,7 +51,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Start-up on the extracted cells | The start-up cases run on the netlist that sign-off runs the block's benches on, which is the schematic while the top cell has no layout, so the wiring resistance of the extracted `lna_bias` and `lna_gain` is no longer in any start-up run (before, all 25 cases also ran on them and started) | The test reads `signoff/lna.toml` and takes the extracted cells as soon as the top cell has a layout. |
 | Comparisons after the sign-off run | The reference runs are made on the block's schematic, and `pytest -m signoff_run` refuses a sign-off run whose rows were measured on another netlist | When the top cell is laid out, sign-off runs its extracted netlist, and the comparison fails until `python -m loire.large_signal reference` is run on that netlist, which it cannot do yet. |
 | Sign-off time on two cores | The sign-off step of the two-core `.ci/run` of commit 345f01a took 21.7 minutes (spec 1267 s, of which 2,278 CPU-seconds are the three large-signal benches), against the 17 minutes that the plan's CI budget gives it now | The whole run took 31.3 minutes, inside the 34 asked, because pytest came down to 7.0 minutes. The bypass bench at 2^14 points costs 860 CPU-seconds of it ("Bypass bench at 2^14 points" above). |
-| Whole CI run on two cores | The two-core `.ci/run` of commit 5851d26 (trial 74) took 34 min 20 s on a clean clone with an empty HOME, against the 34 minutes asked then; the same code on commit f503c63 took 32 min 53 s. With the spiral cell, commit 82b8da6 (trial 111) took 33 min 0 s against the 36 minutes asked now (pytest 8 min 55 s, sign-off 20 min 51 s, spec 1178 s), and commit c495245 35 min 21 s (pytest 9 min 34 s, sign-off 22 min 9 s, spec 1274 s) | Runs of unchanged code on this machine have differed by more than a minute (7 min 2 s and 8 min 19 s of pytest on 345f01a and f5b5e0f), so the 39 s left on c495245 is no margin. No bench was shortened to win time, because each bench's grid is held by its accuracy test against the reference runs. |
+| Whole CI run on two cores | The two-core `.ci/run` of commit 5851d26 (trial 74) took 34 min 20 s on a clean clone with an empty HOME, against the 34 minutes asked then; the same code on commit f503c63 took 32 min 53 s. With the spiral cell, commit 82b8da6 (trial 111) took 33 min 0 s against the 36 minutes asked now (pytest 8 min 55 s, sign-off 20 min 51 s, spec 1178 s), and commit c495245 35 min 21 s (pytest 9 min 34 s, sign-off 22 min 9 s, spec 1274 s); commit 07f05f9, which changes only documents, took 36 min 29 s (pytest 11 min 54 s, spec 1262 s), 29 s over the 36 minutes | Runs of unchanged code on this machine have differed by more than a minute (7 min 2 s and 8 min 19 s of pytest on 345f01a and f5b5e0f), so the 39 s left on c495245 is no margin. No bench was shortened to win time, because each bench's grid is held by its accuracy test against the reference runs. |
 | p1db levels of a current-limited stage (doc/stretch_rows.md) | The p1db bench steps -40, -30, -20 and -16 dBm before its 1 dB steps, so an attempt that compresses under -16 dBm is interpolated across 4 dB, and one that compresses near -19 dBm already loses more than 0.05 dB at -30 dBm, where the bench refuses it as not small-signal (the 76 ohm load of `python -m loire.peak_vce attempts` at slow_cap_high) | The committed sizing compresses above -11 dBm, where the steps are 0.5 dB. The attempts' ICP1dB under -16 dBm is read with that coarser bracket; no verdict of the study turns on it, because those attempts miss icp1db by 2 dB or more. |
 | Shield coverage of a one-turn spiral (`tests/test_shield.py`, one case) | With one turn the feeds are TopMetal2 and run down through the keep-out to the edge of IND, so the convex hull of the TopMetal2 inside IND reaches 30 um below the outer turn, where the shield has no fingers. `python -m loire.shield` reads 83.4 % on the committed sizing drawn with one turn, against 92.8 % over the outer turn's octagon alone | The committed spiral has two turns and TopMetal1 feeds, where the hull is the outer turn (92.9 % on trial 111). The case is marked xfail (strict) until the check leaves the feeds out of the hull, for example by taking the hull's intersection with its reflection about the centre of IND. |
 | Wheeler against the filament sum (`tests/test_inductance.py`) | The modified Wheeler figure lies 9.7 % above the sum of partial inductances over the drawn centre lines on the committed spiral (9.6 % at d 75.89 um, 9.7 % at three turns and 2.0 % at one), against the 10 % asked; without the feeds the two-turn sum is 14 % under Wheeler | Both pass. The filament sum has no correction at the corners and puts every filament in one plane, and no field solver was run, so which figure is nearer the spiral is not settled; the model may overstate L by several per cent at this size. |
