@@ -16,7 +16,8 @@ R31 to R35 on the stretch rows, the ranking of the search, the extraction
 guard band and the CI budget; R31 rests on a probe in a scratch copy, and
 R32 to R35 on a reviewer's short runs and arithmetic, of which the centred
 reference of R32 was rerun at two corners. R36 and R37 came from the runs
-of the stretch-row work, and R38 from drawing the spiral. This table keeps each finding with
+of the stretch-row work, R38 from drawing the spiral, and R39 from a report
+on the extracted cells. This table keeps each finding with
 its failing case, the fix that was taken, and the test or sign-off run that
 covers it. A finding whose test comes with a part that is not built yet names
 that part, which stays open in ``signoff/pending`` until it lands.
@@ -538,4 +539,11 @@ that part, which stays open in ``signoff/pending`` until it lands.
      - ``tests/test_spiral_cell.py`` holds the model's dc resistance, part by
        part, to the drawn path within 10 % at one, two and three turns, and
        its capacitance to Magic's within 30 %; the sign-off run holds
-       s21_temperature.
+       s21_temperature on the block's schematic (R39).
+   * - R39
+     - With the extracted lna_bias and lna_gain, mc_s21 and s21_temperature
+       fail at slow_cap_high; sign-off runs the schematic cells, and mismatch
+       at typical only.
+     - high
+     - None yet.
+     - Their pending rows, until the top cell's extraction.

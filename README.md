@@ -526,8 +526,8 @@ made of the three benches (`build/signoff/lna/spec/BENCH/CORNER`) and
 `tests/test_large_signal.py` compares them with the reference runs of
 `tests/cases/large_signal_reference.toml`, which
 `python -m loire.large_signal reference` writes (2^16 points a window and ten
-hand time constants of settling for the two-tone runs, 265 ns at typical and
-312 ns at fast_cap_low, where the bypass runs are made as well, and 90 ns
+hand time constants of settling for the two-tone runs, 273 ns at typical and
+321 ns at fast_cap_low, where the bypass runs are made as well, and 90 ns
 holds for the p1db run):
 
 | Check at typical | Bench | Reference or second calculation | Asked |
@@ -715,23 +715,24 @@ the peak Vce at the icp1db row. The test checks it against the figures of
 the LNA plan" (0.399 V and -2.45 dBm at 2.85 mA and 140 ohm, and 1.825 V at
 15 dB of gain and 3.2 mA).
 
-At typical, `make equations` printed these figures on the committed sizing.
+At typical, `make equations` printed these figures on the committed sizing
+(trial 111, on commit be6f922).
 The block as sized presents 182 ohm at the collector, so its Vpk is also held
 by the vce_peak row.
 
 | Figure | Block as sized | Hand design's starting point |
 | --- | --- | --- |
-| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 0.03, 0.01 and -0.02 dBm | 1.78, 1.83 and 1.91 dBm |
-| Slowest bias time constant, and the settling before the window | 26.5 ns, 265 ns | 37.5 ns, 375 ns |
-| Vpk at the collector, limited by the vce_peak row | 0.400 V | 0.386 V |
-| Collector power | -2.58 dBm | -2.73 dBm |
-| Share of it that misses the load | 0.86 dB | 0.43 dB |
-| Highest ICP1dB at the hand gain | -18.04 dBm at 15.60 dB | -15.50 dBm at 13.33 dB |
-| Peak Vce with the input at the icp1db row | 2.214 V | 1.746 V |
+| Hand IIP3 at 2110/2120, 2130/2140 and 2160/2170 MHz, Rb1 of 4 kohm | 0.22, 0.20 and 0.19 dBm | 1.60, 1.65 and 1.73 dBm |
+| Slowest bias time constant, and the settling before the window | 27.3 ns, 273 ns | 37.6 ns, 376 ns |
+| Vpk at the collector, limited by the vce_peak row | 0.400 V | 0.379 V |
+| Collector power | -2.66 dBm | -2.89 dBm |
+| Share of it that misses the load | 0.85 dB | 0.43 dB |
+| Highest ICP1dB at the hand gain | -17.97 dBm at 15.46 dB | -15.65 dBm at 13.33 dB |
+| Peak Vce with the input at the icp1db row | 2.198 V | 1.754 V |
 
 At these gains and currents the bound leaves the icp1db stretch row out of
 reach, as "Loire architecture" (section "Budgets") expects. The p1db bench
-reads -9.88 dBm at typical on the block (see "Figures"), because the
+reads -9.36 dBm at typical on the block (see "Figures"), because the
 collector's current rises with the drive instead of clipping at the bias
 current, as the bound assumes.
 
@@ -771,8 +772,9 @@ The committed sizing is trial 111 of a study of 120 trials on seven workers
 commit 3daa17e), started from trial 74 of the study before it, with the
 spiral model of the drawn spiral cell. It took the block from 45,012 to
 43,162 um2 by the area model, verified five designs with the large-signal
-benches, and meets every stretch row but vce_peak. doc/sizing.md gives its
-stages, front and chosen design.
+benches, and meets every stretch row but vce_peak on the block's schematic
+("Figures" gives the rows that fail with the extracted cells). doc/sizing.md
+gives its stages, front and chosen design.
 
 `benchmarks/size_baseline.py --trials 60 --jobs 2`, run on this machine
 beside the earlier study from its starting sizing, printed:
@@ -812,16 +814,34 @@ measured on its schematic.
 | IIP3 with BYP high, -20 dBm per tone | 26.14 dBm | 24.59 to 27.68 dBm | |
 
 These are the figures of the sign-off run in the two-core `.ci/run` of
-commit 82b8da6 (the committed sizing, trial 111; "Run times"). Every stretch
-row but vce_peak is met. The supply current stays inside the
-supply_current_temperature row at every corner and extreme (2.09 to
-3.83 mA), because the study centred the PTAT reference (Rptat 8.33 um), and
-the S21 over temperature holds with 0.06 dB to spare at slow_cap_high, 85 C
-and 1.14 V. The collector swings to 1.85 to 2.22 V at ICP1dB, so vce_peak is
+commit 82b8da6 (the committed sizing, trial 111; "Run times"). On the
+block's schematic every stretch row but vce_peak is met. The supply current
+stays inside the supply_current_temperature row at every corner and extreme
+(2.09 to 3.83 mA), because the study centred the PTAT reference (Rptat
+8.33 um). The collector swings to 1.85 to 2.22 V at ICP1dB, so vce_peak is
 missed; doc/stretch_rows.md records it as out of reach with three kinds of
 attempt. The bypass rows are met at every corner, with 0.58 dB of loss to
 spare at fast_cap_low and 9.6 dB of IIP3 at slow_cap_high. The iip3 row
-holds with 0.77 dB to spare at slow_cap_high, and S21 with 0.35 dB there.
+holds with 0.77 dB to spare at slow_cap_high.
+
+S21 at slow_cap_high holds with 0.35 dB to spare, and S21 over temperature
+with 0.06 dB at slow_cap_high, 85 C and 1.14 V. These are the schematic's
+margins. The extracted `lna_bias` and `lna_gain` leave almost no margin to
+S21 at slow_cap_high, and with them two rows fail there: mc_s21, where part of
+the 40 mismatch samples fall under 12 dB, and s21_temperature, where S21
+falls under 12 dB at 85 C with either supply. Both stay on the pending list.
+Sign-off does not show this, because it runs the block's schematic with the
+cells' schematics until the top cell is laid out, and it runs the mismatch
+samples at typical only.
+
+At slow_cap_high the p1db bench's 20 ns holds do not settle: they are
+shorter than the bias network's slowest time constant in the hand equations,
+and there the gain falls so slowly with the input near the compression point
+that a small unsettled error in the gain moves ICP1dB a long way. The bench's
+ICP1dB therefore reads high at slow_cap_high, which flatters the icp1db row.
+Its agreement with the reference within 0.2 dB was shown at typical only
+(doc/large_signal.md, "Compression").
+
 Sign-off computes the linearity-efficiency goal only from the laid-out
 block. `tests/misses.md` lists the known weaknesses.
 

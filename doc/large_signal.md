@@ -77,9 +77,9 @@ Gear integration takes more points and reads 0.4 dB off.
 ## Settling
 
 The hand equations gave a slowest time constant of 27.0 ns for the bias and
-DC-blocking network of the block on the sizing of this study (26.5 ns on the
-committed one, whose reference settles for 265 ns), so ten time constants
-were 270 ns. In the reference runs of that sizing, the products settled to
+DC-blocking network of the block on the sizing of this study (27.3 ns at
+typical on the committed sizing, trial 111, whose reference runs settle for
+273 ns), so ten time constants were 270 ns. In the reference runs of that sizing, the products settled to
 within 0.1 dB of their value at 270 ns after 100 ns in high-gain mode and
 after 5 ns in bypass mode at -10 dBm per tone. The products swing through a bias transient between 70 and
 120 ns (up to 0.19 dB high at 90 ns), so the benches settle for 130 ns, 30 ns
@@ -87,8 +87,9 @@ past the last excursion. The bench's 130 ns of settling and the reference's
 270 ns differ by 0.03 dB at 2130/2140 MHz.
 
 In bypass mode, at -20 dBm per tone, the reference runs of the committed
-sizing settle to 0.1 dB after 40 ns at typical and after 35 ns at
-fast_cap_low, where ten hand time constants are 265 ns and 312 ns. With BYP
+sizing (tests/cases/large_signal_reference.toml) settle to 0.1 dB after 30 ns
+at typical and after 35 ns at fast_cap_low, where ten hand time constants are
+273 ns and 321 ns. With BYP
 high the bias is off, and only the coupling network settles, so the bypass
 bench settles for 70 ns, 30 ns past the last excursion, as the iip3 bench
 does at 130 ns ("Settling of the bypass runs" below).
@@ -173,9 +174,19 @@ The bench takes trtol 1 and 20 ns holds, -10.51 dBm at typical, because it
 costs a quarter of the 90 ns reference. A tighter test is not used, because
 reltol 1e-6 stops with a time step too small at the start-up circuit's sense
 transistor at the -10.5 dBm level, and a separate scratch run with trtol 0.3
-and 30 ns holds, not in the table, stopped the same way at -9 dBm. `tests/test_large_signal.py` holds the bench within 0.2 dB of
-the reference for ICP1dB and 1 % for the peak Vce (0.134 dB and 0.8 % at
-typical).
+and 30 ns holds, not in the table, stopped the same way at -9 dBm.
+`tests/test_large_signal.py` holds the bench within 0.2 dB of the reference
+for ICP1dB and 1 % for the peak Vce (0.134 dB and 0.8 % at typical). That
+agreement was shown at typical only, where the reference runs.
+
+At slow_cap_high the 20 ns holds do not settle. They are shorter than the
+slowest time constant of the bias network in the hand equations (27.3 ns at
+typical on the committed sizing by `make equations`), so each level's window
+still carries part of the bias transient of the step before it. Near the
+compression point at that corner the gain falls slowly with the input, so a
+small unsettled error in the gain moves the point by a large step in input,
+and the bench's ICP1dB reads high there, which flatters the icp1db row,
+whose limit is a least value.
 
 The spread over all settings, -10.15 to -10.71 dBm and 2.13 to 2.19 V, is
 much smaller than the margins of both rows: ICP1dB lies more than 3 dB above
@@ -183,8 +194,9 @@ its -14 dBm limit, and the peak Vce more than 0.5 V above its 1.6 V limit, so
 neither verdict turns on the step.
 
 The class-A bound of the hand equations (`make equations`), P = Vpk Ipk / 2
-with Vce held at 1.6 V, allows an ICP1dB of at most -15.54 dBm at the hand
-design's gain and puts the peak Vce at 1.749 V for -14 dBm of input. The
+with Vce held at 1.6 V, allows an ICP1dB of at most -15.65 dBm at the hand
+design's gain with the committed sizing's Q1 and bias, and puts the peak Vce
+at 1.754 V for -14 dBm of input. The
 block reads 1.909 V at the -14 dBm level at typical, 1.878 V at fast_cap_high
 and 2.085 V at fast_cap_low, and compresses by 1 dB only at -10.5 dBm,
 because its collector is not held at 1.6 V: the bound and the bench agree

@@ -237,6 +237,8 @@ samples at 12.80 dB or more. S21, S11, S22, NF and mu are those of stage 2,
 with Q1's assumed couplings beside the block, so they lie a little under the
 sign-off figures of the README. The search drives the tightest rows towards
 their limits: s21_temperature has 0.06 dB left, as in the study before.
+That margin is the schematic's: with the extracted `lna_bias` and `lna_gain`,
+s21_temperature and mc_s21 fail at slow_cap_high (README, "Figures").
 
 The sizing is provisional. The search runs on the schematic, with the spiral
 as its model, and no schematic-to-extraction shift has been measured on the
@@ -246,7 +248,8 @@ each row becomes a guard band of that row in the search, as described under
 
 ## The stretch rows left unmet
 
-vce_peak is the only stretch row that the chosen design misses: its
+On the block's schematic, vce_peak is the only stretch row that the chosen
+design misses (s21_temperature fails with the extracted cells, above): its
 collector swings to 2.216 V at ICP1dB (fast_cap_low). doc/stretch_rows.md
 records the row as out of reach with three kinds of attempt, so the search
 leaves it out of the sum. Its best figure on a feasible trial of this study

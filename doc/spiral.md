@@ -182,4 +182,6 @@ which misses the stretch row s21_temperature. A run with the added resistance
 at RF only (the dc path as before) read 11.87 dB, and one with the old
 capacitance 11.83 dB, so the loss at RF costs most of it and the capacitance
 almost nothing. The sizing was searched again with the new model (doc/sizing.md),
-and its trial 111 meets s21_temperature with 0.06 dB to spare.
+and its trial 111 meets s21_temperature with 0.06 dB to spare on the block's
+schematic. With the extracted `lna_bias` and `lna_gain` it fails at
+slow_cap_high (README, "Figures").

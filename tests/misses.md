@@ -26,7 +26,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Power series on Q1 in small units (`tests/test_iip3.py`, two cases) | On the committed Q1 of 12 units of Nx 2, g2 lies 9 % and g3 25 % under the exponential law (5 % and 15 % asked), and m1 9 % under the VBIC avalanche expression (5 % asked), as on the earlier 24 units of Nx 1. On the review's 8 units of Nx 8 they hold | The hand IIP3 still meets the kit's two-tone runs within 0.3 dB at the three networks. The two committed cases are marked xfail (strict). |
 | Qref of 2 units in `lna_bias` | A layout probe with Qref of 2 units failed LVS in signoff, as it does on the layout generator before this change; 3, 4, 5 and 9 units pass | The stability search may pick Q1 as 16 units of Nx 1 with Qref of 2 (it did not choose it). A sizing with Qref of 2 units cannot be laid out until the generator is mended. |
 | Lowest mu below 10 GHz at the sweep's start | At every corner the lowest mu below 10 GHz of the committed sizing lies at 50 MHz, the first point of the sweep that the stability row names | The row is judged from 50 MHz as the specification writes it; the bench does not show whether mu falls further below 50 MHz. |
-| Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | The bench lies 0.13 dB from the reference, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
+| Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | At typical, where the reference runs, the bench lies 0.13 dB from it, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
 | vce_peak (stretch row) | 1.86 to 2.22 V at ICP1dB over the corners in the study behind the committed sizing, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | Recorded as out of reach in `signoff/pending`: three kinds of attempt in doc/stretch_rows.md, each with its record in `doc/vce_peak`, hold the binding rows and icp1db at best at 1.725 V, and only with Lc fed from an off-chip node 100 ohm below the supply. The attempts ran on the sizing before the committed one (commit 873ce5f), not on trial 74. |
 | Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 219 to 768 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; the test refuses a reference whose tone levels or tolerances differ from those in `loire/benches.py`, but a change of a bench's grid or settling alone is caught only by the comparison itself. |
 | Accuracy and settling at two corners only | The iip3 and p1db reference runs are at typical, and the bypass runs at typical and fast_cap_low. The slow corners have larger resistors and a longer bias time constant, and the iip3 bench's 130 ns of settling was set 30 ns past the last excursion at typical in high-gain mode. The hand time constant that sets the reference's settling is that of the high-gain bias network, not of the block with BYP high | Not measured at the other corners. In bypass the reference runs settled to 0.1 dB after 40 ns at typical and 35 ns at fast_cap_low, and the bypass bench settles for 70 ns; it reads 0.05 to 0.06 dB over the reference at both corners, against 0.01 to 0.02 dB under it with 130 ns (doc/large_signal.md). |
@@ -61,3 +61,6 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Widths as drawn | The model and the drawn path use drawn widths; SG13G2 Process Specification, section 2.13, gives line-width deltas of -140 nm for TopMetal2 and -100 nm for TopMetal1 at target, which would raise the resistance by about 4 % | Not applied, as signoff's extraction does not apply them either. |
 | TopVia2 at every corner | The cuts take RTV2 at target (1.1 ohm) at every corner and temperature; the process specification gives 0.5 to 2.2 ohm | At 2.2 ohm the committed spiral's cuts would add 0.21 ohm. |
 | Shield's metal density | The shield covers 93 % of the outer turn's hull with Metal1 and 43.8 % of the cell's box; the density rules are not run on a cell that is not a finished tile | The top cell's sign-off will judge density. |
+| S21 of the extracted cells at slow_cap_high (mc_s21, s21_temperature) | A run made outside the project's benches and reported to it put sign-off's rc-extracted `lna_bias` and `lna_gain` into the block, with the spiral's model and the specification's package, at slow_cap_high. Over sign-off's 40 mismatch seeds, part of the samples fell under the 12 dB of mc_s21, where the schematic cells hold every sample; without mismatch, S21 fell under the 12 dB of s21_temperature at 85 C with either supply, and at 27 C with 1.14 V. The report put the loss down to the wiring capacitance of `lna_gain` on B, COL and E, and to less current from `lna_bias`, whose mirror current crosses the VB wiring (the row "Mirror current through the VB wiring of `lna_bias`" above). Part of that drop comes from where the extraction puts Qref's terminals, on the VB label at the far end of the Metal4 bus; with Qref's collectors moved by hand onto the node where the drawn collector bars meet the riser, fewer samples fail, but some still do | The project's benches never combine the extracted cells with the mismatch samples at a slow corner: sign-off runs the block's schematic with the cells' schematics while the top cell has no layout, and it runs the mismatch rows at typical only. lna:spec:mc_s21 and loire:stretch:s21_temperature stay on the pending list with these failures as their reasons. The README's margins at slow_cap_high are the schematic's. |
+| Compression at slow_cap_high (doc/large_signal.md, "Compression") | The p1db bench holds each level for 20 ns, shorter than the bias network's slowest time constant in the hand equations, and at slow_cap_high the gain falls so slowly with the input near the compression point that a small unsettled error in the gain moves ICP1dB a long way. A run reported to the project, on the schematic cells, read ICP1dB lower with longer holds than with the bench's, and a single level held far longer agreed with the longer holds; the icp1db stretch row held in both | The bench's ICP1dB reads high at slow_cap_high, the side that flatters the icp1db row. The reference runs and the accuracy test are at typical only, so they do not show it. |
+| Hand figures of an earlier sizing (README, "Hand equations") | The tables of the README's "Hand equations" and of `tests/test_equations.py` were printed on the sizing committed at b2f2e44, two sizings before trial 111: `make equations` on commit be6f922 prints Q1 at 2.710 mA, Le 0.672 nH and a transducer gain of 15.46 dB, where that section gives 2.759 mA, 0.649 nH and 15.60 dB | The compression-bound table under "Hand IIP3 and compression bound" was printed again on be6f922. The other tables wait for a run of `make equations` and `pytest -s tests/test_equations.py` on the committed sizing. |
