@@ -78,9 +78,9 @@ Gear integration takes more points and reads 0.4 dB off.
 
 The hand equations gave a slowest time constant of 27.0 ns for the bias and
 DC-blocking network of the block on the sizing of this study (27.3 ns at
-typical on the committed sizing, trial 111, whose reference runs settle for
-273 ns), so ten time constants were 270 ns. In the reference runs of that sizing, the products settled to
-within 0.1 dB of their value at 270 ns after 100 ns in high-gain mode and
+typical on the committed sizing, trial 111, whose two-tone reference runs
+settle for 273 ns), so ten time constants were 270 ns. In the reference runs
+of that sizing, the products settled to within 0.1 dB of their value at 270 ns after 100 ns in high-gain mode and
 after 5 ns in bypass mode at -10 dBm per tone. The products swing through a bias transient between 70 and
 120 ns (up to 0.19 dB high at 90 ns), so the benches settle for 130 ns, 30 ns
 past the last excursion. The bench's 130 ns of settling and the reference's
