@@ -29,7 +29,7 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | Compression figure and the time step (doc/large_signal.md) | Above -11.5 dBm at typical the collector swings past 2.1 V and ICP1dB depends on the step: uniform steps of 1/32 to 1/512 of a cycle read -10.15 to -10.71 dBm, falling 0.12 to 0.15 dB with every halving, and the truncation-error test reads -10.43 dBm at trtol 7, -10.51 dBm at trtol 1 with 20 ns holds (the bench) and -10.64 dBm with 90 ns holds (the reference). reltol 1e-6 stops with a time step too small at the start-up sense transistor | At typical, where the reference runs, the bench lies 0.13 dB from it, inside the 0.2 dB of `tests/test_large_signal.py`. ICP1dB lies more than 3 dB inside its limit and the peak Vce more than 0.5 V outside its limit at every setting, so no verdict turns on the step. The cause is not isolated. |
 | vce_peak (stretch row) | 1.86 to 2.22 V at ICP1dB over the corners in the study behind the committed sizing, against 1.6 V; the kit's model flags vce above 1.6 V (vce_max) | Recorded as out of reach in `signoff/pending`: three kinds of attempt in doc/stretch_rows.md, each with its record in `doc/vce_peak`, hold the binding rows and icp1db at best at 1.725 V, and only with Lc fed from an off-chip node 100 ohm below the supply. The attempts ran on the sizing before the committed one (commit 873ce5f), not on trial 74. |
 | Reference runs committed, not rerun in CI | The accuracy test compares the benches with `tests/cases/large_signal_reference.toml`, whose runs take 219 to 768 s of CPU each. Its hash covers the sizing, the cells' netlists, the package, two-tone and p1db templates and the spiral model, but not the kit's models, ngspice or the benches' constants in `loire/benches.py` | A change to the block or its templates stops the test until `python -m loire.large_signal reference` runs again; the test refuses a reference whose tone levels or tolerances differ from those in `loire/benches.py`, but a change of a bench's grid or settling alone is caught only by the comparison itself. |
-| Accuracy and settling at two corners only | The iip3 and p1db reference runs are at typical, and the bypass runs at typical and fast_cap_low. The slow corners have larger resistors and a longer bias time constant, and the iip3 bench's 130 ns of settling was set 30 ns past the last excursion at typical in high-gain mode. The hand time constant that sets the reference's settling is that of the high-gain bias network, not of the block with BYP high | Not measured at the other corners. In bypass the reference runs settled to 0.1 dB after 40 ns at typical and 35 ns at fast_cap_low, and the bypass bench settles for 70 ns; it reads 0.05 to 0.06 dB over the reference at both corners, against 0.01 to 0.02 dB under it with 130 ns (doc/large_signal.md). |
+| Accuracy and settling at two corners only | The iip3 and p1db reference runs are at typical, and the bypass runs at typical and fast_cap_low. The slow corners have larger resistors and a longer bias time constant, and the iip3 bench's 130 ns of settling was set 30 ns past the last excursion at typical in high-gain mode. The hand time constant that sets the reference's settling is that of the high-gain bias network, not of the block with BYP high | The iip3 and bypass benches are not compared with a reference at the other corners. The p1db bench's 20 ns holds fail to settle at slow_cap_high (the row "Compression at slow_cap_high" below). In bypass the reference runs of trial 111 settled to 0.1 dB after 30 ns at typical and 35 ns at fast_cap_low, and the bypass bench settles for 70 ns; it reads 0.05 to 0.06 dB over the reference at both corners, against 0.01 to 0.02 dB under it with 130 ns (doc/large_signal.md). |
 | Linear floor of the block's bench | The floor deck is the hand equations' stage with Q1 and Qref as small-signal models and the block's networks, not the block with its own devices linearised; it lies 73.1 to 86.8 dB under the block's products in the comparisons after the sign-off run | The floor belongs to the grid, tolerances and window, which the deck shares; the kit's devices have their own numerical floor near -100 dBc (the row above on the two-tone floor of a nonlinear device). |
 | Fixed compression levels | The p1db levels run from -40 to -8 dBm, 0.5 dB apart from -12 to -9 dBm; ICP1dB lies at -11.57 to -9.79 dBm over the corners | A corner whose ICP1dB lay above -8 dBm would be refused as never compressing, and one below -12 dBm would be interpolated over 1 dB steps. |
 | Large-signal runs that stop on other sizings (doc/sizing.md) | In the earlier study, the two-tone run of the iip3 bench stopped with "Timestep too small" at fast_cap_low on trial 57, and that of the bypass bench on trial 132. A run of `loire size` on commit 0c42db6 dropped the edge start (Rptat 8.57 um) because its iip3 run stopped the same way at slow_cap_high, and in the study behind the committed sizing the p1db run of trial 106 stopped at slow_cap_low | The iip3 and bypass benches now take abstol 1e-11, where the edge start reads -2.158 dBm and the sizing before it -2.084 dBm at both tolerances (R37). The cause of trial 57's and trial 106's stops is not isolated. A stopped p1db run leaves icp1db and vce_peak unmeasured and keeps the design; a stopped iip3 run drops it. |
