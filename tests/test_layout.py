@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT
 from loire import klayout as kit_klayout
-from loire import schematic
+from loire import schematic, wide_space
 from loire.sizing import dump, load
 
 SIZING = ROOT / "designs/lna/sizing.toml"
@@ -28,6 +28,14 @@ def draw(cell, sizing, out):
     inventory["devices"] = Counter({tuple(json.loads(key)[:1]) + tuple(sorted(json.loads(key)[1].items())): count
                                     for key, count in inventory["devices"].items()})
     return inventory
+
+
+def wide_space_misses(path):
+    cell, misses, rules = wide_space.check(path)
+    for miss in misses:
+        print(f"{cell}: {miss}")
+    print(wide_space.summary(cell, misses, rules))
+    return misses
 
 
 def count(inventory, kind, **size):
@@ -57,6 +65,7 @@ def test_gain_layout_follows_sizing(source, changed, tmp_path):
     assert set(schematic.CELLS["lna_gain"]) <= set(inventory["pins"])
     assert count(inventory, "npn13G2") == count(inventory, "npn13G2", Nx=sizing.q1.nx) == sizing.q1.units
     assert count(inventory, "rppd", l=f"{sizing.rb1.l_um:g}u", w=f"{sizing.rb1.w_um:g}u") == 1
+    assert not wide_space_misses(tmp_path / "lna_gain.gds")
 
 
 @pytest.mark.parametrize("source", ["committed", "changed"])
@@ -72,6 +81,7 @@ def test_bias_layout_follows_sizing(source, changed, tmp_path):
     assert count(inventory, "rppd", l=f"{sizing.rbal.l_um:g}u") == sizing.rbal.segments
     assert count(inventory, "rppd", l=f"{sizing.rptat.l_um:g}u") == 1
     assert count(inventory, "cmim") == 1
+    assert not wide_space_misses(tmp_path / "lna_bias.gds")
 
 
 def test_layout_refuses_garbled_sizing(tmp_path):

@@ -47,12 +47,18 @@ def collector_bar(units, left, right):
 
 
 def base_plate(rows):
-    """A Metal2 plate between two rows over every base strip."""
+    """A Metal2 plate between two rows over every base strip.
+
+    The base strips reach 0.235 um from the emitter strips, under Mn.e's 0.24 um, so their via
+    landings are cut back to the plate's edges."""
     units = [unit for row in rows for unit in row]
+    plate = Box(min(unit.base.left for unit in units), rows[0][0].emitter.top + gap + 0.01,
+                max(unit.base.right for unit in units), rows[1][0].emitter.bottom - gap - 0.01)
     for unit in units:
-        drawing.cuts(unit.base, "Metal1", "Metal2")
-    return drawing.rect("Metal2", Box(min(unit.base.left for unit in units), rows[0][0].emitter.top + gap + 0.01,
-                                      max(unit.base.right for unit in units), rows[1][0].emitter.bottom - gap - 0.01))
+        base = unit.base
+        drawing.cuts(Box(base.left, max(base.bottom, plate.bottom), base.right, min(base.top, plate.top)),
+                     "Metal1", "Metal2")
+    return drawing.rect("Metal2", plate)
 
 
 def stand(device, x, top=None, bottom=None, fingers=None):

@@ -42,6 +42,16 @@ own benches to the reference runs and second simulations (see "Large-signal
 benches"). The default pytest run leaves those tests out, because they need a
 finished sign-off run in `build/signoff/lna` (`--signoff-run` names another).
 
+CI then runs two checks of the drawn cells that sign-off does not make: the
+shield check of the spiral cell (doc/spiral.md) and the wide-metal space
+check. The latter, `python -m loire.wide_space FILE.gds ...`, holds Metal1 to
+Metal5 of each cell to the kit's M1.e, M1.f, Mn.e and Mn.f, with the values
+read from the kit's rule file (on Metal2, 0.24 um beside a line wider than
+0.39 um over a run of more than 1.0 um). It stands in because the kit's
+KLayout deck, which sign-off's drc check runs, reports no such space when
+both lines are wide (`tests/misses.md`). `tests/test_layout.py` also runs it
+on both cells drawn from the committed sizing and from a changed one.
+
 ## Tools
 
 | Tool | Used for |
@@ -59,9 +69,9 @@ means that everything that failed is listed in `signoff/pending`, and any
 other verdict is a failure.
 
 The Python packages are numpy, scipy, optuna, jinja2, spicelib, pytest and
-klayout (the standalone klayout.db, which reads the GDS in the shield check,
-the spiral reader and the extraction copies), all installed from PyPI as
-named.
+klayout (the standalone klayout.db, which reads the GDS in the shield and
+wide-metal space checks, the spiral reader and the extraction copies), all
+installed from PyPI as named.
 
 ## Cells
 
@@ -200,6 +210,7 @@ sign-off and the model.
 | `python -m loire.measure MEASURED FLOOR` | IIP3 of the runs of a two-tone deck and of its linear floor deck, printed as name = value |
 | `make netlist` | `build/xschem/CELL.sch`, `CELL.sym` and `build/netlist/CELL.spice` from the templates in `designs/lna/templates` and the kit's device rules of `loire/devices.py`, the spiral's subcircuit `build/spice/inductor.spice`, and the benches of the block in `build/benches` |
 | `make layout` | `build/gds/CELL.gds`, from `loire/layout/CELL.py` |
+| `python -m loire.wide_space GDS ...` | the misses of the wide-metal space rules (M1.e, M1.f, Mn.e, Mn.f) in each cell, printed with a verdict line a cell; exit 1 on a miss, 2 on a file it cannot judge |
 | `python -m loire.couplings NETLIST` | the B-E, COL-E and B-COL couplings of an extracted `lna_gain` such as `build/extracted/lna_gain.spice`, printed as name = value in fF |
 | `python -m loire.peak_vce attempts` | the peak-Vce study of doc/stretch_rows.md: each attempt's p1db, dc, sp and noise benches at every corner and its iip3 bench at the slow corners, with the tables and records written to `doc/vce_peak` (`--only KEY` runs some attempts, `--write-only` rewrites the tables from the stored runs) |
 | `python -m loire.stability COMMAND` | the stability study of doc/stability.md: `corners` runs dc, sp and noise of a sizing file at every corner (or `--samples 40`, with `--couplings` and `--bond`), `attempts` and `mechanism` print its tables, and `search --seed 1 --trials 200 --stretch` repeats the search that found the sizing |

@@ -64,3 +64,4 @@ Cases and weaknesses that are known and not mended. None of them fails CI.
 | S21 of the extracted cells at slow_cap_high (mc_s21, s21_temperature) | A run made outside the project's benches and reported to it put sign-off's rc-extracted `lna_bias` and `lna_gain` into the block, with the spiral's model and the specification's package, at slow_cap_high. Over sign-off's 40 mismatch seeds, part of the samples fell under the 12 dB of mc_s21, where the schematic cells hold every sample; without mismatch, S21 fell under the 12 dB of s21_temperature at 85 C with either supply, and at 27 C with 1.14 V. The report put the loss down to the wiring capacitance of `lna_gain` on B, COL and E, and to less current from `lna_bias`, whose mirror current crosses the VB wiring (the row "Mirror current through the VB wiring of `lna_bias`" above). Part of that drop comes from where the extraction puts Qref's terminals, on the VB label at the far end of the Metal4 bus; with Qref's collectors moved by hand onto the node where the drawn collector bars meet the riser, fewer samples fail, but some still do | The project's benches never combine the extracted cells with the mismatch samples at a slow corner: sign-off runs the block's schematic with the cells' schematics while the top cell has no layout, and it runs the mismatch rows at typical only. lna:spec:mc_s21 and loire:stretch:s21_temperature stay on the pending list with these failures as their reasons. The README's margins at slow_cap_high are the schematic's. |
 | Compression at slow_cap_high (doc/large_signal.md, "Compression") | The p1db bench holds each level for 20 ns, shorter than the bias network's slowest time constant in the hand equations, and at slow_cap_high the gain falls so slowly with the input near the compression point that a small unsettled error in the gain moves ICP1dB a long way. A run reported to the project, on the schematic cells, read ICP1dB lower with longer holds than with the bench's, and a single level held far longer agreed with the longer holds; the icp1db stretch row held in both | The bench's ICP1dB reads high at slow_cap_high, the side that flatters the icp1db row. The reference runs and the accuracy test are at typical only, so they do not show it. |
 | Hand figures of an earlier sizing (README, "Hand equations") | The tables of the README's "Hand equations" and of `tests/test_equations.py` were printed on the sizing committed at b2f2e44, two sizings before trial 111: `make equations` on commit be6f922 prints Q1 at 2.710 mA, Le 0.672 nH and a transducer gain of 15.46 dB, where that section gives 2.759 mA, 0.649 nH and 15.60 dB | The compression-bound table under "Hand IIP3 and compression bound" was printed again on be6f922. The other tables wait for a run of `make equations` and `pytest -s tests/test_equations.py` on the committed sizing. |
+| Wide-metal spaces in sign-off's drc (`lna:drc`) | The kit's KLayout deck, which signoff's drc check runs, reported no M2.e in runs of its `run_drc.py --table=metaln` on two Metal2 lines 5 um long and 1.0 and 1.265 um wide, 0.235 um apart, nor on a wide plate with a narrow step 0.235 um from a wide line; a line 0.24 um wide at the same space was reported. Its M1.e missed two wide Metal1 lines 0.215 um apart in the same way (`--table=metal1`). The deck checks M1.e, M1.f, Mn.e and Mn.f as a separation between a metal and its own wide part, so sign-off passes such spaces | `python -m loire.wide_space` stands in for the four rules in CI on the three drawn cells and in `tests/test_layout.py` on both cells of the committed and a changed sizing; `lna_bias` keeps its base-strip via landings on the base plate, 0.25 um from the emitter strips. The recommended rule TM2.bR has the same form and has no stand-in. Other rules of the deck that compare a layer with a part of itself were not probed. |
