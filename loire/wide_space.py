@@ -34,10 +34,6 @@ class Rule:
     width: float
     run: float
 
-    def __str__(self):
-        return (f"{self.name}: {self.space:g} um beside a line wider than {self.width:g} um "
-                f"over a run of more than {self.run:g} um")
-
 
 @dataclass(frozen=True)
 class Miss:
@@ -85,6 +81,13 @@ def rules(path=None):
     return found
 
 
+def projected_run(pair):
+    """Length of the second edge's projection on the first, in database units."""
+    first, second = pair.first, pair.second
+    along = [(point - first.p1).sprod(first.d()) / first.length() for point in (second.p1, second.p2)]
+    return min(first.length(), max(along)) - max(0, min(along))
+
+
 def check_region(metal, rule, dbu):
     """Misses of one rule in a merged metal region, one for each pair of edges."""
     half = round(rule.width / 2 / dbu)
@@ -98,22 +101,11 @@ def check_region(metal, rule, dbu):
         edges, round(rule.space / dbu), False, db.Metrics.Projection, None, round(rule.run / dbu) + 1, None)
 
     # Count each pair once, whichever edge was the wide one
-    seen = {}
-    for pair in pairs.each():
-        key = tuple(sorted(tuple(sorted(((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y))))
-                           for edge in (pair.first, pair.second)))
-        seen.setdefault(key, pair)
+    seen = {frozenset((pair.first, pair.second)): pair for pair in pairs.each()}
     misses = []
     for pair in seen.values():
-        first, second = pair.first, pair.second
-        if first.dx() == 0:
-            run = min(max(first.p1.y, first.p2.y), max(second.p1.y, second.p2.y)) - \
-                max(min(first.p1.y, first.p2.y), min(second.p1.y, second.p2.y))
-        else:
-            run = min(max(first.p1.x, first.p2.x), max(second.p1.x, second.p2.x)) - \
-                max(min(first.p1.x, first.p2.x), min(second.p1.x, second.p2.x))
         centre = pair.bbox().center()
-        misses.append(Miss(rule, (centre.x * dbu, centre.y * dbu), pair.distance() * dbu, run * dbu))
+        misses.append(Miss(rule, (centre.x * dbu, centre.y * dbu), pair.distance() * dbu, projected_run(pair) * dbu))
     return sorted(misses, key=lambda miss: (miss.place[1], miss.place[0]))
 
 
