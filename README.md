@@ -42,15 +42,16 @@ own benches to the reference runs and second simulations (see "Large-signal
 benches"). The default pytest run leaves those tests out, because they need a
 finished sign-off run in `build/signoff/lna` (`--signoff-run` names another).
 
-CI then runs two checks of the drawn cells that sign-off does not make: the
-shield check of the spiral cell (doc/spiral.md) and the wide-metal space
-check. The latter, `python -m loire.wide_space FILE.gds ...`, holds Metal1 to
-Metal5 of each cell to the kit's M1.e, M1.f, Mn.e and Mn.f, with the values
-read from the kit's rule file (on Metal2, 0.24 um beside a line wider than
-0.39 um over a run of more than 1.0 um). It stands in because the kit's
-KLayout deck, which sign-off's drc check runs, reports no such space when
-both lines are wide (`tests/misses.md`). `tests/test_layout.py` also runs it
-on both cells drawn from the committed sizing and from a changed one.
+CI then runs two checks of its own on the drawn cells: the shield check of
+the spiral cell (doc/spiral.md) and the wide-metal space check. The latter,
+`python -m loire.wide_space FILE.gds ...`, holds Metal1 to Metal5 of each
+cell to the kit's M1.e, M1.f, Mn.e and Mn.f, with the values read from the
+kit's rule file (on Metal2, 0.24 um beside a line wider than 0.39 um over a
+run of more than 1.0 um). It stands in for sign-off's drc check on these
+rules, because the kit's KLayout deck that the check runs reports no such
+space when both lines are wide (`tests/misses.md`). `tests/test_layout.py`
+also runs it on both cells drawn from the committed sizing and from a
+changed one.
 
 ## Tools
 
