@@ -66,7 +66,6 @@ def rules(path=None):
         raise WideSpaceError(f"{path}: no drc_rules table ({error})") from None
     found = []
     for layer, prefix in PREFIX.items():
-        number = "1" if layer == "Metal1" else layer.removeprefix("Metal")
         for rule in RULES:
             keys = (f"{prefix}_{rule}", f"{prefix}_{rule}_w", f"{prefix}_{rule}_cr")
             try:
@@ -77,7 +76,7 @@ def rules(path=None):
                 raise WideSpaceError(f"{path}: {', '.join(keys)} are not all numbers") from None
             if min(space, width, run) <= 0:
                 raise WideSpaceError(f"{path}: {', '.join(keys)} must all be above zero")
-            found.append(Rule(f"M{number}.{rule}", layer, space, width, run))
+            found.append(Rule(f"M{layer.removeprefix('Metal')}.{rule}", layer, space, width, run))
     return found
 
 
@@ -130,6 +129,11 @@ def check(path, rule_file=None):
     return top.name, misses, judged
 
 
+def report(cell, misses, judged):
+    """Printed lines of one cell: each miss, then the verdict."""
+    return [f"{cell}: {miss}" for miss in misses] + [summary(cell, misses, judged)]
+
+
 def summary(cell, misses, judged):
     if not misses:
         return f"wide_space: pass, {cell}, {len(judged)} rules, 0 misses"
@@ -152,9 +156,7 @@ def main(argv=None):
             print(f"wide_space: {error}")
             status = 2
             continue
-        for miss in misses:
-            print(f"{cell}: {miss}")
-        print(summary(cell, misses, judged))
+        print("\n".join(report(cell, misses, judged)))
         if misses and status == 0:
             status = 1
     return status

@@ -32,9 +32,7 @@ def draw(cell, sizing, out):
 
 def wide_space_misses(path):
     cell, misses, rules = wide_space.check(path)
-    for miss in misses:
-        print(f"{cell}: {miss}")
-    print(wide_space.summary(cell, misses, rules))
+    print("\n".join(wide_space.report(cell, misses, rules)))
     return misses
 
 
